@@ -1,0 +1,78 @@
+* ============================================================================
+* witsense_bias.spice  --  reference mirror, cascode and DAC biases
+* ============================================================================
+
+.subckt witsense_bias iref vbp vbpcas vbncas vdac avdd avss
+
+* ---------------------------------------------------------------- reference mirror
+* Low-voltage cascodes hold every master at the drain voltage of its copies in the
+* core, so the NMOS and PMOS current budgets of the folding nodes agree.
+xn_refc  iref      vbncas    nref      avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u   ; cascode at the OTA cascode density
+xn_ref   nref      iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; 2.5 uA/um, gm/ID 14 at L 1, 2 um fingers as every NMOS source
+xn_pgenc vbp       vbncas    npgen     avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xn_pgen  npgen     iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; one iref copy into the PMOS master
+xp_refc  vbp       vbpcas    pref      avdd   sg13_lv_pmos  w=6u     l=0.3u  ng=1   as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; cascode at the OTA cascode density
+xp_ref   pref      vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; 1.67 uA/um, gm/ID 12 at L 0.5, 3 um fingers as every PMOS source
+
+* ---------------------------------------------------------------- cascode biases
+* Each cascode gate sits one source saturation voltage plus about 60 mV beyond the
+* cascode's own Vgs, from a diode run at several times the cascode's density.
+xn_pcasc vbpcas    vbncas    npcas     avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xn_pcas  npcas     iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; iref copy
+xp_pcas  vbpcas    vbpcas    avdd      avdd   sg13_lv_pmos  w=0.6u   l=0.6u  ng=1   as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; W/L 1, Vsg near Vsg(cascode) + 0.25 V
+xp_ncas  vbncas    vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; iref copy
+xn_ncas  vbncas    vbncas    avss      avss   sg13_lv_nmos  w=0.35u  l=0.8u  ng=1   as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; W/L 0.44, Vgs near Vgs(cascode) + 0.25 V
+
+* ---------------------------------------------------------------- input-pair replica
+* The replica runs at the main pair's density with 20 mV (iref times 2 kOhm of rppd)
+* between its gates, so its current difference follows gm of the input pair.
+xp_rtail rtail     vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; iref copy, 10 uA tail
+xp_rep1  rdrain1   gate1     rtail     rtail  sg13_lv_pmos  w=12u    l=0.6u  ng=2   as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; main pair W/L at 3x area, 5 uA
+xp_rep2  rdrain2   gate2     rtail     rtail  sg13_lv_pmos  w=12u    l=0.6u  ng=2   as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; the 20 mV higher gate, so less current
+xp_rbias gate2     vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; iref copy into the gate resistors
+xn_rdio1 rdrain1   rdrain1   avss      avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 2.5 uA/um
+xn_rdio2 rdrain2   rdrain2   avss      avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn_rsub1 vdac      rdrain1   avss      avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; sinks I1 from the DAC master node
+xn_rsub2 rcopy     rdrain2   avss      avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; I2 into a PMOS mirror
+xp_rcopy rcopy     rcopy     avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; 1.67 uA/um
+xp_rback vdac      rcopy     avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; returns I2, so the DAC master carries I1 - I2
+xp_dacm  vdac      vdac      avdd      avdd   sg13_lv_pmos  w=6u     l=2u    ng=1   as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; 15 DAC units, so one unit is (I1 - I2)/15
+
+* ---------------------------------------------------------------- replica gate resistors
+* gate2 to gate1 is 2 units (20 mV at 10 uA), gate1 to avss 24 units, so the replica
+* gates sit near the main pair's 0.25 V common mode.
+xr_ofs1  gate2     gmid      avss   rppd w=1u l=3.6u b=0          ; 1.0 kOhm unit
+xr_ofs2  gmid      gate1     avss   rppd w=1u l=3.6u b=0
+xr_cm1    gate1     cm1       avss   rppd w=1u l=3.6u b=0
+xr_cm2    cm1       cm2       avss   rppd w=1u l=3.6u b=0
+xr_cm3    cm2       cm3       avss   rppd w=1u l=3.6u b=0
+xr_cm4    cm3       cm4       avss   rppd w=1u l=3.6u b=0
+xr_cm5    cm4       cm5       avss   rppd w=1u l=3.6u b=0
+xr_cm6    cm5       cm6       avss   rppd w=1u l=3.6u b=0
+xr_cm7    cm6       cm7       avss   rppd w=1u l=3.6u b=0
+xr_cm8    cm7       cm8       avss   rppd w=1u l=3.6u b=0
+xr_cm9    cm8       cm9       avss   rppd w=1u l=3.6u b=0
+xr_cm10   cm9       cm10      avss   rppd w=1u l=3.6u b=0
+xr_cm11   cm10      cm11      avss   rppd w=1u l=3.6u b=0
+xr_cm12   cm11      cm12      avss   rppd w=1u l=3.6u b=0
+xr_cm13   cm12      cm13      avss   rppd w=1u l=3.6u b=0
+xr_cm14   cm13      cm14      avss   rppd w=1u l=3.6u b=0
+xr_cm15   cm14      cm15      avss   rppd w=1u l=3.6u b=0
+xr_cm16   cm15      cm16      avss   rppd w=1u l=3.6u b=0
+xr_cm17   cm16      cm17      avss   rppd w=1u l=3.6u b=0
+xr_cm18   cm17      cm18      avss   rppd w=1u l=3.6u b=0
+xr_cm19   cm18      cm19      avss   rppd w=1u l=3.6u b=0
+xr_cm20   cm19      cm20      avss   rppd w=1u l=3.6u b=0
+xr_cm21   cm20      cm21      avss   rppd w=1u l=3.6u b=0
+xr_cm22   cm21      cm22      avss   rppd w=1u l=3.6u b=0
+xr_cm23   cm22      cm23      avss   rppd w=1u l=3.6u b=0
+xr_cm24   cm23      avss      avss   rppd w=1u l=3.6u b=0
+
+* ---------------------------------------------------------------- wire load estimate
+cw_vbp     vbp       avss   20f
+cw_vbpcas  vbpcas    avss   10f
+cw_vbn     iref      avss   20f
+cw_vbncas  vbncas    avss   10f
+cw_vdac    vdac      avss   10f
+
+.ends witsense_bias

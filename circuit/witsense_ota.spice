@@ -1,0 +1,53 @@
+* ============================================================================
+* witsense_ota.spice  --  folded-cascode two-stage fully differential OTA
+* ============================================================================
+
+.subckt witsense_ota sum_p sum_n outp outn fold_p fold_n stage_p stage_n vbp vbpcas vbn vbncas avdd avss
+
+* ---------------------------------------------------------------- input pair
+* The pair sits in its own n-well tied to the common source, which keeps its
+* threshold low enough for a 0.25 V input common mode at ss, 1.08 V, -20 C.
+xp_tail  tail      vbp       avdd      avdd   sg13_lv_pmos  w=120u   l=0.5u  ng=40  as=23.7p ad=22.8p ps=141.8u pd=135.2u   ; 20 iref copies, 200 uA
+xp_in_p  fold_p    sum_p     tail      tail   sg13_lv_pmos  w=80u    l=0.2u  ng=8   as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; gm/ID 17, 1.25 uA/um, short L for a small input node
+xp_in_n  fold_n    sum_n     tail      tail   sg13_lv_pmos  w=80u    l=0.2u  ng=8   as=18.2p ad=15.2p ps=103.6u pd=83.04u
+
+* ---------------------------------------------------------------- folding sinks
+* About four fifths of each sink is fixed here. The CMFB split carries the rest.
+xn_fold_p fold_p    vbn       avss      avss   sg13_lv_nmos  w=56u    l=1u    ng=28  as=11.24p ad=10.64p ps=71.24u pd=66.64u   ; 140 uA at 2.5 uA/um, gm/ID 14 for vdsat near 0.15 V
+xn_fold_n fold_n    vbn       avss      avss   sg13_lv_nmos  w=56u    l=1u    ng=28  as=11.24p ad=10.64p ps=71.24u pd=66.64u
+
+* ---------------------------------------------------------------- cascodes and loads
+xn_cas_p stage_p   vbncas    fold_p    avss   sg13_lv_nmos  w=14u    l=0.3u  ng=2   as=4.76p ad=2.66p ps=29.36u pd=14.76u   ; 80 uA, gm/ID 14, gm 1.1 mS keeps the folding pole near 1.5 GHz
+xn_cas_n stage_n   vbncas    fold_n    avss   sg13_lv_nmos  w=14u    l=0.3u  ng=2   as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xp_cas_p stage_p   vbpcas    top_p     avdd   sg13_lv_pmos  w=48u    l=0.3u  ng=4   as=12.72p ad=9.12p ps=74.12u pd=49.52u   ; 80 uA, gm/ID 14
+xp_cas_n stage_n   vbpcas    top_n     avdd   sg13_lv_pmos  w=48u    l=0.3u  ng=4   as=12.72p ad=9.12p ps=74.12u pd=49.52u
+xp_top_p top_p     vbp       avdd      avdd   sg13_lv_pmos  w=48u    l=0.5u  ng=16  as=10.02p ad=9.12p ps=60.68u pd=54.08u   ; 8 iref copies
+xp_top_n top_n     vbp       avdd      avdd   sg13_lv_pmos  w=48u    l=0.5u  ng=16  as=10.02p ad=9.12p ps=60.68u pd=54.08u
+
+* ---------------------------------------------------------------- second stage
+* The PMOS loads also feed the feedback strings, about 60 uA each at 1.20 V.
+xn_out_p outp      stage_p   avss      avss   sg13_lv_nmos  w=26u    l=0.3u  ng=4   as=6.89p ad=4.94p ps=41.12u pd=27.52u   ; 240 uA at gm/ID 12, gm2 2.9 mS
+xn_out_n outn      stage_n   avss      avss   sg13_lv_nmos  w=26u    l=0.3u  ng=4   as=6.89p ad=4.94p ps=41.12u pd=27.52u
+xp_out_p outp      vbp       avdd      avdd   sg13_lv_pmos  w=180u   l=0.5u  ng=60  as=35.1p ad=34.2p ps=209.4u pd=202.8u   ; 30 iref copies, 300 uA
+xp_out_n outn      vbp       avdd      avdd   sg13_lv_pmos  w=180u   l=0.5u  ng=60  as=35.1p ad=34.2p ps=209.4u pd=202.8u
+
+* ---------------------------------------------------------------- Miller compensation
+* 320 fF against gm1 of 1.7 mS puts the unity-gain frequency near 0.85 GHz.
+* The nulling resistor sits a little above 1/gm2, so the zero is in the left half-plane.
+xc_mil_p   outp      miller_p   cap_cmim w=14.6u l=14.6u      ; 320 fF
+xc_mil_n   outn      miller_n   cap_cmim w=14.6u l=14.6u
+xr_nul_p   miller_p  stage_p    avss   rppd w=1u l=1.6u b=0   ; 0.49 kOhm
+xr_nul_n   miller_n  stage_n    avss   rppd w=1u l=1.6u b=0
+
+* ---------------------------------------------------------------- wire load estimate
+cw_sum_p   sum_p     avss   5f
+cw_sum_n   sum_n     avss   5f
+cw_fold_p  fold_p    avss   8f
+cw_fold_n  fold_n    avss   8f
+cw_stage_p stage_p   avss   5f
+cw_stage_n stage_n   avss   5f
+cw_out_p   outp      avss   10f
+cw_out_n   outn      avss   10f
+cw_tail    tail      avss   5f
+
+.ends witsense_ota

@@ -1,0 +1,392 @@
+# ============================================================================
+# trim.py  --  production trim of gain and offset codes
+# ============================================================================
+"""Run as the sign-off command bench: python3 -m witsense.trim"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ============================================================================
+# trim codes
+# ============================================================================
+
+GAIN_LOW, GAIN_HIGH, CODES = 3.5, 5.8, 32
+OFFSET_CODES     = 64
+TARGET           = 8.0          # mV/(mA/ns)
+START_GAIN_CODE  = 15
+OFFSET_PROBES    = (16, 47)
+EXTRA_RUNS       = 2
+TRIM_TEMP        = 27.0
+TRIM_VDD         = 1.2
+
+
+def gain_of(code):
+    return GAIN_LOW * (GAIN_HIGH / GAIN_LOW) ** (code / (CODES - 1))
+
+
+def step_ratio():
+    return (GAIN_HIGH / GAIN_LOW) ** (1.0 / (CODES - 1))
+
+
+def half_step():
+    """Half a code step as a fraction, about 0.82 %."""
+    return (step_ratio() - 1.0) / 2.0
+
+
+def _round(value):
+    return math.floor(value + 0.5)
+
+
+def _finite(value, name):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite ({value})")
+    return value
+
+
+def offset_code(measured):
+    """Code where the offset line through two measured codes crosses zero.
+
+    measured maps two offset codes to the output offset (mV) at each.
+    """
+    if len(measured) != 2:
+        raise ValueError(f"offset_code needs exactly two codes, got {sorted(measured)}")
+    (code_a, offset_a), (code_b, offset_b) = sorted(measured.items())
+    code_a, code_b = _finite(code_a, "offset code"), _finite(code_b, "offset code")
+    offset_a, offset_b = _finite(offset_a, "offset"), _finite(offset_b, "offset")
+    if offset_a == offset_b:
+        raise ValueError(f"equal offsets at codes {code_a:g} and {code_b:g}, no slope to trim on")
+    zero = code_a - offset_a * (code_b - code_a) / (offset_b - offset_a)
+    return min(max(_round(zero), 0), OFFSET_CODES - 1)
+
+
+def gain_code(sensitivity, code, target=TARGET):
+    """Gain code predicted to bring the sensitivity measured at code to target."""
+    sensitivity = _finite(sensitivity, "sensitivity")
+    if sensitivity <= 0 or target <= 0:
+        raise ValueError(f"sensitivity {sensitivity} and target {target} must be positive")
+    predicted = code + math.log(target / sensitivity) / math.log(step_ratio())
+    return min(max(_round(predicted), 0), CODES - 1)
+
+
+def half_code_worst(s_corner, s_trim, target=TARGET):
+    """Corner sensitivity, or the same drift on a half-code rounding, whichever is farthest off.
+
+    Sign-off samples K values that land near whole codes, so their own rounding
+    error is small. The drift from the trim condition to the corner is therefore
+    applied to a trim that missed the target by half a code of either sign.
+    """
+    s_corner = _finite(s_corner, "corner sensitivity")
+    s_trim = _finite(s_trim, "trim sensitivity")
+    if s_trim <= 0:
+        raise ValueError(f"trim sensitivity {s_trim} must be positive")
+    drift = s_corner / s_trim
+    candidates = (s_corner,
+                  target * (1.0 + half_step()) * drift,
+                  target * (1.0 - half_step()) * drift)
+    return max(candidates, key=lambda value: abs(value - target))
+
+
+# ============================================================================
+# stimulus and measurement windows
+# ============================================================================
+
+@dataclass(frozen=True)
+class Stimulus:
+    """Square di/dt on the strap and the windows that read it (times in ns)."""
+
+    slew:  float = 10.0                                      # mA/ns
+    steps: tuple = ((10.0, 30.0, +1), (30.0, 50.0, -1),
+                    (50.0, 70.0, +1), (70.0, 90.0, -1))      # start, stop, sign
+    high:  tuple = ((20.0, 30.0), (60.0, 70.0))
+    low:   tuple = ((40.0, 50.0), (80.0, 90.0))
+    quiet: tuple = ((10.0, 90.0),)
+
+    def __post_init__(self):
+        for windows, sign in ((self.high, +1), (self.low, -1)):
+            for start, stop in windows:
+                if not any(step_sign == sign and begin <= start < stop <= end
+                           for begin, end, step_sign in self.steps):
+                    raise ValueError(f"window [{start}, {stop}] ns is not inside one step of sign {sign:+d}")
+
+    @property
+    def swing(self):
+        """di/dt between the high and the low plateau, mA/ns."""
+        return 2.0 * self.slew
+
+    def sensitivity(self, time_ns, output_mv):
+        return measure.plateau_difference(time_ns, output_mv, self.high, self.low) / self.swing
+
+    def offset(self, time_ns, output_mv):
+        return measure.window_mean(time_ns, output_mv, self.quiet)
+
+
+# ============================================================================
+# procedure
+# ============================================================================
+
+@dataclass(frozen=True)
+class Run:
+    kind:        str
+    gain_code:   int
+    offset_code: int
+    at:          str
+    value:       float
+
+
+@dataclass
+class TrimResult:
+    kcoup:              float
+    offset_code:        int
+    gain_code:          int
+    sensitivity_trim:   float
+    sensitivity_corner: float
+    sensitivity_worst:  float
+    runs:               list = field(default_factory=list)
+
+    @property
+    def offsets(self):
+        return {run.offset_code: run.value for run in self.runs if run.kind == "offset"}
+
+    @property
+    def trim_sensitivities(self):
+        return {run.gain_code: run.value for run in self.runs if run.kind == "gain" and run.at == "trim"}
+
+
+def production_trim(simulate, kcoup, target=TARGET):
+    """Offset code with the rail quiet, gain code from code 15 and a check, then the corner.
+
+    simulate(kind, gain_code, offset_code, at) returns the offset in mV
+    (kind "offset") or the sensitivity in mV/(mA/ns) (kind "gain"), with at
+    either "trim" (27 C, 1.20 V) or "corner". A code already simulated at the
+    trim condition is not run again, so a trim takes 4 to 7 runs.
+    """
+    kcoup = _finite(kcoup, "kcoup")
+    runs = []
+
+    def run(kind, gain, offset, at):
+        value = _finite(simulate(kind, gain, offset, at), f"{kind} at {at}, codes {gain}/{offset}")
+        runs.append(Run(kind, gain, offset, at, value))
+        return value
+
+    # offset with the rail quiet
+    measured = {code: run("offset", START_GAIN_CODE, code, "trim") for code in OFFSET_PROBES}
+    offset = offset_code(measured)
+
+    # gain prediction and check
+    trimmed = {START_GAIN_CODE: run("gain", START_GAIN_CODE, offset, "trim")}
+    code = gain_code(trimmed[START_GAIN_CODE], START_GAIN_CODE, target)
+    if code not in trimmed:
+        trimmed[code] = run("gain", code, offset, "trim")
+
+    for _ in range(EXTRA_RUNS):
+        error = trimmed[code] / target - 1.0
+        if abs(error) <= half_step():
+            break
+        neighbour = min(max(code + (-1 if error > 0 else 1), 0), CODES - 1)
+        if neighbour == code:
+            break
+        code = neighbour
+        if code not in trimmed:
+            trimmed[code] = run("gain", code, offset, "trim")
+
+    # A ladder step far from nominal can leave the last move worse, so the nearest code is kept.
+    code = min(trimmed, key=lambda candidate: abs(trimmed[candidate] / target - 1.0))
+
+    # corner
+    corner = run("gain", code, offset, "corner")
+    return TrimResult(kcoup=kcoup, offset_code=offset, gain_code=code,
+                      sensitivity_trim=trimmed[code], sensitivity_corner=corner,
+                      sensitivity_worst=half_code_worst(corner, trimmed[code], target),
+                      runs=runs)
+
+
+# ============================================================================
+# decks
+# ============================================================================
+
+class SpiceError(RuntimeError):
+    pass
+
+
+_TEMP_LINE = re.compile(r"^\s*\.temp\b\s*=?\s*(\S+)", re.IGNORECASE)
+_PARAM_LINE = re.compile(r"^\s*\.param\b", re.IGNORECASE)
+_VDD_VALUE = re.compile(r"(?<![\w.])(vdd\s*=\s*)([^\s{}]+)", re.IGNORECASE)
+_INCLUDE_LINE = re.compile(r"^(\s*\.(?:inc|include|lib)\s+)(['\"]?)([^'\"\s]+)\2(.*)$", re.IGNORECASE)
+_SECTION_LINE = re.compile(r"^\s*\.lib\s+\S+\s*$", re.IGNORECASE)
+_END_LINE = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+def absolute_includes(text, folder):
+    """Relative .include and .lib paths made absolute against folder.
+
+    A copied file runs from another folder, where its relative paths would
+    no longer resolve.
+    """
+    lines = []
+    for line in text.splitlines():
+        match = _INCLUDE_LINE.match(line)
+        if match and not _SECTION_LINE.match(line) and not Path(match[3]).is_absolute():
+            line = f"{match[1]}{Path(folder).resolve() / match[3]}{match[4]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def header_conditions(text):
+    """(temperature, vdd) of a corner header; both must be there exactly once."""
+    temps = [match[1] for match in map(_TEMP_LINE.match, text.splitlines()) if match]
+    vdds = [match[2] for line in text.splitlines() if _PARAM_LINE.match(line)
+            for match in _VDD_VALUE.finditer(line)]
+    if len(temps) != 1 or len(vdds) != 1:
+        raise ValueError(f"header needs one .temp line and one vdd parameter, "
+                         f"found {len(temps)} and {len(vdds)}")
+    return float(temps[0]), float(vdds[0])
+
+
+def trim_header(text, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """The corner header moved to the trim condition (.temp and vdd replaced)."""
+    header_conditions(text)
+    lines = []
+    for line in text.splitlines():
+        if _TEMP_LINE.match(line):
+            line = f".temp {temp:g}"
+        elif _PARAM_LINE.match(line):
+            line = _VDD_VALUE.sub(lambda match: f"{match[1]}{vdd:g}", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def build_deck(template, header, netlist, params):
+    """Title, header, cells, template body, the run's .param line, .end."""
+    template = Path(template).resolve()
+    lines = template.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise ValueError(f"{template} has no title line")
+
+    body = []
+    for line in lines[1:]:
+        if _END_LINE.match(line):
+            break
+        body.append(line)
+    body = absolute_includes("\n".join(body), template.parent).splitlines()
+
+    values = " ".join(f"{name}={value}" for name, value in params.items())
+    deck = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
+            *body, f".param {values}", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+class SpiceBench:
+    """simulate() for production_trim, one ngspice run folder per call."""
+
+    def __init__(self, template, header, netlist, folder, kcoup, stimulus=Stimulus()):
+        self.template = Path(template)
+        self.header = absolute_includes(Path(header).read_text(), Path(header).parent)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.kcoup = kcoup
+        self.stimulus = stimulus
+        self.count = 0
+        if not self.template.is_file():
+            raise FileNotFoundError(f"no deck template at {self.template}")
+        if not self.netlist.is_file():
+            raise FileNotFoundError(f"no netlist at {self.netlist}")
+        self.trim_header = trim_header(self.header)
+
+    def __call__(self, kind, gain, offset, at):
+        if kind not in ("offset", "gain") or at not in ("trim", "corner"):
+            raise ValueError(f"unknown run {kind!r} at {at!r}")
+        self.count += 1
+        folder = self.folder / f"run{self.count:02d}_{kind}_{at}_g{gain}_o{offset}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+
+        header = folder / "header.spice"
+        header.write_text(self.trim_header if at == "trim" else self.header)
+        # The template holds its own defaults for vdd and vdig, so the run's supplies
+        # are written after it, where the last .param wins.
+        supply = TRIM_VDD if at == "trim" else header_conditions(self.header)[1]
+        params = {"gain_code": gain, "offset_code": offset, "kcoup": f"{self.kcoup:g}",
+                  "didt_on": 1 if kind == "gain" else 0, "vdd": f"{supply:g}", "vdig": f"{supply:g}"}
+        (folder / "deck.sp").write_text(build_deck(self.template, header, self.netlist, params))
+
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        log = done.stdout + done.stderr
+        (folder / "run.log").write_text(log)
+        if done.returncode != 0:
+            raise SpiceError(f"ngspice exited with {done.returncode}, see {folder}/run.log")
+        failure = _FAILURE.search(log)
+        if failure:
+            raise SpiceError(f"ngspice reported '{failure[0].strip()}', see {folder}/run.log")
+        wave = folder / "wave.txt"
+        if not wave.is_file():
+            raise SpiceError(f"ngspice wrote no wave.txt, see {folder}/run.log")
+
+        time, output = measure.read_wrdata(wave, 1)
+        time_ns, output_mv = time * 1e9, output * 1e3
+        if kind == "offset":
+            return self.stimulus.offset(time_ns, output_mv)
+        return self.stimulus.sensitivity(time_ns, output_mv)
+
+
+# ============================================================================
+# command bench
+# ============================================================================
+
+def _environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise ValueError(f"{name} is not set")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m witsense.trim",
+                                     description="Production trim at one corner, for sign-off.")
+    parser.add_argument("--template", default=str(ROOT / "bench" / "function.sp"))
+    options = parser.parse_args(argv)
+
+    try:
+        header = Path(_environment("SIGNOFF_HEADER"))
+        netlist = Path(_environment("SIGNOFF_NETLIST"))
+        folder = Path(_environment("SIGNOFF_DIR"))
+        kcoup = float(_environment("SIGNOFF_KCOUP"))
+        temp = float(_environment("SIGNOFF_TEMP"))
+        vdd = float(_environment("SIGNOFF_VDD"))
+
+        # The corner runs take the header as it is, so it must agree with the corner.
+        header_temp, header_vdd = header_conditions(header.read_text())
+        if not (math.isclose(header_temp, temp, abs_tol=1e-6) and math.isclose(header_vdd, vdd, abs_tol=1e-6)):
+            raise ValueError(f"header gives {header_temp:g} C and {header_vdd:g} V, "
+                             f"the corner {temp:g} C and {vdd:g} V")
+
+        bench = SpiceBench(options.template, header, netlist, folder, kcoup)
+        result = production_trim(bench, kcoup)
+    except (ValueError, OSError, SpiceError) as error:
+        print(f"trim failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"sensitivity = {result.sensitivity_worst:.6g}")
+    print(f"sensitivity_corner = {result.sensitivity_corner:.6g}")
+    print(f"sensitivity_trim = {result.sensitivity_trim:.6g}")
+    print(f"gain_code = {result.gain_code}")
+    print(f"offset_code = {result.offset_code}")
+    print(f"runs = {len(result.runs)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
