@@ -2,7 +2,7 @@
 * witsense_bias.spice  --  reference mirror, cascode and DAC biases
 * ============================================================================
 
-.subckt witsense_bias iref vbp vbpcas vbncas vdac avdd avss
+.subckt witsense_bias iref vbp vbpo vbpcas vbncas vdac avdd avss
 
 * ---------------------------------------------------------------- reference mirror
 * Low-voltage cascodes hold every master at the drain voltage of its copies in the
@@ -14,6 +14,15 @@ xn_pgen  npgen     iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=
 xp_refc  vbp       vbpcas    pref      avdd   sg13_lv_pmos  w=6u     l=0.3u  ng=1   as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; cascode at the OTA cascode density
 xp_ref   pref      vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; 1.67 uA/um, gm/ID 12 at L 0.5, 3 um fingers as every PMOS source
 
+* ---------------------------------------------------------------- output-stage master
+* The second-stage loads get a master of their own. Their drains swing with the output
+* common mode, and on the shared line that swing moved every PMOS source of the first
+* stage and left the common-mode loop with about 20 degrees of margin.
+xn_pgoc  vbpo      vbncas    npgo      avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xn_pgo   npgo      iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; iref copy
+xp_refoc vbpo      vbpcas    prefo     avdd   sg13_lv_pmos  w=6u     l=0.3u  ng=1   as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp_refo  prefo     vbpo      avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; master of the second-stage loads
+
 * ---------------------------------------------------------------- cascode biases
 * Each cascode gate sits one source saturation voltage plus about 60 mV beyond the
 * cascode's own Vgs, from a diode run at several times the cascode's density.
@@ -22,6 +31,12 @@ xn_pcas  npcas     iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=
 xp_pcas  vbpcas    vbpcas    avdd      avdd   sg13_lv_pmos  w=0.6u   l=0.6u  ng=1   as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; W/L 1, Vsg near Vsg(cascode) + 0.25 V
 xp_ncas  vbncas    vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; iref copy
 xn_ncas  vbncas    vbncas    avss      avss   sg13_lv_nmos  w=0.35u  l=0.8u  ng=1   as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; W/L 0.44, Vgs near Vgs(cascode) + 0.25 V
+
+* ---------------------------------------------------------------- start-up trickle
+* The cascoded masters have a state with no current: vbncas at avss blocks iref and
+* the PMOS master, which in turn leave vbncas unfed. A long PMOS that is always on
+* trickles about 0.1 uA into the vbncas diode, about 1 % of its normal current.
+xp_kick  vbncas    avss      avdd      avdd   sg13_lv_pmos  w=0.15u  l=20u   ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; always on, 0.05 to 0.2 uA over the corners
 
 * ---------------------------------------------------------------- input-pair replica
 * The replica runs at the main pair's density with 20 mV (iref times 2 kOhm of rppd)
@@ -70,6 +85,7 @@ xr_cm24   cm23      avss      avss   rppd w=1u l=3.6u b=0
 
 * ---------------------------------------------------------------- wire load estimate
 cw_vbp     vbp       avss   20f
+cw_vbpo    vbpo      avss   20f
 cw_vbpcas  vbpcas    avss   10f
 cw_vbn     iref      avss   20f
 cw_vbncas  vbncas    avss   10f

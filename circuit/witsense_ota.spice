@@ -2,7 +2,7 @@
 * witsense_ota.spice  --  folded-cascode two-stage fully differential OTA
 * ============================================================================
 
-.subckt witsense_ota sum_p sum_n outp outn fold_p fold_n stage_p stage_n vbp vbpcas vbn vbncas avdd avss
+.subckt witsense_ota sum_p sum_n outp outn fold_p fold_n stage_p stage_n vbp vbpo vbpcas vbn vbncas avdd avss
 
 * ---------------------------------------------------------------- input pair
 * The pair sits in its own n-well tied to the common source, which keeps its
@@ -28,16 +28,17 @@ xp_top_n top_n     vbp       avdd      avdd   sg13_lv_pmos  w=48u    l=0.5u  ng=
 * The PMOS loads also feed the feedback strings, about 60 uA each at 1.20 V.
 xn_out_p outp      stage_p   avss      avss   sg13_lv_nmos  w=26u    l=0.3u  ng=4   as=6.89p ad=4.94p ps=41.12u pd=27.52u   ; 240 uA at gm/ID 12, gm2 2.9 mS
 xn_out_n outn      stage_n   avss      avss   sg13_lv_nmos  w=26u    l=0.3u  ng=4   as=6.89p ad=4.94p ps=41.12u pd=27.52u
-xp_out_p outp      vbp       avdd      avdd   sg13_lv_pmos  w=180u   l=0.5u  ng=60  as=35.1p ad=34.2p ps=209.4u pd=202.8u   ; 30 iref copies, 300 uA
-xp_out_n outn      vbp       avdd      avdd   sg13_lv_pmos  w=180u   l=0.5u  ng=60  as=35.1p ad=34.2p ps=209.4u pd=202.8u
+xp_out_p outp      vbpo       avdd      avdd   sg13_lv_pmos  w=180u   l=0.5u  ng=60  as=35.1p ad=34.2p ps=209.4u pd=202.8u   ; 30 iref copies, 300 uA
+xp_out_n outn      vbpo       avdd      avdd   sg13_lv_pmos  w=180u   l=0.5u  ng=60  as=35.1p ad=34.2p ps=209.4u pd=202.8u
 
 * ---------------------------------------------------------------- Miller compensation
 * 320 fF against gm1 of 1.7 mS puts the unity-gain frequency near 0.85 GHz.
-* The nulling resistor sits a little above 1/gm2, so the zero is in the left half-plane.
+* The nulling resistor sits at about twice 1/gm2, so the zero is in the left half-plane
+* near 1 GHz and returns a few degrees at the loop crossover.
 xc_mil_p   outp      miller_p   cap_cmim w=14.6u l=14.6u      ; 320 fF
 xc_mil_n   outn      miller_n   cap_cmim w=14.6u l=14.6u
-xr_nul_p   miller_p  stage_p    avss   rppd w=1u l=1.6u b=0   ; 0.49 kOhm
-xr_nul_n   miller_n  stage_n    avss   rppd w=1u l=1.6u b=0
+xr_nul_p   miller_p  stage_p    avss   rppd w=1u l=2.8u b=0   ; 0.80 kOhm
+xr_nul_n   miller_n  stage_n    avss   rppd w=1u l=2.8u b=0
 
 * ---------------------------------------------------------------- wire load estimate
 cw_sum_p   sum_p     avss   5f

@@ -301,3 +301,24 @@ def test_noise_refused():
     density[5] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         measure.integrated_noise(NOISE_FREQ, density, 1e6, 1e8)
+
+
+def test_phase_margin_reads_a_leading_phase_as_its_nyquist_angle():
+    # A loop whose phase runs up to +190 degrees at the crossover sits 10 degrees
+    # from -1, and must not be read as a margin of 370 degrees.
+    freq = np.logspace(3, 9, 601)
+    pole = 1e5
+    loop = 100.0 * np.exp(1j * np.radians(190.0) * np.log10(freq / 1e3) / 3.0) / np.sqrt(1 + (freq / pole) ** 2)
+    crossover, margin = measure.phase_margin(freq, loop)
+    phase = 190.0 * math.log10(crossover / 1e3) / 3.0
+    assert margin == pytest.approx((180.0 + phase + 180.0) % 360.0 - 180.0, abs=0.5)
+    assert margin < 180.0
+
+
+def test_window_mean_drops_a_repeated_breakpoint():
+    time = np.array([0.0, 1.0, 2.0, 2.0, 3.0, 4.0])
+    signal = np.array([1.0, 1.0, 1.0, 1.0, 3.0, 3.0])
+    assert measure.window_mean(time, signal, [(0.0, 4.0)]) == pytest.approx(7.0 / 4.0)
+    assert measure.window_mean(time, signal, [(2.0, 4.0)]) == pytest.approx(2.5)
+    with pytest.raises(ValueError):
+        measure.window_mean(np.array([0.0, 2.0, 1.0, 3.0]), np.ones(4), [(0.0, 3.0)])

@@ -196,7 +196,7 @@ def test_stimulus_windows():
     stimulus = trim.Stimulus()
     assert stimulus.swing == 20.0
     with pytest.raises(ValueError):
-        trim.Stimulus(high=((24.0, 30.0),))
+        trim.Stimulus(high=((40.0, 50.0),))
 
 
 # ============================================================================

@@ -96,9 +96,25 @@ def read_wrdata(path, columns, complex_values=False):
 # transient
 # ============================================================================
 
+def _transient(time, signal):
+    """A transient record with repeated time points dropped.
+
+    ngspice can write one time point twice at a breakpoint. The later sample of
+    each such pair is kept, and a time that goes backwards is still refused.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim == 1 and signal.shape == time.shape and time.size > 1:
+        steps = np.diff(time)
+        if np.all(steps >= 0):
+            keep = np.append(steps > 0, True)
+            time, signal = time[keep], signal[keep]
+    return _paired(time, signal, "time", "signal")
+
+
 def window_mean(time, signal, windows):
     """Time-weighted mean over the union of windows [(start, stop), ...]."""
-    time, signal = _paired(time, signal, "time", "signal")
+    time, signal = _transient(time, signal)
     if len(windows) == 0:
         raise ValueError("no windows given")
 
@@ -137,7 +153,7 @@ def settling_time(time, value, target, band):
     band and the next one. Returns math.inf when the last sample is outside
     and 0 when every sample is inside.
     """
-    time, value = _paired(time, value, "time", "value")
+    time, value = _transient(time, value)
     if not (math.isfinite(target) and math.isfinite(band)) or band <= 0:
         raise ValueError("target must be finite and band positive")
 
@@ -213,7 +229,11 @@ def phase_margin(freq, loop):
     index = falls[0]
     crossover, fraction = _log_crossing(freq, level, index, 0.0)
     crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
-    return float(crossover), float(180.0 + crossing_phase)
+    # The phase is unwrapped to follow the curve, but the margin is the angle to -1 on the
+    # Nyquist plot, so a phase that has run up past +180 degrees is read as the same point
+    # below -180 degrees.
+    margin = (180.0 + crossing_phase + 180.0) % 360.0 - 180.0
+    return float(crossover), float(margin)
 
 
 def bandwidth(freq, gain):

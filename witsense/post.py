@@ -26,8 +26,136 @@ def function(folder):
     return {"sensitivity": trim.Stimulus().sensitivity(time * 1e9, output * 1e3)}
 
 
+# ---------------------------------------------------------------- small-signal helpers
+def _kcoup():
+    return float(os.environ.get("SIGNOFF_KCOUP", "0.67"))
+
+
+def _mutual_nh():
+    """M in nH, which is also mV of spiral voltage per mA/ns."""
+    return _kcoup() * np.sqrt(0.5 * 14.4)
+
+
+def _per_didt(freq, output):
+    """Output per strap di/dt in mV per mA/ns, from an AC run with 1 A in the strap."""
+    return output / (2j * np.pi * freq) * 1e9
+
+
+# ---------------------------------------------------------------- ac
+def ac(folder):
+    freq, output = measure.read_wrdata(folder / "ac.txt", 1, complex_values=True)
+    response = _per_didt(freq, output)
+    return {"bandwidth_mhz": measure.bandwidth(freq, response) / 1e6,
+            "sensitivity_ac": abs(response[0])}
+
+
+# ---------------------------------------------------------------- rejection
+def _band(freq, band):
+    chosen = (freq >= band[0] * 0.999) & (freq <= band[1] * 1.001)
+    if not chosen.any():
+        raise ValueError(f"no frequency in {band[0]:g} to {band[1]:g} Hz")
+    return chosen
+
+
+def _same_axis(freq, other):
+    if freq.shape != other.shape or not np.allclose(freq, other):
+        raise ValueError("the two AC runs have different frequencies")
+
+
+def cmrr(folder):
+    """Common mode against differential mode at the spiral terminals, worst up to 100 MHz.
+
+    A common-mode voltage v gives the output of a spiral voltage v/CMRR, which is the
+    di/dt of v/(CMRR M), so the ratio is the same when read as equivalent di/dt.
+    """
+    freq, differential = measure.read_wrdata(folder / "differential.txt", 1, complex_values=True)
+    other, common = measure.read_wrdata(folder / "common.txt", 1, complex_values=True)
+    _same_axis(freq, other)
+    chosen = _band(freq, (1e5, 1e8))
+    return {"rejection_db": float(np.min(20 * np.log10(np.abs(differential[chosen]) / np.abs(common[chosen]))))}
+
+
+def psrr(folder):
+    """1 V of supply ripple against the spiral voltage of the di/dt it mimics, at 10 MHz."""
+    freq, didt = measure.read_wrdata(folder / "didt.txt", 1, complex_values=True)
+    other, supply = measure.read_wrdata(folder / "supply.txt", 1, complex_values=True)
+    _same_axis(freq, other)
+    chosen = _band(freq, (1e7, 1e7))
+    equivalent = np.abs(supply[chosen]) * 1e3 / np.abs(_per_didt(freq, didt)[chosen])    # mA/ns per V
+    spiral_volts = equivalent * _mutual_nh() * 1e-3
+    return {"rejection_db": float(np.min(20 * np.log10(1.0 / spiral_volts)))}
+
+
+# ---------------------------------------------------------------- linearity
+def linearity(folder):
+    source, output = measure.read_wrdata(folder / "linearity.txt", 1)
+    centre = np.interp(0.0, source, output)
+    inside = np.abs(output - centre) <= 0.300
+    if inside.sum() < 5:
+        raise ValueError("fewer than 5 sweep points inside +-300 mV of output")
+    return {"deviation_pct": measure.fit_deviation_pct(source[inside], output[inside], 0.300)}
+
+
+# ---------------------------------------------------------------- noise
+def noise(folder):
+    freq, density = measure.read_wrdata(folder / "noise.txt", 1)
+    didt = 2 * np.pi * freq * density / 1e6
+    return {"input_noise_ma_per_ns": measure.integrated_noise(freq, didt, 1e6, 1e8)}
+
+
+# ---------------------------------------------------------------- start-up
+STARTUP_RUNS = ("ramp", "late_iref", "high", "low")
+STARTUP_WINDOW = 0.100    # V from avdd/2 where the output common mode must end
+STARTUP_BAND = 0.010      # V about its final value
+
+
+def startup(folder):
+    figures = {}
+    for run in STARTUP_RUNS:
+        time, common, supply = measure.read_wrdata(folder / f"startup_{run}.txt", 2)
+        final = common[-1]
+        if abs(final - supply[-1] / 2) > STARTUP_WINDOW:
+            settle = float("inf")
+        else:
+            settle = measure.settling_time(time, common, final, STARTUP_BAND)
+        figures[f"settle_us_{run}"] = settle * 1e6
+        figures[f"final_common_mode_{run}"] = final
+    figures["settle_us"] = max(figures[f"settle_us_{run}"] for run in STARTUP_RUNS)
+    return figures
+
+
+# ---------------------------------------------------------------- loop gain
+def _loop(folder, stem, code):
+    freq, vx, vy = measure.read_wrdata(folder / f"{stem}_v{code}.txt", 2, complex_values=True)
+    other, ix, iy = measure.read_wrdata(folder / f"{stem}_i{code}.txt", 2, complex_values=True)
+    if not np.allclose(freq, other):
+        raise ValueError(f"the voltage and current runs of code {code} have different frequencies")
+    # iy is the current from the injection node into the returning side.
+    loop = measure.loop_gain(-vy / vx, iy / ix)
+    return measure.phase_margin(freq, loop)
+
+
+def loop_gain_figures(folder, stem, codes):
+    figures, margins = {}, []
+    for code in codes:
+        crossover, margin = _loop(folder, stem, code)
+        figures[f"crossover_mhz_code{code}"] = crossover / 1e6
+        figures[f"phase_margin_deg_code{code}"] = margin
+        margins.append(margin)
+    figures["phase_margin_deg"] = min(margins)
+    return figures
+
+
 BENCHES = {
     "function": function,
+    "loop_dm": lambda folder: loop_gain_figures(folder, "loop", (0, 31)),
+    "loop_cm": lambda folder: loop_gain_figures(folder, "cmloop", (0, 31)),
+    "ac": ac,
+    "cmrr": cmrr,
+    "psrr": psrr,
+    "linearity": linearity,
+    "noise": noise,
+    "startup": startup,
 }
 
 

@@ -19,7 +19,7 @@ voff       0     outn  dc {offset_mv*1e-3}
 
 .control
 set num_threads=1
-tran 0.1n 50n
+tran 0.1n 90n
 wrdata wave.txt v(outp,outn)
 .endc
 .end

@@ -1,0 +1,53 @@
+Witsense cmrr: common-mode against differential voltage at the spiral terminals
+
+* ============================================================================
+* cmrr.sp  --  spiral common-mode rejection to 100 MHz
+* ============================================================================
+
+.include harness.spice
+.include ../circuit/witsense.spice
+
+.param vdd=1.2 vdig=1.2 kcoup=0.67 gain_code=15 offset_code=31 dm_ac=1 cm_ac=0
+
+* ---------------------------------------------------------------- supplies and reference
+vavdd      avdd      0          {vdd}
+vvdig      vdig      0          {vdig}
+xiref      iref      avdd       0          witsense_iref
+
+* ---------------------------------------------------------------- trim pins
+xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
+
+* ---------------------------------------------------------------- spiral terminals
+* Each terminal is driven through half the spiral resistance. The 1 F capacitor opens
+* the drive at DC, so the macro sets its own input common mode.
+vcm        cm_source 0          dc 0 ac {cm_ac}
+ccm        cm_source centre     1
+vdm_p      drive_p   centre     dc 0 ac {dm_ac/2}
+vdm_n      drive_n   centre     dc 0 ac {-dm_ac/2}
+rspiral_p  drive_p   inp        10
+rspiral_n  drive_n   inn        10
+
+* ---------------------------------------------------------------- macro and loads
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+cload_p    outp      0          300f
+cload_n    outn      0          300f
+
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+op
+ac dec 20 1e5 1e8
+let vd = v(outp) - v(outn)
+wrdata differential.txt vd
+alterparam dm_ac=0
+alterparam cm_ac=1
+reset
+ac dec 20 1e5 1e8
+let vd = v(outp) - v(outn)
+wrdata common.txt vd
+.endc
+
+.end

@@ -1,0 +1,44 @@
+Witsense noise: input-referred di/dt noise from .noise
+
+* ============================================================================
+* noise.sp  --  integrated input noise, 1 to 100 MHz
+* ============================================================================
+
+.include harness.spice
+.include ../circuit/witsense.spice
+
+.param vdd=1.2 vdig=1.2 kcoup=0.55 gain_code=15 offset_code=31
+
+* ---------------------------------------------------------------- supplies and reference
+vavdd      avdd      0          {vdd}
+vvdig      vdig      0          {vdig}
+xiref      iref      avdd       0          witsense_iref
+
+* ---------------------------------------------------------------- trim pins
+xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
+
+* ---------------------------------------------------------------- strap and spiral
+* K 0.55 is the weakest coupling, where the noise referred to di/dt is largest.
+vdidt      didt      0          0
+xload      load      0          didt       witsense_load
+iac        load      0          dc 0 ac 1
+xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
+
+* ---------------------------------------------------------------- macro and loads
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+cload_p    outp      0          300f
+cload_n    outn      0          300f
+
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
+.options method=gear reltol=1e-4
+
+* The input noise is referred to the strap current source, in A/sqrt(Hz).
+.control
+set num_threads=1
+op
+noise v(outp,outn) iac dec 20 1e6 1e8
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+
+.end

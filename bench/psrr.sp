@@ -1,0 +1,49 @@
+Witsense psrr: analog supply ripple against di/dt
+
+* ============================================================================
+* psrr.sp  --  analog-supply rejection at 10 MHz
+* ============================================================================
+
+.include harness.spice
+.include ../circuit/witsense.spice
+
+.param vdd=1.2 vdig=1.2 kcoup=0.67 gain_code=15 offset_code=31 didt_ac=1 supply_ac=0
+
+* ---------------------------------------------------------------- supplies and reference
+vavdd      avdd      0          {vdd} ac {supply_ac}
+vvdig      vdig      0          {vdig}
+xiref      iref      avdd       0          witsense_iref
+
+* ---------------------------------------------------------------- trim pins
+xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
+
+* ---------------------------------------------------------------- strap and spiral
+vdidt      didt      0          0
+xload      load      0          didt       witsense_load
+iac        load      0          dc 0 ac {didt_ac}
+xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
+
+* ---------------------------------------------------------------- macro and loads
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+cload_p    outp      0          300f
+cload_n    outn      0          300f
+
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+op
+ac dec 20 1e6 1e8
+let vd = v(outp) - v(outn)
+wrdata didt.txt vd
+alterparam didt_ac=0
+alterparam supply_ac=1
+reset
+ac dec 20 1e6 1e8
+let vd = v(outp) - v(outn)
+wrdata supply.txt vd
+.endc
+
+.end

@@ -1,0 +1,67 @@
+.. ============================================================================
+.. failures.rst  --  design failures met and their fixes
+.. ============================================================================
+
+Design failures
+===============
+
+Each entry gives what was seen, its cause and the fix. All were met on the
+schematic at the typical corner unless stated.
+
+1. Common-mode loop oscillation and latch
+-----------------------------------------
+
+The first cut oscillated in common mode between the latched state (both outputs
+near avdd, input pair cut off) and a low state, with a period near 100 ns.
+The folding sinks carried 30 % more than designed because their fingers were
+9 um wide against 2 um in the reference, and the narrow-width shift of the
+threshold does not scale. The CMFB split had to leave its range, so the loop
+ran open. Every current source now uses the finger width of its master (2 um
+NMOS, 3 um PMOS).
+
+2. Output common mode 140 mV low
+--------------------------------
+
+With equal fingers the loop settled, but at 0.46 V instead of 0.60 V. The NMOS
+sources at L 1 um have an Early voltage near 2 V, so the sinks at 0.22 V of
+drain voltage ran 7 % below the reference diode at 0.36 V while the PMOS copies
+ran up to 13 % high. The CMFB must absorb the whole mismatch, and its
+transconductance (about 0.2 mS referred to the output) turns 23 uA into 0.14 V.
+The masters now sit under low-voltage cascodes at the copies' drain voltage, and
+the fixed part of the folding sink was resized to leave the split mid-range.
+The residual is 20 to 60 mV over the corners, above the 20 mV of the design
+review, and stays open.
+
+3. Reference divider pulled down by gate current
+------------------------------------------------
+
+An error-amplifier pair widened to 120 um drew enough gate tunnelling current
+to pull the 12 kOhm reference node down by 33 mV. The pair was returned to 30 um.
+
+4. Reference and sense dividers at different voltages
+-----------------------------------------------------
+
+A 7:2 divider from avdd does not match the sense divider, because rppd's
+resistance depends on its voltage to the substrate. The reference is now a
+replica of the sense divider hung from an avdd/2 midpoint.
+
+5. Cascode bias leaving the top PMOS in triode
+-----------------------------------------------
+
+The first PMOS cascode bias left 0.16 V across the top current sources against
+a 0.17 V saturation voltage. The bias diode was made longer and narrower.
+
+6. Gain code not changed between loop-gain runs
+------------------------------------------------
+
+``alterparam`` followed by ``reset`` did not change a parameter passed to a
+subcircuit instance, so both codes of the first loop_dm run were code 0. The
+bench now sets the gain pins from one level source changed with ``alter``.
+
+7. Common-mode loop broken at the wrong place
+---------------------------------------------
+
+Double injection at the CMFB split sinks read the loop as positive, because a
+second common-mode loop (outputs, strings, input common mode, tail) closes on
+the folding side of that break. The core now brings the CMFB sense inputs out on
+their own ports, and loop_cm breaks every common-mode path at the outputs.
