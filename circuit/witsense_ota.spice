@@ -13,8 +13,8 @@ xp_in_n  fold_n    sum_n     tail      tail   sg13_lv_pmos  w=80u    l=0.2u  ng=
 
 * ---------------------------------------------------------------- folding sinks
 * About four fifths of each sink is fixed here. The CMFB split carries the rest.
-xn_fold_p fold_p    vbn       avss      avss   sg13_lv_nmos  w=56u    l=1u    ng=28  as=11.24p ad=10.64p ps=71.24u pd=66.64u   ; 140 uA at 2.5 uA/um, gm/ID 14 for vdsat near 0.15 V
-xn_fold_n fold_n    vbn       avss      avss   sg13_lv_nmos  w=56u    l=1u    ng=28  as=11.24p ad=10.64p ps=71.24u pd=66.64u
+xn_fold_p fold_p    vbn       avss      avss   sg13_lv_nmos  w=58u    l=1u    ng=29  as=11.32p ad=11.32p ps=71.32u pd=71.32u   ; 145 uA, gm/ID 14; sized so the split runs near its 45 uA at balance
+xn_fold_n fold_n    vbn       avss      avss   sg13_lv_nmos  w=58u    l=1u    ng=29  as=11.32p ad=11.32p ps=71.32u pd=71.32u
 
 * ---------------------------------------------------------------- cascodes and loads
 xn_cas_p stage_p   vbncas    fold_p    avss   sg13_lv_nmos  w=14u    l=0.3u  ng=2   as=4.76p ad=2.66p ps=29.36u pd=14.76u   ; 80 uA, gm/ID 14, gm 1.1 mS keeps the folding pole near 1.5 GHz

@@ -65,3 +65,42 @@ Double injection at the CMFB split sinks read the loop as positive, because a
 second common-mode loop (outputs, strings, input common mode, tail) closes on
 the folding side of that break. The core now brings the CMFB sense inputs out on
 their own ports, and loop_cm breaks every common-mode path at the outputs.
+
+8. Bias masters with a zero-current state
+-----------------------------------------
+
+At slow_cold every start-up run ended with both outputs at avss. The low-voltage
+cascodes of the bias masters take vbncas as their gate, and vbncas is fed from the
+PMOS master that those cascodes enable, so the state with no current anywhere held.
+A long PMOS that is always on now trickles about 0.1 uA into the vbncas diode.
+
+9. Common-mode loop coupled through the PMOS bias line
+------------------------------------------------------
+
+After the fixes above the common-mode loop kept about 20 degrees of margin and rang
+near 40 MHz after a 20 uA kick on both outputs. Its phase rose above the dominant
+pole, which an ideal CMFB did not change but ideal bias voltages removed. Forcing
+each bias line alone showed vbp as the cause: the drains of the second-stage loads
+swing with the output common mode and moved every PMOS source of the first stage
+through the shared line. The second-stage loads now have a master of their own
+(vbpo), which brought the margin to 46 degrees.
+
+10. Sense capacitors in the wrong ratio
+---------------------------------------
+
+The capacitor on the sense node was sized against one averaging capacitor instead
+of the two in parallel, so above 30 MHz the sense ratio fell from 0.44 toward 0.29
+with a phase lag. It is now 125 fF against two of 50 fF. With shorter CMFB diode and
+split devices (L 0.5 um), which move the pole of the mirror node near 400 MHz, and a
+0.8 kOhm nulling resistor, both loops hold 58 degrees or more at every corner.
+
+11. Output common mode off avdd/2
+---------------------------------
+
+The CMFB turns any mismatch between the folding sinks and the pair plus cascode
+currents into a common-mode error through a transconductance near 0.15 mS. The
+tail's source-drain voltage and the split mirror's drain voltages differ from their
+masters' by corner, so the error moves by about 50 mV across the corners. The fixed
+part of the sink was set to 29 fingers, which centres the error (tt -16 mV, slow
++17 mV, slow_cold -9 mV, fast -44 mV). A larger CMFB transconductance or cascoded
+split devices are needed for the 20 mV of the design review. This stays open.

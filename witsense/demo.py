@@ -49,7 +49,10 @@ def main(argv=None):
     time, output, charge = measure.read_wrdata(Path(options.folder) / "wave.txt", 2)
     sensitivity = trim.Stimulus().sensitivity(time * 1e9, output * 1e3)
     rail = (charge - charge[0]) * 1e6 * 1e3              # mA, as the load subcircuit integrates di/dt
-    rebuilt = reconstruct(time, output - np.interp(9e-9, time, output))
+    # The rail is quiet until 10 ns, so the output there is the untrimmed offset.
+    quiet = time < 9e-9
+    baseline = np.interp(9e-9, time, output)
+    rebuilt = reconstruct(time, np.where(quiet, baseline, output) - baseline)
     print(f"sensitivity = {sensitivity:.6g}")
     print(f"rail_error_ma = {np.max(np.abs(rebuilt - rail)):.6g}")
 

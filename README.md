@@ -1,0 +1,119 @@
+# Witsense
+
+Witsense is a hard macro for IHP SG13G2 that turns the di/dt of a digital supply
+strap into a differential voltage of 8.0 mV per mA/ns. A top-metal strap over a
+spiral forms a mutual inductor (L1 0.50 nH, L2 14.4 nH, K 0.67, M 1.80 nH), so the
+spiral carries M·dI/dt. The spiral floats across the inputs of a fully differential
+inverting amplifier, which rejects the rail bounce that the spiral picks up as common
+mode. Gain and offset are trimmed by pins, and a production-trim procedure sets them.
+
+## 1. Block diagram
+
+The figure shows the signal path. The inductor is a lumped model outside the macro
+(bench/harness.spice), shared by every testbench.
+
+```
+ vdig -- package -- strap L1 ------------- digital load i(t)
+                      |  K
+          inp ------ spiral L2, R2 ------ inn
+           |                               |
+      [ Rin + tapped string ]     [ Rin + tapped string ]   witsense_fbnet
+           +-- 32 tap switches --+ +-- 32 tap switches --+
+                                 | |
+  iref -- witsense_bias ----- witsense_core ------- outp, outn
+                              (OTA + CMFB)
+  witsense_offset_dac ------- folding nodes
+  gain_code[4:0], offset_code[5:0] -- witsense_trim (sg13g2 cells)
+```
+
+Each block is one SPICE subcircuit under circuit/. The top level
+(circuit/witsense.spice) only connects them.
+
+| Cell | Contents |
+|---|---|
+| witsense_bias | cascoded mirrors from the 10 uA iref, cascode biases, a separate master for the output stage, and the input-pair replica that sets the DAC unit current |
+| witsense_core | PMOS-input folded cascode with NMOS second stages and Miller compensation (witsense_ota), and the CMFB with its start-up branch (witsense_cmfb) |
+| witsense_fbnet | input resistors, two logarithmic 32-tap strings, tap switches, input common-mode resistors and lead capacitors, all from one rppd unit |
+| witsense_offset_dac | 6-bit steered PMOS current DAC into the folding nodes |
+| witsense_trim | 5-to-32 one-hot decoder and DAC bit drivers, synthesised from rtl/witsense_trim.sv onto the kit's standard cells |
+
+## 2. Ports
+
+The macro has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| avdd, avss | supply | analog supply, 1.08 to 1.32 V |
+| iref | input | 10 uA reference current, sunk by the macro |
+| inp, inn | analog input | spiral terminals, biased inside near 0.2 V |
+| outp, outn | analog output | differential output, common mode near avdd/2 |
+| gain_code[4:0] | digital input | gain 3.5 at code 0 to 5.8 at code 31, logarithmic |
+| offset_code[5:0] | digital input | offset trim, offset binary |
+
+## 3. Results
+
+The table gives every row of the specification from one `signoff run
+signoff/witsense.toml` on the schematic netlists (no block is drawn yet) at tt,
+slow, slow_cold and fast, with 20 fixed-seed mismatch samples where the row asks for
+them. Sensitivity and bandwidth are to be judged on the extracted core, which does
+not exist yet.
+
+| Row | Limit | Worst (schematic) | Where |
+|---|---|---|---|
+| Sensitivity after trim, K 0.55 to 0.80 | 7.76 to 8.24 mV per mA/ns | 7.870 (range 7.870 to 8.111) | slow, K 0.55 |
+| Bandwidth at code 31, 300 fF loads | at least 100 MHz | 139 MHz | slow |
+| Differential phase margin, codes 0 and 31 | at least 55 deg | 57.9 deg | fast |
+| Common-mode phase margin, codes 0 and 31 | at least 50 deg | 57.1 deg | fast |
+| Linearity over +-300 mV, 1.08 V, -20 C | at most 1 % | 0.0019 % | fast |
+| Spiral common-mode rejection to 100 MHz | at least 36 dB | 44.6 dB | tt, sample 12 |
+| Output offset after trim, supply and temperature | at most 8 mV | 3.71 mV | tt, sample 5 |
+| Power | at most 4.0 mW | 1.39 mW | tt |
+| Untrimmed sensitivity, code 15 | 7.6 to 8.4 (tt), 7.2 to 8.8 | 7.971 at tt, 7.925 to 8.005 | all corners |
+| Start-up settling | at most 10 us | 4.42 us | slow_cold |
+| Input noise 1 to 100 MHz (stretch, .noise estimate) | at most 0.05 mA/ns rms | 0.120, missed | slow |
+| Supply rejection at 10 MHz (stretch) | at least 46 dB | 40.3 dB, missed | tt, sample 4 |
+
+The model, the logic bench and the logic flow are not built yet, so their rows
+stand in signoff/pending with every other open item. The run ends in SIGNOFF OPEN.
+
+![Function bench at tt](doc/function_tt.png)
+
+The plot above is the whole-circuit function bench at tt on the schematic (made by
+`make demo`). The lower trace rebuilds the strap current by integrating the output at
+8.0 mV per mA/ns.
+
+## 4. Use
+
+The main job runs the whole circuit (every analog block as transistors and the
+decoder as kit cells) through a square di/dt of +-10 mA/ns at tt, prints the
+sensitivity and writes doc/function_tt.png:
+
+    make demo
+
+The tests build the decoder netlist and the gm/ID tables and run the project's own
+tests (measurements, trim procedure, netlist writers and a few ngspice runs):
+
+    make test
+
+## 5. Sign-off
+
+The project needs `signoff`, the sign-off command installed on the development and
+CI machines. `make signoff` (or `signoff run signoff/witsense.toml`) runs every
+testbench at every corner and holds each figure to the locked limits in
+signoff/witsense.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
+off. CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on each
+configuration in signoff/, and prints signoff/pending.
+
+## 6. Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | review findings on the plan, the run that covers each, and its status |
+| doc/failures.rst | design failures met and their fixes |
+| doc/cpu_time.rst | CPU time of every bench in one whole sign-off run |
+
+## 7. Python packages
+
+The project uses numpy, matplotlib and pytest from PyPI, and the tools of the chip
+machine image (ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under
+$PDK_ROOT).
