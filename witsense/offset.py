@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -35,13 +34,7 @@ class OffsetBench:
         header = folder / "header.spice"
         header.write_text(trim.trim_header(self.header, temp=temp, vdd=vdd))
         params = {"gain_code": gain, "offset_code": offset, "vdd": f"{vdd:g}", "vdig": f"{vdd:g}"}
-        (folder / "deck.sp").write_text(trim.build_deck(self.template, header, self.netlist, params))
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        if done.returncode != 0 or trim._FAILURE.search(log):
-            raise trim.SpiceError(f"ngspice failed, see {folder}/run.log")
-        time, output = measure.read_wrdata(folder / "wave.txt", 1)
+        time, output = trim.run_deck(folder, trim.build_deck(self.template, header, self.netlist, params))
         return measure.window_mean(time * 1e9, output * 1e3, WINDOW_NS)
 
 

@@ -288,6 +288,24 @@ def build_deck(template, header, netlist, params):
     return "\n".join(deck) + "\n"
 
 
+def run_deck(folder, deck):
+    """Run one deck in its folder; return the time and output of its wave.txt."""
+    folder = Path(folder)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode}, see {folder}/run.log")
+    failure = _FAILURE.search(log)
+    if failure:
+        raise SpiceError(f"ngspice reported '{failure[0].strip()}', see {folder}/run.log")
+    wave = folder / "wave.txt"
+    if not wave.is_file():
+        raise SpiceError(f"ngspice wrote no wave.txt, see {folder}/run.log")
+    return measure.read_wrdata(wave, 1)
+
+
 class SpiceBench:
     """simulate() for production_trim, one ngspice run folder per call."""
 
@@ -321,21 +339,7 @@ class SpiceBench:
         supply = TRIM_VDD if at == "trim" else header_conditions(self.header)[1]
         params = {"gain_code": gain, "offset_code": offset, "kcoup": f"{self.kcoup:g}",
                   "didt_on": 1 if kind == "gain" else 0, "vdd": f"{supply:g}", "vdig": f"{supply:g}"}
-        (folder / "deck.sp").write_text(build_deck(self.template, header, self.netlist, params))
-
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / "run.log").write_text(log)
-        if done.returncode != 0:
-            raise SpiceError(f"ngspice exited with {done.returncode}, see {folder}/run.log")
-        failure = _FAILURE.search(log)
-        if failure:
-            raise SpiceError(f"ngspice reported '{failure[0].strip()}', see {folder}/run.log")
-        wave = folder / "wave.txt"
-        if not wave.is_file():
-            raise SpiceError(f"ngspice wrote no wave.txt, see {folder}/run.log")
-
-        time, output = measure.read_wrdata(wave, 1)
+        time, output = run_deck(folder, build_deck(self.template, header, self.netlist, params))
         time_ns, output_mv = time * 1e9, output * 1e3
         if kind == "offset":
             return self.stimulus.offset(time_ns, output_mv)
