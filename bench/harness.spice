@@ -43,19 +43,20 @@ csrc       iref      avss       1p
 .ends witsense_iref
 
 * ---------------------------------------------------------------- trim code drivers
-* Each pin is driven through 1 kOhm, rising 100 ps wide after 1 ns.
+* Each pin is driven through 1 kOhm from a static level, as in use, so operating
+* points and AC runs see the code too.
 .subckt witsense_codes g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 avss gain_code=15 offset_code=31 level=1.2
-vg0 sg0 avss pwl(0 0 1n 0 1.1n {level*codebit(gain_code, 0)})
-vg1 sg1 avss pwl(0 0 1n 0 1.1n {level*codebit(gain_code, 1)})
-vg2 sg2 avss pwl(0 0 1n 0 1.1n {level*codebit(gain_code, 2)})
-vg3 sg3 avss pwl(0 0 1n 0 1.1n {level*codebit(gain_code, 3)})
-vg4 sg4 avss pwl(0 0 1n 0 1.1n {level*codebit(gain_code, 4)})
-vo0 so0 avss pwl(0 0 1n 0 1.1n {level*codebit(offset_code, 0)})
-vo1 so1 avss pwl(0 0 1n 0 1.1n {level*codebit(offset_code, 1)})
-vo2 so2 avss pwl(0 0 1n 0 1.1n {level*codebit(offset_code, 2)})
-vo3 so3 avss pwl(0 0 1n 0 1.1n {level*codebit(offset_code, 3)})
-vo4 so4 avss pwl(0 0 1n 0 1.1n {level*codebit(offset_code, 4)})
-vo5 so5 avss pwl(0 0 1n 0 1.1n {level*codebit(offset_code, 5)})
+vg0 sg0 avss dc {level*codebit(gain_code, 0)}
+vg1 sg1 avss dc {level*codebit(gain_code, 1)}
+vg2 sg2 avss dc {level*codebit(gain_code, 2)}
+vg3 sg3 avss dc {level*codebit(gain_code, 3)}
+vg4 sg4 avss dc {level*codebit(gain_code, 4)}
+vo0 so0 avss dc {level*codebit(offset_code, 0)}
+vo1 so1 avss dc {level*codebit(offset_code, 1)}
+vo2 so2 avss dc {level*codebit(offset_code, 2)}
+vo3 so3 avss dc {level*codebit(offset_code, 3)}
+vo4 so4 avss dc {level*codebit(offset_code, 4)}
+vo5 so5 avss dc {level*codebit(offset_code, 5)}
 rg0 sg0 g0 1k
 rg1 sg1 g1 1k
 rg2 sg2 g2 1k

@@ -19,7 +19,7 @@ item stands in signoff/pending.
 No.   Severity  Failing case                                  Fix                                          Test or run                      Status
 ===== ========= ============================================= ============================================ ================================ ==========================================
 DR-1  blocking  A PMOS-pair CMFB at a 0.30 V sense node       NMOS diode loads mirrored into a split of    loop_cm and startup at every     The loop holds. Output common mode
-                cannot drive split PMOS sources, so the       the folding sinks, loop sign negative        corner. No bench yet checks the  ends 9 to 44 mV from avdd/2 (fast is
+                cannot drive split PMOS sources, so the       the folding sinks, loop sign negative        corner. No bench yet checks the  ends 10 to 56 mV from avdd/2 (fast is
                 outputs rail.                                 through the sense side.                       vdsat margins or the ff 1.32 V   worst), above the 20 mV asked. Open.
                                                                                                            100 C crossing.
 DR-2  blocking  With both outputs at avdd the strings lift    Start-up branch that lifts the second-stage  startup: ramp, iref after avdd,  Met at every corner. The bench also
@@ -35,7 +35,7 @@ DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from 
                 drifts 21 % against 1/gm over temperature.    pair unbalanced by iref times rppd.          27 C, checks at -20 and 100 C    offset in the spiral is not built
                                                                                                            and both supplies.               yet.
 DR-6  serious   CM resistors at the string bottoms carry      CM resistors moved to inp and inn, gain law  fbnet over all 32 codes (own     Met: largest law error 0.27 %, largest
-                signal at every code but 31.                  with R2/2.                                   rows fbnet_law and fbnet_step).  step 1.68 %.
+                signal at every code but 31.                  with R2/2.                                   rows fbnet_law and fbnet_step).  step 1.68 % (slow_cold).
 DR-7  serious   The planned runs take over 35 minutes on      Trim in two transients, start-up with 2 ns   CPU time per bench from one      Recorded in the bench run times. The
                 2 cores.                                      steps.                                       whole run.                       whole run takes about 10 minutes on 8
                                                                                                                                             cores.
@@ -60,7 +60,7 @@ R-1   serious   Presets set before a supply ramp decay in     Runs with avdd and
                 nanoseconds, so both presets become one       both outputs held at avdd or at avss, then   run whose output common mode     within about 40 ns of their release.
                 ordinary ramp, and a record as long as the    released. A run fails unless its output      does not end within 100 mV of
                 limit can never exceed it.                    common mode ends within 100 mV of avdd/2.    avdd/2 reads as never settled.
-R-2   serious   K 0.55, 0.67 and 0.80 fall near whole codes,  The trim command applies the drift measured  trim at every corner and K.      Met: 7.87 to 8.11 mV per mA/ns with
+R-2   serious   K 0.55, 0.67 and 0.80 fall near whole codes,  The trim command applies the drift measured  trim at every corner and K.      Met: 7.88 to 8.10 mV per mA/ns with
                 so the sensitivity row sees little of the     from trim to corner to a half-code rounding                                   the half-code rounding applied.
                 half-code rounding error (K 0.61 would).      of either sign and reports the value
                                                               farthest from 8.0.

@@ -101,6 +101,18 @@ The CMFB turns any mismatch between the folding sinks and the pair plus cascode
 currents into a common-mode error through a transconductance near 0.15 mS. The
 tail's source-drain voltage and the split mirror's drain voltages differ from their
 masters' by corner, so the error moves by about 50 mV across the corners. The fixed
-part of the sink was set to 29 fingers, which centres the error (tt -16 mV, slow
-+17 mV, slow_cold -9 mV, fast -44 mV). A larger CMFB transconductance or cascoded
+part of the sink was set to centre the error (after the change of entry 12, 34
+fingers give tt -23 mV, slow +16 mV, slow_cold -10 mV, fast -56 mV). A larger CMFB transconductance or cascoded
 split devices are needed for the 20 mV of the design review. This stays open.
+
+12. Bandwidth below 100 MHz at the slow corner
+----------------------------------------------
+
+The trim-code drivers of the testbenches first rose 1 ns into each run, so every
+bench that works from the operating point alone (ac, cmrr, psrr, noise, linearity)
+ran at gain code 0. With the codes static from the start, as the pins are in use,
+the bandwidth at code 31 read 91 MHz at the slow corner. The tail went from 200 to
+250 uA (gm1 about 2.1 mS), the second stage from 300 to 450 uA (gm2 about 4.5 mS, for
+an output pole near 1.5 GHz) and the nulling resistor to 1.0 kOhm, which gives
+105 MHz at slow while the differential margin at code 0 and fast stays near 59
+degrees.

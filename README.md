@@ -60,18 +60,18 @@ not exist yet.
 
 | Row | Limit | Worst (schematic) | Where |
 |---|---|---|---|
-| Sensitivity after trim, K 0.55 to 0.80 | 7.76 to 8.24 mV per mA/ns | 7.870 (range 7.870 to 8.111) | slow, K 0.55 |
-| Bandwidth at code 31, 300 fF loads | at least 100 MHz | 139 MHz | slow |
-| Differential phase margin, codes 0 and 31 | at least 55 deg | 57.9 deg | fast |
-| Common-mode phase margin, codes 0 and 31 | at least 50 deg | 57.1 deg | fast |
-| Linearity over +-300 mV, 1.08 V, -20 C | at most 1 % | 0.0019 % | fast |
-| Spiral common-mode rejection to 100 MHz | at least 36 dB | 44.6 dB | tt, sample 12 |
-| Output offset after trim, supply and temperature | at most 8 mV | 3.71 mV | tt, sample 5 |
-| Power | at most 4.0 mW | 1.39 mW | tt |
-| Untrimmed sensitivity, code 15 | 7.6 to 8.4 (tt), 7.2 to 8.8 | 7.971 at tt, 7.925 to 8.005 | all corners |
-| Start-up settling | at most 10 us | 4.42 us | slow_cold |
-| Input noise 1 to 100 MHz (stretch, .noise estimate) | at most 0.05 mA/ns rms | 0.120, missed | slow |
-| Supply rejection at 10 MHz (stretch) | at least 46 dB | 40.3 dB, missed | tt, sample 4 |
+| Sensitivity after trim, K 0.55 to 0.80 | 7.76 to 8.24 mV per mA/ns | 7.879 (range 7.879 to 8.103) | slow, K 0.55 |
+| Bandwidth at code 31, 300 fF loads | at least 100 MHz | 105 MHz | slow |
+| Differential phase margin, codes 0 and 31 | at least 55 deg | 59.4 deg | fast |
+| Common-mode phase margin, codes 0 and 31 | at least 50 deg | 61.1 deg | fast |
+| Linearity over +-300 mV, 1.08 V, -20 C | at most 1 % | 0.0011 % | fast |
+| Spiral common-mode rejection to 100 MHz | at least 36 dB | 50.0 dB | tt, sample 12 |
+| Output offset after trim, supply and temperature | at most 8 mV | 3.95 mV | tt, sample 5 |
+| Power | at most 4.0 mW | 1.82 mW | tt |
+| Untrimmed sensitivity, code 15 | 7.6 to 8.4 (tt), 7.2 to 8.8 | 7.983 at tt, 7.941 to 8.012 | all corners |
+| Start-up settling | at most 10 us | 4.46 us | slow_cold |
+| Input noise 1 to 100 MHz (stretch, .noise estimate) | at most 0.05 mA/ns rms | 0.098, missed | slow |
+| Supply rejection at 10 MHz (stretch) | at least 46 dB | 51.7 dB | tt, sample 4 |
 
 The model, the logic bench and the logic flow are not built yet, so their rows
 stand in signoff/pending with every other open item. The run ends in SIGNOFF OPEN.
