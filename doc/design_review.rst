@@ -20,7 +20,7 @@ No.   Severity  Failing case                                  Fix               
 ===== ========= ============================================= ============================================ ================================ ==========================================
 DR-1  blocking  A PMOS-pair CMFB at a 0.30 V sense node       NMOS diode loads mirrored into a split of    loop_cm and startup at every     The loop holds. Output common mode
                 cannot drive split PMOS sources, so the       the folding sinks, loop sign negative        corner. No bench yet checks the  ends 10 to 56 mV from avdd/2 (fast is
-                outputs rail.                                 through the sense side.                       vdsat margins or the ff 1.32 V   worst), above the 20 mV asked. Open.
+                outputs rail.                                 through the sense side.                      vdsat margins or the ff 1.32 V  worst), above the 20 mV asked. Open.
                                                                                                            100 C crossing.
 DR-2  blocking  With both outputs at avdd the strings lift    Start-up branch that lifts the second-stage  startup: ramp, iref after avdd,  Met at every corner. The bench also
                 the input pair out of range and the sinks     gates while the sense node is 0.1 V above    and both outputs held at avdd    found a zero-current state of the
@@ -41,7 +41,7 @@ DR-7  serious   The planned runs take over 35 minutes on      Trim in two transi
                                                                                                                                             cores.
 DR-8  minor     The strings draw 60 to 80 uA from each        String current in the second-stage budget.   linearity at 1.08 V, -20 C;      Both met.
                 output stage.                                                                              power.
-DR-9  minor     Contact heads against long bodies move the    One rppd unit in series and parallel for the trim at the slow corner with K    Met.
+DR-9  minor     Contact heads against long bodies move the    One rppd unit in series and parallel for the trim at the slow corner with K   Met.
                 code 0 gain 0.6 to 1.2 % at 100 C.            whole network.                               0.80.
 DR-10 minor     The noise budget left out the strings.        OTA noise near 3.6 nV/sqrt(Hz), row at risk. noise at K 0.55, code 15.        Stretch row missed. Contributors are
                                                                                                                                             not printed yet.

@@ -52,7 +52,6 @@ def main(argv=None):
         f"{'Bench':<{width}}  Runs  CPU (min)  Max (min)",
         rule,
         *(f"{name:<{width}}  {count:>4}  {total:>9.1f}  {longest:>9.1f}" for name, count, total, longest in rows),
-        rule,
         f"{'Total':<{width}}  {sum(row[1] for row in rows):>4}  {sum(row[2] for row in rows):>9.1f}",
         rule,
         "",
