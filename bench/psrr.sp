@@ -1,4 +1,4 @@
-Witsense psrr: analog supply ripple against di/dt
+Witsense psrr: analog supply ripple against differential voltage at the spiral terminals
 
 * ============================================================================
 * psrr.sp  --  analog-supply rejection at 10 MHz
@@ -7,7 +7,7 @@ Witsense psrr: analog supply ripple against di/dt
 .include harness.spice
 .include ../circuit/witsense.spice
 
-.param vdd=1.2 vdig=1.2 kcoup=0.67 gain_code=15 offset_code=31 didt_ac=1 supply_ac=0
+.param vdd=1.2 vdig=1.2 gain_code=15 offset_code=31 dm_ac=1 supply_ac=0
 
 * ---------------------------------------------------------------- supplies and reference
 vavdd      avdd      0          {vdd} ac {supply_ac}
@@ -17,11 +17,14 @@ xiref      iref      avdd       0          witsense_iref
 * ---------------------------------------------------------------- trim pins
 xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
 
-* ---------------------------------------------------------------- strap and spiral
-vdidt      didt      0          0
-xload      load      0          didt       witsense_load
-iac        load      0          dc 0 ac {didt_ac}
-xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
+* ---------------------------------------------------------------- spiral terminals
+* Each terminal is driven through half the spiral resistance. The 1 F capacitor holds
+* the drive's centre at AC ground and lets the macro set its own input common mode.
+ccm        centre    0          1
+vdm_p      drive_p   centre     dc 0 ac {dm_ac/2}
+vdm_n      drive_n   centre     dc 0 ac {-dm_ac/2}
+rspiral_p  drive_p   inp        10
+rspiral_n  drive_n   inn        10
 
 * ---------------------------------------------------------------- macro and loads
 xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
@@ -37,8 +40,8 @@ save v(outp) v(outn)
 op
 ac dec 20 1e6 1e8
 let vd = v(outp) - v(outn)
-wrdata didt.txt vd
-alterparam didt_ac=0
+wrdata differential.txt vd
+alterparam dm_ac=0
 alterparam supply_ac=1
 reset
 ac dec 20 1e6 1e8

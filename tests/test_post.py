@@ -53,25 +53,22 @@ def test_cmrr_is_the_worst_frequency_up_to_100_mhz(tmp_path):
         assert post.cmrr(tmp_path)["rejection_db"] == pytest.approx(40.0, abs=0.01)
 
 
-def test_psrr_reads_the_spiral_voltage_of_the_equivalent_didt(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_KCOUP", "0.67")
+def test_psrr_takes_10_mhz_alone(tmp_path):
     freq = np.array([1e6, 1e7, 1e8])
-    didt = 2j * np.pi * freq * 8e-9                 # 8 mV per mA/ns from 1 A of strap current
-    mutual = 0.67 * math.sqrt(0.5 * 14.4)
-    # 1 V of ripple gives 8 mV of output, which is 1 mA/ns or M mV of spiral voltage.
-    supply = np.array([1.0, 8e-3, 1.0], dtype=complex)
-    write_complex(tmp_path / "didt.txt", freq, didt)
+    differential = np.full(3, 4.47, dtype=complex)
+    # 1 V of ripple gives 4.47 mV at 10 MHz, so 60 dB there, and far worse elsewhere.
+    supply = np.array([4.47, 4.47e-3, 4.47], dtype=complex)
+    write_complex(tmp_path / "differential.txt", freq, differential)
     write_complex(tmp_path / "supply.txt", freq, supply)
-    assert post.psrr(tmp_path)["rejection_db"] == pytest.approx(-20 * math.log10(mutual * 1e-3), abs=0.01)
+    assert post.psrr(tmp_path)["rejection_db"] == pytest.approx(60.0, abs=0.01)
 
 
 def test_rejection_refuses_different_frequencies(tmp_path):
     freq = np.logspace(6, 8, 11)
-    write_complex(tmp_path / "didt.txt", freq, np.ones(11, complex))
+    write_complex(tmp_path / "differential.txt", freq, np.ones(11, complex))
     write_complex(tmp_path / "supply.txt", freq * 1.1, np.ones(11, complex))
     with pytest.raises(ValueError):
         post.psrr(tmp_path)
-    write_complex(tmp_path / "differential.txt", freq, np.ones(11, complex))
     with pytest.raises(OSError):
         post.cmrr(tmp_path)
 

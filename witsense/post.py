@@ -27,15 +27,6 @@ def function(folder):
 
 
 # ---------------------------------------------------------------- small-signal helpers
-def _kcoup():
-    return float(os.environ.get("SIGNOFF_KCOUP", "0.67"))
-
-
-def _mutual_nh():
-    """M in nH, which is also mV of spiral voltage per mA/ns."""
-    return _kcoup() * np.sqrt(0.5 * 14.4)
-
-
 def _per_didt(freq, output):
     """Output per strap di/dt in mV per mA/ns, from an AC run with 1 A in the strap."""
     return output / (2j * np.pi * freq) * 1e9
@@ -62,28 +53,27 @@ def _same_axis(freq, other):
         raise ValueError("the two AC runs have different frequencies")
 
 
-def cmrr(folder):
-    """Common mode against differential mode at the spiral terminals, worst up to 100 MHz.
+def _rejection(folder, other, band):
+    """Worst ratio in dB of the differential gain to the gain from another input.
 
-    A common-mode voltage v gives the output of a spiral voltage v/CMRR, which is the
-    di/dt of v/(CMRR M), so the ratio is the same when read as equivalent di/dt.
+    A disturbance v gives the output of a spiral voltage v/ratio, which is the di/dt
+    of v/(ratio M), so the ratio is the same when read as equivalent di/dt.
     """
     freq, differential = measure.read_wrdata(folder / "differential.txt", 1, complex_values=True)
-    other, common = measure.read_wrdata(folder / "common.txt", 1, complex_values=True)
-    _same_axis(freq, other)
-    chosen = _band(freq, (1e5, 1e8))
-    return {"rejection_db": float(np.min(20 * np.log10(np.abs(differential[chosen]) / np.abs(common[chosen]))))}
+    same, disturbed = measure.read_wrdata(folder / f"{other}.txt", 1, complex_values=True)
+    _same_axis(freq, same)
+    chosen = _band(freq, band)
+    return float(np.min(20 * np.log10(np.abs(differential[chosen]) / np.abs(disturbed[chosen]))))
+
+
+def cmrr(folder):
+    """Common-mode voltage on the spiral, worst up to 100 MHz."""
+    return {"rejection_db": _rejection(folder, "common", (1e5, 1e8))}
 
 
 def psrr(folder):
-    """1 V of supply ripple against the spiral voltage of the di/dt it mimics, at 10 MHz."""
-    freq, didt = measure.read_wrdata(folder / "didt.txt", 1, complex_values=True)
-    other, supply = measure.read_wrdata(folder / "supply.txt", 1, complex_values=True)
-    _same_axis(freq, other)
-    chosen = _band(freq, (1e7, 1e7))
-    equivalent = np.abs(supply[chosen]) * 1e3 / np.abs(_per_didt(freq, didt)[chosen])    # mA/ns per V
-    spiral_volts = equivalent * _mutual_nh() * 1e-3
-    return {"rejection_db": float(np.min(20 * np.log10(1.0 / spiral_volts)))}
+    """Ripple on avdd, at 10 MHz."""
+    return {"rejection_db": _rejection(folder, "supply", (1e7, 1e7))}
 
 
 # ---------------------------------------------------------------- linearity
