@@ -71,7 +71,7 @@ not exist yet.
 | Untrimmed sensitivity, code 15 | 7.6 to 8.4 (tt), 7.2 to 8.8 | 7.983 at tt, 7.941 to 8.012 | all corners |
 | Start-up settling | at most 10 us | 4.46 us | slow_cold |
 | Input noise 1 to 100 MHz (stretch, .noise estimate) | at most 0.05 mA/ns rms | 0.098, missed | slow |
-| Supply rejection at 10 MHz (stretch) | at least 46 dB | 51.7 dB | tt, sample 4 |
+| Supply rejection at 10 MHz (stretch) | at least 46 dB | 51.9 dB | tt, sample 4 |
 
 The model, the logic bench and the logic flow are not built yet, so their rows
 stand in signoff/pending with every other open item. The run ends in SIGNOFF OPEN.
