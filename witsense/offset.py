@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from . import measure, trim
+from .spice import ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-20.0, 100.0)
 GAIN_CODES = (15, 31)

@@ -118,8 +118,7 @@ def startup(folder):
 def _loop(folder, stem, code):
     freq, vx, vy = measure.read_wrdata(folder / f"{stem}_v{code}.txt", 2, complex_values=True)
     other, ix, iy = measure.read_wrdata(folder / f"{stem}_i{code}.txt", 2, complex_values=True)
-    if not np.allclose(freq, other):
-        raise ValueError(f"the voltage and current runs of code {code} have different frequencies")
+    _same_axis(freq, other)
     # iy is the current from the injection node into the returning side.
     loop = measure.loop_gain(-vy / vx, iy / ix)
     return measure.phase_margin(freq, loop)
