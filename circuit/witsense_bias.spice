@@ -5,36 +5,39 @@
 .subckt witsense_bias iref vbp vbpo vbpcas vbncas vdac avdd avss
 
 * ---------------------------------------------------------------- reference mirror
-* Low-voltage cascodes hold every master at the drain voltage of its copies in the
-* core, so the NMOS and PMOS current budgets of the folding nodes agree.
-xn_refc  iref      vbncas    nref      avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u   ; cascode at the OTA cascode density
-xn_ref   nref      iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; 2.5 uA/um, gm/ID 14 at L 1, 2 um fingers as every NMOS source
-xn_pgenc vbp       vbncas    npgen     avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u
+* iref 0.36 V, vbp 0.71 V at tt. The NMOS master is a plain diode. Its copies sit
+* under cascodes whose gate comes from a stacked replica, so their drains stay near
+* the master's Vgs. The PMOS masters keep low-voltage cascodes at the OTA cascode
+* density, so they sit at the drain voltage of the first-stage loads.
+xn_ref   iref      iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; 2.5 uA/um, gm/ID 14 at L 1, 2 um fingers as every NMOS source
+xn_pgenc vbp       vbncas    npgen     avss   sg13_lv_nmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; twice the cascode density, 50 mV of room above vbp at slow_cold
 xn_pgen  npgen     iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; one iref copy into the PMOS master
-xp_refc  vbp       vbpcas    pref      avdd   sg13_lv_pmos  w=6u     l=0.3u  ng=1   as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; cascode at the OTA cascode density
+xp_refc  vbp       vbpcas    pref      avdd   sg13_lv_pmos  w=10.5u  l=0.5u  ng=1   as=3.57p ad=3.57p ps=21.68u pd=21.68u   ; OTA PMOS cascode density
 xp_ref   pref      vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; 1.67 uA/um, gm/ID 12 at L 0.5, 3 um fingers as every PMOS source
 
 * ---------------------------------------------------------------- output-stage master
 * The second-stage loads get a master of their own. Their drains swing with the output
 * common mode, and on the shared line that swing moved every PMOS source of the first
 * stage and left the common-mode loop with about 20 degrees of margin.
-xn_pgoc  vbpo      vbncas    npgo      avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u
+xn_pgoc  vbpo      vbncas    npgo      avss   sg13_lv_nmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xn_pgo   npgo      iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; iref copy
-xp_refoc vbpo      vbpcas    prefo     avdd   sg13_lv_pmos  w=6u     l=0.3u  ng=1   as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xp_refoc vbpo      vbpcas    prefo     avdd   sg13_lv_pmos  w=10.5u  l=0.5u  ng=1   as=3.57p ad=3.57p ps=21.68u pd=21.68u
 xp_refo  prefo     vbpo      avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; master of the second-stage loads
 
 * ---------------------------------------------------------------- cascode biases
-* Each cascode gate sits one source saturation voltage plus about 60 mV beyond the
-* cascode's own Vgs, from a diode run at several times the cascode's density.
-xn_pcasc vbpcas    vbncas    npcas     avss   sg13_lv_nmos  w=1.75u  l=0.3u  ng=1   as=0.595p ad=0.595p ps=4.18u pd=4.18u
-xn_pcas  npcas     iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; iref copy
-xp_pcas  vbpcas    vbpcas    avdd      avdd   sg13_lv_pmos  w=0.6u   l=0.6u  ng=1   as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; W/L 1, Vsg near Vsg(cascode) + 0.25 V
+* vbpcas 0.45 V, vbncas 0.68 V at tt. vbpcas comes from a strong-inversion diode,
+* which leaves the first-stage loads about 80 mV past saturation. vbncas is a sink
+* density diode under a cascode-type diode at half the cascode density, so the
+* folding nodes sit about 25 mV below Vgs of the vbn master.
+xn_pcas  vbpcas    iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; iref copy
+xp_pcas  vbpcas    vbpcas    avdd      avdd   sg13_lv_pmos  w=0.9u   l=0.6u  ng=1   as=0.306p ad=0.306p ps=2.48u pd=2.48u   ; W/L 1.5, Vsg near Vsg(cascode) + 0.3 V
 xp_ncas  vbncas    vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; iref copy
-xn_ncas  vbncas    vbncas    avss      avss   sg13_lv_nmos  w=0.35u  l=0.8u  ng=1   as=0.119p ad=0.119p ps=1.38u pd=1.38u   ; W/L 0.44, Vgs near Vgs(cascode) + 0.25 V
+xn_ncas  vbncas    vbncas    ncas_mid  avss   sg13_lv_nmos  w=12u    l=0.5u  ng=2   as=4.08p ad=2.28p ps=25.36u pd=12.76u   ; half the OTA cascode density, which lowers the folding nodes
+xn_ncasf ncas_mid  ncas_mid  avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; sink density, so the folding nodes sit at Vgs of the master
 
 * ---------------------------------------------------------------- start-up trickle
-* The cascoded masters have a state with no current: vbncas at avss blocks iref and
-* the PMOS master, which in turn leave vbncas unfed. A long PMOS that is always on
+* The bias has a state with no current: vbncas at avss blocks the copies that feed
+* the PMOS masters, which in turn leave vbncas unfed. A long PMOS that is always on
 * trickles about 0.1 uA into the vbncas diode, about 1 % of its normal current.
 xp_kick  vbncas    avss      avdd      avdd   sg13_lv_pmos  w=0.15u  l=20u   ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; always on, 0.05 to 0.2 uA over the corners
 
