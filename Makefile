@@ -2,31 +2,46 @@
 # Makefile  --  build, tests and sign-off of the Witsense macro
 # ============================================================================
 
-PYTHON  ?= python3
-CONFIG  := signoff/witsense.toml
+PYTHON   ?= python3
+CONFIG   := signoff/witsense.toml
+PACKAGES := numpy matplotlib pytest
 
 # ---------------------------------------------------------------- build
 .PHONY: all
 all: build/witsense_trim.spice build/gmid/nmos_l0.5.csv
 
-build/witsense_trim.spice: rtl/witsense_trim.sv witsense/trim_netlist.py
+build/witsense_trim.spice: rtl/witsense_trim.sv witsense/trim_netlist.py | deps
 	$(PYTHON) -m witsense.trim_netlist --out $@
 
-build/gmid/nmos_l0.5.csv: witsense/gmid.py witsense/spice.py
+build/gmid/nmos_l0.5.csv: witsense/gmid.py witsense/spice.py | deps
 	$(PYTHON) -m witsense.gmid
 
 circuit/witsense_fbnet.spice: witsense/fbnet_netlist.py
 	$(PYTHON) -m witsense.fbnet_netlist
 
+# ---------------------------------------------------------------- Python packages
+# pip runs only for a package that fails to import, so a machine that already has
+# them all is left as it is.
+.PHONY: deps
+deps:
+	@missing=""; \
+	for package in $(PACKAGES); do \
+		$(PYTHON) -c "import $$package" 2>/dev/null || missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+		echo "pip install$$missing"; \
+		$(PYTHON) -m pip install -q --disable-pip-version-check $$missing; \
+	fi
+
 # ---------------------------------------------------------------- main job
 # Whole-circuit di/dt transient at typical, with the reconstructed rail current.
 .PHONY: demo
-demo: all
+demo: deps all
 	$(PYTHON) -m witsense.demo --png doc/function_tt.png
 
 # ---------------------------------------------------------------- tests
 .PHONY: test
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
 # ---------------------------------------------------------------- sign-off

@@ -95,6 +95,9 @@ tests (measurements, trim procedure, netlist writers and a few ngspice runs):
 
     make test
 
+Both commands install any missing Python package first (section 7), so a fresh
+machine needs no set-up step of its own.
+
 ## 5. Sign-off
 
 The project needs `signoff`, the sign-off command installed on the development and
@@ -116,4 +119,6 @@ configuration in signoff/, and prints signoff/pending.
 
 The project uses numpy, matplotlib and pytest from PyPI, and the tools of the chip
 machine image (ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under
-$PDK_ROOT).
+$PDK_ROOT). `make deps` runs pip for those of the three packages that do not
+import, and leaves the machine alone when all of them do. `make demo`, `make test`
+and CI run it first.
