@@ -11,10 +11,12 @@ Witsense startup: supply ramp, late reference and released output presets
 .param ramp=2u iref_delay=0 release=0.5u hold_high=0 hold_low=0
 
 * ---------------------------------------------------------------- supplies and reference
-* The reference is a local source here, so that it can arrive after the supply.
+* The reference is a local source here, so that it can arrive after the supply. Its
+* rise starts 1 ns after iref_delay, which keeps the PWL time points increasing when
+* iref_delay is 0.
 vavdd      avdd      0          pwl(0 0 {ramp} {vdd})
 vvdig      vdig      0          {vdig}
-isrc       avdd      iref       pwl(0 0 {iref_delay} 0 {iref_delay + 0.1u} 10u)
+isrc       avdd      iref       pwl(0 0 {iref_delay + 1n} 0 {iref_delay + 0.1u} 10u)
 rsrc       iref      0          1meg
 csrc       iref      0          1p
 
