@@ -8,14 +8,15 @@
 * ---------------------------------------------------------------- mutual inductor
 * Package and strap from vdig to the digital load, spiral floating between inp and inn.
 * R2 is 20 Ohm at 27 C with the copper tempco, which gives Q 4.5 at 1 GHz. vseries
-* is a 0 V source in the spiral that the linearity bench sweeps.
-.subckt witsense_coupler vdig load inp inn avss kcoup=0.67
+* is a source in the spiral, 0 V unless a deck sets series (in V). The linearity
+* bench sweeps it and the offset bench sets it.
+.subckt witsense_coupler vdig load inp inn avss kcoup=0.67 series=0
 lpkg       vdig      pkg        1n
 rpkg       pkg       strap_top  0.1
 l1         strap_top strap_mid  0.5n
 r1         strap_mid load       0.08
 l2         inp       spiral_mid 14.4n
-vseries    spiral_mid spiral_r  0
+vseries    spiral_mid spiral_r  {series}
 r2         spiral_r  inn        20 tc1=3.9e-3
 k12        l1        l2         {kcoup}
 css_top    inp       strap_top  50f

@@ -7,7 +7,7 @@ Witsense offset run: output offset with the rail quiet
 .include harness.spice
 .include ../circuit/witsense.spice
 
-.param vdd=1.2 vdig=1.2 kcoup=0.67 gain_code=15 offset_code=31 didt_on=0
+.param vdd=1.2 vdig=1.2 kcoup=0.67 gain_code=15 offset_code=31 didt_on=0 series=0
 
 * ---------------------------------------------------------------- supplies and reference
 vavdd      avdd      0          {vdd}
@@ -20,7 +20,7 @@ xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_cod
 * ---------------------------------------------------------------- quiet strap and spiral
 vdidt      didt      0          0
 xload      load      0          didt       witsense_load
-xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
+xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup} series={series}
 
 * ---------------------------------------------------------------- macro and loads
 xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense

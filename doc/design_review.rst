@@ -31,9 +31,11 @@ DR-3  blocking  The OTA input node and a weak second stage    Input node in the 
                                                                                                                                             not drawn yet.
 DR-4  serious   Only the averaging resistors were bypassed,   Capacitors across all three divider          loop_cm at codes 0 and 31 at     Margin met at every corner. The
                 so the sense ratio rises above 100 MHz.       resistors.                                   every corner.                    50 mV step run is not built yet.
-DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from a replica of the input     offset on 20 samples, trim at    Met. The run with a 3.5 mV series
-                drifts 21 % against 1/gm over temperature.    pair unbalanced by iref times rppd.          27 C, checks at -20 and 100 C    offset in the spiral is not built
-                                                                                                           and both supplies.               yet.
+DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from a replica of the input     offset on 20 samples, trim at    Plain run met. The run with 3.5 mV in
+                drifts 21 % against 1/gm over temperature.    pair unbalanced by iref times rppd.          27 C, checks at -20 and 100 C    series moves the code from 32 to 49 at
+                                                                                                           and both supplies, again with    tt without mismatch, and its worst is
+                                                                                                           3.5 mV in series in the spiral   1.52 mV. Its 20 samples are not run yet.
+                                                                                                           (gain code 31 alone).
 DR-6  serious   CM resistors at the string bottoms carry      CM resistors moved to inp and inn, gain law  fbnet over all 32 codes (own     Met: largest law error 0.27 %, largest
                 signal at every code but 31.                  with R2/2.                                   rows fbnet_law and fbnet_step).  step 1.68 % (slow_cold).
 DR-7  serious   The planned runs take over 35 minutes on      Trim in two transients, start-up with 2 ns   CPU time per bench from one      Recorded in the bench run times. The

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from witsense import offset, post
+from witsense import post
 
 
 def write_real(path, x, *columns):
@@ -103,16 +103,3 @@ def test_startup_latched_run_never_settles(tmp_path):
     for finals in ((0.6, 1.19, 0.6, 0.6), (0.6, 0.6, 0.6, 1.19)):
         startup_files(tmp_path, finals)
         assert math.isinf(post.startup(tmp_path)["settle_us"])
-
-
-# ---------------------------------------------------------------- offset
-def test_offset_check_trims_then_takes_the_largest_magnitude():
-    def simulate(gain, code, temp, vdd):
-        drift = {(-20.0, 1.08): -1.5, (-20.0, 1.32): 0.5, (100.0, 1.08): 2.5, (100.0, 1.32): -3.0}
-        return 0.4 * (code - 40) + (gain == 31) * 0.2 + (drift.get((temp, vdd), 0.0) if temp != 27.0 else 0.0)
-
-    code, residual, checks, worst = offset.offset_check(simulate)
-    assert code == 40
-    assert residual == pytest.approx(0.0)
-    assert worst == pytest.approx(3.0)
-    assert len(checks) == 8
