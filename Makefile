@@ -44,6 +44,13 @@ demo: deps all
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
+# ---------------------------------------------------------------- crossings
+# Outside CI. CROSSINGS_ARGS can narrow the runs, for example
+# CROSSINGS_ARGS="--bench ac --corner ff_1v08_100c".
+.PHONY: crossings
+crossings: deps all
+	$(PYTHON) -m witsense.crossings $(CROSSINGS_ARGS)
+
 # ---------------------------------------------------------------- sign-off
 .PHONY: signoff
 signoff: all

@@ -20,7 +20,8 @@ WINDOW_NS = ((20.0, 40.0),)
 
 # The series run checks gain code 31 alone to save CPU time. The series offset
 # reaches the output through the signal gain and the DAC through the noise gain,
-# so a trim at code 15 leaves its largest residual at the top code.
+# so a trim at code 15 leaves its largest residual at the top code. The positive
+# sign moves the offset code up, toward 63.
 SERIES_MV = 3.5
 SERIES_GAIN_CODES = (31,)
 
