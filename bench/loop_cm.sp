@@ -54,14 +54,20 @@ cload_n    x_n       0          300f
 
 .control
 set num_threads=1
+
+* operating point at code 0
 op
 print v(x_p) v(x_n) v(sum_p) v(sel_0) v(sel_31) v(g0)
 let level = v(avdd)
 set supply = "$&level"
+
+* code 0, voltage injection
 ac dec 20 1e4 1e10
 let vx = v(x_p) + v(x_n)
 let vy = v(y_p) + v(y_n)
 wrdata cmloop_v0.txt vx vy
+
+* code 0, current injection
 alterparam vac=0
 alterparam iac=1
 reset
@@ -69,6 +75,8 @@ ac dec 20 1e4 1e10
 let ix = i(vmeter_p) + i(vmeter_n)
 let iy = i(vinj_p) + i(vinj_n)
 wrdata cmloop_i0.txt ix iy
+
+* code 31, current injection
 alter vgain dc = $supply
 op
 print v(sel_0) v(sel_31) v(g0)
@@ -76,6 +84,8 @@ ac dec 20 1e4 1e10
 let ix = i(vmeter_p) + i(vmeter_n)
 let iy = i(vinj_p) + i(vinj_n)
 wrdata cmloop_i31.txt ix iy
+
+* code 31, voltage injection
 alterparam vac=1
 alterparam iac=0
 reset
