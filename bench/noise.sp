@@ -32,13 +32,16 @@ cload_n    outn      0          300f
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
 .options method=gear reltol=1e-4
 
-* The input noise is referred to the strap current source, in A/sqrt(Hz).
+* The input noise is referred to the strap current source, in A/sqrt(Hz). The last
+* argument of noise makes ngspice keep every device's own density for the breakdown.
 .control
 set num_threads=1
+set filetype=binary
 op
-noise v(outp,outn) iac dec 20 1e6 1e8
+noise v(outp,outn) iac dec 20 1e6 1e8 1
 setplot noise1
 wrdata noise.txt inoise_spectrum
+write contributors.raw
 .endc
 
 .end

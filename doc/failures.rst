@@ -116,3 +116,14 @@ the bandwidth at code 31 read 91 MHz at the slow corner. The tail went from 200 
 an output pole near 1.5 GHz) and the nulling resistor to 1.0 kOhm, which gives
 105 MHz at slow while the differential margin at code 0 and fast stays near 59
 degrees.
+
+13. DC loop gain below 200 at the slow corner
+---------------------------------------------
+
+The loop_dm bench read a DC loop gain at code 31 of 137 at the slow corner, against
+256 at tt, 371 at slow_cold and 327 at fast (209, 391, 566 and 501 at code 0). An
+operating point at slow puts 0.167 V across the NMOS cascode of the folding branch
+against its saturation voltage of 0.181 V. The second-stage gate sits one NMOS Vgs
+(0.44 V) above avss and the folding node at 0.27 V, so the cascode has no room, its
+gm/gds falls near 7 and the first stage loses most of its output resistance. The fix
+needs room for the NMOS stack, which the new second stage is to give. This stays open.

@@ -45,6 +45,40 @@ def test_wrdata_refused(name, columns, error):
 
 
 # ============================================================================
+# rawfiles
+# ============================================================================
+
+def test_raw_names_and_values(tmp_path, raw_writer):
+    names = ["frequency", "onoise_m1", "onoise_m1_flicker", "onoise_m1_flicker", "onoise_r1_body thermal noise"]
+    table = np.arange(15, dtype=float).reshape(3, 5) + 0.5
+    raw_writer(tmp_path / "two.raw", names, table)
+    read, values = measure.read_raw(tmp_path / "two.raw")
+    assert read == names
+    assert values.shape == (3, 5)
+    assert values[2, 4] == 14.5
+    assert values[1, 0] == 5.5
+
+
+@pytest.mark.parametrize("name, error", [
+    ("raw_missing.raw",    FileNotFoundError),
+    ("raw_ascii.raw",      ValueError),
+    ("raw_complex.raw",    ValueError),
+    ("raw_truncated.raw",  ValueError),
+    ("raw_short_list.raw", ValueError),
+    ("wrdata_two.txt",     ValueError),
+])
+def test_raw_refused(name, error):
+    with pytest.raises(error):
+        measure.read_raw(CASES / name)
+
+
+def test_raw_refuses_nan(tmp_path, raw_writer):
+    raw_writer(tmp_path / "nan.raw", ["frequency", "onoise_spectrum"], [[1e6, np.nan], [1e7, 1e-8]])
+    with pytest.raises(ValueError, match="NaN"):
+        measure.read_raw(tmp_path / "nan.raw")
+
+
+# ============================================================================
 # plateaus
 # ============================================================================
 
@@ -127,6 +161,60 @@ def test_settling_ends():
     assert measure.settling_time(time, late, 0.5, 0.1) == math.inf
     with pytest.raises(ValueError):
         measure.settling_time(time, np.full(10, 0.5), 0.5, 0.1)
+
+
+# ============================================================================
+# step response
+# ============================================================================
+
+STEP_TIME = np.linspace(0.0, 200e-9, 40001)
+EDGE = 5e-9
+
+
+def second_order(damping, size=0.05, level=0.6, natural=2 * math.pi * 50e6):
+    """A node at level that steps by size at EDGE with the given damping, and its 1 V source."""
+    after = np.clip(STEP_TIME - EDGE, 0.0, None)
+    decay = damping * natural
+    ringing = natural * math.sqrt(1 - damping ** 2)
+    response = 1 - np.exp(-decay * after) * (np.cos(ringing * after)
+                                             + decay / ringing * np.sin(ringing * after))
+    return level + size * response, (STEP_TIME >= EDGE).astype(float)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5, 0.7])
+@pytest.mark.parametrize("size", [0.05, -0.05])
+def test_step_overshoot_second_order(damping, size):
+    value, source = second_order(damping, size)
+    step, overshoot, _ = measure.step_response(STEP_TIME, value, source, 0.01)
+    assert step == pytest.approx(size, rel=1e-4)
+    expected = 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+    assert overshoot == pytest.approx(expected, abs=0.05)
+
+
+def test_step_settling_first_order():
+    tau = 4e-9
+    value = 0.6 - 0.05 * (1 - np.exp(-np.clip(STEP_TIME - EDGE, 0.0, None) / tau))
+    source = -(STEP_TIME >= EDGE).astype(float)
+    step, overshoot, settle = measure.step_response(STEP_TIME, value, source, 0.01)
+    assert step == pytest.approx(-0.05, rel=1e-6)
+    assert overshoot == pytest.approx(0.0, abs=1e-6)
+    assert settle == pytest.approx(tau * math.log(100), rel=2e-3)
+
+
+def test_step_response_refused():
+    value, source = second_order(0.5)
+    with pytest.raises(ValueError, match="does not step"):
+        measure.step_response(STEP_TIME, value, np.zeros_like(source), 0.01)
+    with pytest.raises(ValueError, match="does not move"):
+        measure.step_response(STEP_TIME, np.full_like(value, 0.6), source, 0.01)
+    drifting = value + 0.02 * (STEP_TIME < EDGE) * STEP_TIME / EDGE
+    with pytest.raises(ValueError, match="before the edge"):
+        measure.step_response(STEP_TIME, drifting, source, 0.01)
+    early = (STEP_TIME >= STEP_TIME[2]).astype(float)
+    with pytest.raises(ValueError, match="3 samples"):
+        measure.step_response(STEP_TIME, value, early, 0.01)
+    with pytest.raises(ValueError, match="band"):
+        measure.step_response(STEP_TIME, value, source, 0.0)
 
 
 # ============================================================================

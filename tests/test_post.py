@@ -3,11 +3,14 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from witsense import offset, post
+from witsense import measure, offset, post, spice
+
+CASES = Path(__file__).parent / "cases"
 
 
 def write_real(path, x, *columns):
@@ -116,3 +119,183 @@ def test_offset_check_trims_then_takes_the_largest_magnitude():
     assert residual == pytest.approx(0.0)
     assert worst == pytest.approx(3.0)
     assert len(checks) == 8
+
+
+# ---------------------------------------------------------------- loop gain
+def loop_files(folder, stem, gains):
+    freq = np.logspace(4, 10, 121)
+    for code, gain in gains.items():
+        loop = gain / ((1 + 1j * freq / 5e5) * (1 + 1j * freq / 1e9))
+        # Equal voltage and current ratios of 2T + 1 combine to exactly T.
+        ratio = 2 * loop + 1
+        write_complex(folder / f"{stem}_v{code}.txt", freq, np.ones(freq.size, complex), -ratio)
+        write_complex(folder / f"{stem}_i{code}.txt", freq, np.ones(freq.size, complex), ratio)
+
+
+@pytest.mark.parametrize("gains", [{0: 400.0, 31: 250.0}, {0: 250.0, 31: 400.0}])
+def test_loop_dm_prints_the_dc_loop_gain_of_each_code(tmp_path, gains):
+    loop_files(tmp_path, "loop", gains)
+    figures = post.BENCHES["loop_dm"](tmp_path)
+    for code, gain in gains.items():
+        assert figures[f"dc_loop_gain_code{code}"] == pytest.approx(gain, rel=1e-3)
+
+
+def test_loop_dm_fails_on_a_missing_code(tmp_path):
+    loop_files(tmp_path, "loop", {0: 400.0})
+    with pytest.raises(OSError):
+        post.BENCHES["loop_dm"](tmp_path)
+
+
+# ---------------------------------------------------------------- noise contributors
+NOISE_FREQ = np.logspace(6, 8, 41)
+SOURCE_DENSITY = 1e-12      # A/sqrt(Hz) at the strap current source
+TRANSFER = 2000.0           # V/A from the strap current source to the output
+
+# Device, share of the noise power. The sources of each device that ngspice also
+# writes carry large values, so counting one of them breaks every share.
+DEVICES = {
+    "n.xdut.xcore.xota.xp_in_p.nsg13_lv_pmos":        0.15,
+    "n.xdut.xcore.xota.xp_in_n.nsg13_lv_pmos":        0.15,
+    "n.xdut.xcore.xota.xn_fold_p.nsg13_lv_nmos":      0.10,
+    "n.xdut.xcore.xota.xp_top_n.nsg13_lv_pmos":       0.05,
+    "n.xdut.xfbnet.xrin_p_0.nr1":                     0.20,
+    "n.xdut.xfbnet.xrs_p_30.nr1":                     0.10,
+    "n.xdut.xfbnet.xrup_n_3.nr1":                     0.05,
+    "n.xdut.xfbnet.xm_p_15.nsg13_lv_nmos":            0.08,
+    "n.xdut.xcore.xcmfb.xn_split_p.nsg13_lv_nmos":    0.07,
+    "n.xdut.xbias.xn_ncas.nsg13_lv_nmos":             0.03,
+    "r.xcoupler.r2":                                  0.02,
+}
+GROUP_SHARES = {"pair": 0.30, "fold": 0.10, "loads": 0.05, "rin": 0.20, "strings": 0.15,
+                "switches": 0.08, "cmfb": 0.07, "rest": 0.05}
+
+
+def noise_files(folder, raw_writer, devices=DEVICES, total_share=1.0, extra=()):
+    total = np.full(NOISE_FREQ.size, SOURCE_DENSITY)
+    write_real(folder / "noise.txt", NOISE_FREQ, total)
+    names = ["frequency", "inoise_spectrum"]
+    columns = [NOISE_FREQ, total]
+    for device, share in devices.items():
+        names += [f"onoise_{device}", f"onoise_{device}_flicker", f"onoise_{device}_flicker",
+                  f"onoise_{device}_body thermal noise"]
+        columns += [np.sqrt(share) * total * TRANSFER] + [np.ones(NOISE_FREQ.size)] * 3
+    for name in extra:
+        names.append(name)
+        columns.append(total * TRANSFER * 0.1)
+    names.append("onoise_spectrum")
+    columns.append(np.sqrt(total_share) * total * TRANSFER)
+    raw_writer(folder / "contributors.raw", names, np.column_stack(columns))
+
+
+def didt_rms(density):
+    """White strap-current noise as di/dt in mA/ns rms from 1 to 100 MHz."""
+    return 2 * math.pi * density / 1e6 * math.sqrt((1e8 ** 3 - 1e6 ** 3) / 3)
+
+
+def test_noise_contributors_known_shares(tmp_path, raw_writer):
+    noise_files(tmp_path, raw_writer)
+    figures = post.noise(tmp_path)
+    total = figures["input_noise_ma_per_ns"]
+    assert total == pytest.approx(didt_rms(SOURCE_DENSITY), rel=5e-3)
+    for group, share in GROUP_SHARES.items():
+        assert figures[f"noise_share_{group}_pct"] == pytest.approx(100 * share, rel=1e-6)
+        assert figures[f"noise_{group}_ma_per_ns"] == pytest.approx(math.sqrt(share) * total, rel=1e-6)
+    assert sum(figures[f"noise_share_{group}_pct"] for group in GROUP_SHARES) == pytest.approx(100.0)
+
+
+def test_noise_group_without_devices_fails(tmp_path, raw_writer, capsys):
+    devices = {name: share for name, share in DEVICES.items() if ".xp_in_" not in name}
+    noise_files(tmp_path, raw_writer, devices, total_share=0.70)
+    with pytest.raises(ValueError, match="pair"):
+        post.noise(tmp_path)
+    assert post.main(["noise", "--folder", str(tmp_path)]) == 1
+    assert "pair" in capsys.readouterr().err
+
+
+def test_noise_devices_must_add_up_to_the_total(tmp_path, raw_writer):
+    devices = {name: share for name, share in DEVICES.items() if "xrin_" not in name}
+    noise_files(tmp_path, raw_writer, devices)
+    with pytest.raises(ValueError, match="adds up"):
+        post.noise(tmp_path)
+
+
+def test_noise_device_written_twice_fails(tmp_path, raw_writer):
+    noise_files(tmp_path, raw_writer, extra=["onoise_r.xcoupler.r2"])
+    with pytest.raises(ValueError, match="twice"):
+        post.noise(tmp_path)
+
+
+def test_noise_needs_the_rawfile(tmp_path, raw_writer):
+    noise_files(tmp_path, raw_writer)
+    (tmp_path / "contributors.raw").unlink()
+    with pytest.raises(OSError):
+        post.noise(tmp_path)
+    (tmp_path / "contributors.raw").write_bytes((CASES / "raw_truncated.raw").read_bytes())
+    with pytest.raises(ValueError):
+        post.noise(tmp_path)
+
+
+def test_rppd_noise_from_ngspice(tmp_path):
+    # One rppd against two equal ones in parallel: a third and two thirds of the
+    # thermal noise, and 4kTR of the parallel resistance in all.
+    body = [
+        "xr_a       node   0  0  rppd w=1u l=10u b=0",
+        "xr_b1      node   0  0  rppd w=1u l=10u b=0",
+        "xr_b2      node   0  0  rppd w=1u l=10u b=0",
+        "iin        0   node  dc 0 ac 1",
+        ".control",
+        "set filetype=binary",
+        "op",
+        "ac lin 1 1e6 1e6",
+        "let resistance = mag(v(node))",
+        "print resistance",
+        "noise v(node) iin dec 10 1e6 1e8 1",
+        "setplot noise1",
+        "write contributors.raw",
+        ".endc",
+        ".end",
+    ]
+    deck = "\n".join(["rppd noise", spice.header(spice.CORNERS["tt"]), *body]) + "\n"
+    resistance = spice.values(spice.run(deck, tmp_path, "rppd"))["resistance"]
+    freq, devices = post.device_noise(*measure.read_raw(tmp_path / "contributors.raw"))
+    groups = post.group_noise(devices, (("single", r"\.xr_a\."), ("pair", r"\.xr_b\d\.")))
+    total = groups["single"] + groups["pair"]
+    assert np.allclose(groups["single"] / total, 1 / 3, rtol=0.01)
+    assert np.allclose(groups["rest"], 0.0)
+
+    # Input-referred to 1 A of source current, the density is 4kT/R of the parallel R.
+    kelvin = 300.15
+    assert np.allclose(total, 4 * 1.380649e-23 * kelvin / resistance, rtol=0.02)
+
+
+# ---------------------------------------------------------------- common-mode step
+def cm_step_files(folder, dampings):
+    time = np.linspace(0.0, 70e-9, 7001)
+    edge, natural = 3e-9, 2 * math.pi * 80e6
+    for code, damping in dampings.items():
+        after = np.clip(time - edge, 0.0, None)
+        decay = damping * natural
+        ringing = natural * math.sqrt(1 - damping ** 2)
+        response = 1 - np.exp(-decay * after) * (np.cos(ringing * after) + decay / ringing * np.sin(ringing * after))
+        write_real(folder / f"cm_step_code{code}.txt", time, 0.6 - 0.05 * response, (time >= edge) * 1.0)
+
+
+def overshoot(damping):
+    return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+
+
+@pytest.mark.parametrize("dampings", [{0: 0.3, 31: 0.6}, {0: 0.6, 31: 0.3}])
+def test_cm_step_takes_the_worse_code(tmp_path, dampings):
+    cm_step_files(tmp_path, dampings)
+    figures = post.cm_step(tmp_path)
+    for code, damping in dampings.items():
+        assert figures[f"overshoot_pct_code{code}"] == pytest.approx(overshoot(damping), abs=0.1)
+        assert figures[f"step_mv_code{code}"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot(0.3), abs=0.1)
+    assert 36.0 < figures["overshoot_pct"] < 38.0
+
+
+def test_cm_step_fails_on_a_missing_code(tmp_path):
+    cm_step_files(tmp_path, {0: 0.5})
+    with pytest.raises(OSError):
+        post.cm_step(tmp_path)

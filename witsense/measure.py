@@ -93,6 +93,63 @@ def read_wrdata(path, columns, complex_values=False):
 
 
 # ============================================================================
+# ngspice binary rawfiles
+# ============================================================================
+
+def read_raw(path):
+    """Read one plot of real vectors from an ngspice binary rawfile.
+
+    Returns (names, table), the vector names in file order and a table with one
+    row a point and one column a vector. Names may hold spaces and repeats.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no rawfile at {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ValueError(f"{path} has no binary section")
+    lines = data[:marker].decode("ascii", errors="replace").splitlines()
+
+    # header
+    fields = {}
+    names = []
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [entry.split("\t") for entry in lines[number + 1:]]
+            break
+        key, _, value = line.partition(":")
+        fields[key.strip()] = value.strip()
+    if fields.get("Flags") != "real":
+        raise ValueError(f"{path}: flags '{fields.get('Flags')}', expected real")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no vector or point count in the header") from None
+    if count < 1 or points < 1:
+        raise ValueError(f"{path}: {count} vectors of {points} points")
+
+    # vector list, tab-separated as index, name, type
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} vector lines against a count of {count}")
+    for index, line in enumerate(names):
+        if len(line) < 4 or line[1] != str(index) or not line[2]:
+            text = " ".join(line).strip()
+            raise ValueError(f"{path}: vector line {index} is '{text}'")
+    names = [line[2] for line in names]
+
+    # values
+    payload = data[marker + len(b"Binary:\n"):]
+    if len(payload) != count * points * 8:
+        raise ValueError(f"{path}: {len(payload)} bytes of values, expected {count * points * 8}")
+    table = np.frombuffer(payload, dtype="<f8").reshape(points, count)
+    if not np.isfinite(table).all():
+        raise ValueError(f"{path} holds NaN or infinite values")
+    return names, table
+
+
+# ============================================================================
 # transient
 # ============================================================================
 
@@ -169,6 +226,47 @@ def settling_time(time, value, target, band):
     fraction = (error[last] - band) / (error[last] - error[last + 1])
     crossing = time[last] + fraction * (time[last + 1] - time[last])
     return float(crossing - time[0])
+
+
+def step_response(time, value, source, band):
+    """Step, overshoot and settling time of a node that follows a stepped source.
+
+    The step starts where the source first passes half of its whole step. The node's
+    level is its mean before that, and it must hold that level to a tenth of the step.
+    The final value is the mean over the last tenth of the record. Returns (step,
+    overshoot past the final value in percent of the step, time from the edge until
+    the node stays within band times the step of its final value).
+    """
+    samples = time
+    time, value = _transient(samples, value)
+    _, source = _transient(samples, source)
+    if not math.isfinite(band) or band <= 0:
+        raise ValueError("band must be positive")
+
+    # edge
+    edge = source[-1] - source[0]
+    if edge == 0:
+        raise ValueError("the source does not step")
+    passed = np.flatnonzero((source - source[0]) * math.copysign(1.0, edge) >= abs(edge) / 2)
+    start = passed[0]
+    if start < 3:
+        raise ValueError("the source steps before the record has 3 samples")
+
+    # levels before and after
+    level = window_mean(time, value, [(time[0], time[start])])
+    tail = time[-1] - 0.1 * (time[-1] - time[start])
+    final = window_mean(time, value, [(tail, time[-1])])
+    step = final - level
+    if abs(step) <= 1e-9 * max(abs(level), abs(final)):
+        raise ValueError("the node does not move")
+    drift = np.max(np.abs(value[:start] - level))
+    if drift > 0.1 * abs(step):
+        raise ValueError(f"the node moves {drift:.3g} before the edge, against a step of {step:.3g}")
+
+    past = (value[start:] - final) * math.copysign(1.0, step)
+    overshoot = max(0.0, float(np.max(past))) / abs(step) * 100.0
+    settle = settling_time(time[start:], value[start:], final, band * abs(step))
+    return float(step), overshoot, settle
 
 
 # ============================================================================

@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -87,10 +88,98 @@ def linearity(folder):
 
 
 # ---------------------------------------------------------------- noise
+NOISE_BAND = (1e6, 1e8)
+
+# A device joins the first group whose pattern its instance path holds, and the rest
+# of the circuit, harness included, is counted as rest.
+NOISE_GROUPS = (
+    ("pair",     r"\.xcore\.xota\.xp_in_"),
+    ("fold",     r"\.xcore\.xota\.xn_fold_"),
+    ("loads",    r"\.xcore\.xota\.xp_top_"),
+    ("rin",      r"\.xfbnet\.xrin_"),
+    ("strings",  r"\.xfbnet\.xr(s|up)_"),
+    ("switches", r"\.xfbnet\.xm_"),
+    ("cmfb",     r"\.xcore\.xcmfb\."),
+)
+NOISE_SUM_TOLERANCE = 0.01
+
+
+def _didt(freq, density):
+    """Strap-current noise density in A/sqrt(Hz) as di/dt in mA/ns per sqrt(Hz)."""
+    return 2 * np.pi * freq * density / 1e6
+
+
+def device_noise(names, table):
+    """Input-referred noise power density of each device, from a noise1 rawfile.
+
+    ngspice writes onoise_DEVICE for each device and onoise_DEVICE_SOURCE for its
+    sources, so a vector whose name extends another one by _SOURCE is left out.
+    Returns (freq, {device: A^2/Hz at the strap current source}).
+    """
+    index = {name: column for column, name in enumerate(names)}
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in index:
+            raise ValueError(f"the noise rawfile has no {needed}")
+    freq = table[:, index["frequency"]]
+    output = table[:, index["onoise_spectrum"]]
+    source = table[:, index["inoise_spectrum"]]
+    if np.any(output <= 0) or np.any(source <= 0):
+        raise ValueError("the noise rawfile has a total density of zero or less")
+    gain = output / source
+
+    known = set(names)
+    devices = {}
+    for column, name in enumerate(names):
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        parts = name.split("_")
+        if any("_".join(parts[:cut]) in known for cut in range(2, len(parts))):
+            continue
+        if name[len("onoise_"):] in devices:
+            raise ValueError(f"device {name} appears twice in the noise rawfile")
+        devices[name[len("onoise_"):]] = (table[:, column] / gain) ** 2
+    if not devices:
+        raise ValueError("the noise rawfile holds no device vectors")
+
+    # The devices must add up to the total, or a vector was missed or counted twice.
+    ratio = sum(devices.values()) / (output / gain) ** 2
+    if np.max(np.abs(ratio - 1.0)) > NOISE_SUM_TOLERANCE:
+        raise ValueError(f"device noise adds up to {np.min(ratio):.4g} to {np.max(ratio):.4g} "
+                         "of the total")
+    return freq, devices
+
+
+def group_noise(devices, groups):
+    """Add the device powers into the groups and rest. An empty group is an error."""
+    patterns = [(group, re.compile(pattern)) for group, pattern in groups]
+    members = {group: [] for group, _ in groups}
+    members["rest"] = []
+    for device, power in devices.items():
+        group = next((group for group, pattern in patterns if pattern.search(device)), "rest")
+        members[group].append(power)
+    empty = [f"{group} ({pattern})" for group, pattern in groups if not members[group]]
+    if empty:
+        raise ValueError(f"no device matches the noise group {', '.join(empty)}")
+    zero = np.zeros_like(next(iter(devices.values())))
+    return {group: sum(powers, zero) for group, powers in members.items()}
+
+
 def noise(folder):
     freq, density = measure.read_wrdata(folder / "noise.txt", 1)
-    didt = 2 * np.pi * freq * density / 1e6
-    return {"input_noise_ma_per_ns": measure.integrated_noise(freq, didt, 1e6, 1e8)}
+    total = measure.integrated_noise(freq, _didt(freq, density), *NOISE_BAND)
+    figures = {"input_noise_ma_per_ns": total}
+
+    # contributors
+    names, table = measure.read_raw(folder / "contributors.raw")
+    other, devices = device_noise(names, table)
+    _same_axis(freq, other)
+    shares = {}
+    for group, power in group_noise(devices, NOISE_GROUPS).items():
+        rms = measure.integrated_noise(freq, _didt(freq, np.sqrt(power)), *NOISE_BAND)
+        figures[f"noise_{group}_ma_per_ns"] = rms
+        shares[f"noise_share_{group}_pct"] = 100 * (rms / total) ** 2
+    figures.update(shares)
+    return figures
 
 
 # ---------------------------------------------------------------- start-up
@@ -120,18 +209,37 @@ def _loop(folder, stem, code):
     other, ix, iy = measure.read_wrdata(folder / f"{stem}_i{code}.txt", 2, complex_values=True)
     _same_axis(freq, other)
     # iy is the current from the injection node into the returning side.
-    loop = measure.loop_gain(-vy / vx, iy / ix)
-    return measure.phase_margin(freq, loop)
+    return freq, measure.loop_gain(-vy / vx, iy / ix)
 
 
 def loop_gain_figures(folder, stem, codes):
     figures, margins = {}, []
     for code in codes:
-        crossover, margin = _loop(folder, stem, code)
+        freq, loop = _loop(folder, stem, code)
+        crossover, margin = measure.phase_margin(freq, loop)
         figures[f"crossover_mhz_code{code}"] = crossover / 1e6
         figures[f"phase_margin_deg_code{code}"] = margin
+        figures[f"dc_loop_gain_code{code}"] = float(abs(loop[0]))
         margins.append(margin)
     figures["phase_margin_deg"] = min(margins)
+    return figures
+
+
+# ---------------------------------------------------------------- common-mode step
+CM_STEP_CODES = (0, 31)
+CM_STEP_BAND = 0.01       # share of the step for the settling time
+
+
+def cm_step(folder):
+    figures = {}
+    for code in CM_STEP_CODES:
+        time, common, source = measure.read_wrdata(folder / f"cm_step_code{code}.txt", 2)
+        step, overshoot, settle = measure.step_response(time, common, source, CM_STEP_BAND)
+        figures[f"step_mv_code{code}"] = abs(step) * 1e3
+        figures[f"overshoot_pct_code{code}"] = overshoot
+        figures[f"settle_ns_code{code}"] = settle * 1e9
+    figures["overshoot_pct"] = max(figures[f"overshoot_pct_code{code}"] for code in CM_STEP_CODES)
+    figures["settle_ns"] = max(figures[f"settle_ns_code{code}"] for code in CM_STEP_CODES)
     return figures
 
 
@@ -139,6 +247,7 @@ BENCHES = {
     "function": function,
     "loop_dm": lambda folder: loop_gain_figures(folder, "loop", (0, 31)),
     "loop_cm": lambda folder: loop_gain_figures(folder, "cmloop", (0, 31)),
+    "cm_step": cm_step,
     "ac": ac,
     "cmrr": cmrr,
     "psrr": psrr,
