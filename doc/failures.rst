@@ -126,4 +126,39 @@ operating point at slow puts 0.167 V across the NMOS cascode of the folding bran
 against its saturation voltage of 0.181 V. The second-stage gate sits one NMOS Vgs
 (0.44 V) above avss and the folding node at 0.27 V, so the cascode has no room, its
 gm/gds falls near 7 and the first stage loses most of its output resistance. The fix
-needs room for the NMOS stack, which the new second stage is to give. This stays open.
+needs room for the NMOS stack. The second stage now runs near gm/ID 6, so its Vgs
+(0.55 V at slow) leaves the folding sink and cascode at least 50 mV past saturation,
+and both cascodes moved to L 0.5. loop_dm now reads 236 at slow, 330 at tt, 372 at
+slow_cold and 409 at fast at code 31 (``signoff sim`` of loop_dm, schematic).
+
+14. Bias-master cascodes in triode when hot
+-------------------------------------------
+
+The operating-point bench put xn_refc, the low-voltage cascode of the NMOS master,
+118 mV inside triode at ff 1.08 V 100 C and 44 mV at slow. A cascode stacked under the
+master's own Vgs cannot clear two saturation voltages of about 190 mV each when the
+NMOS threshold is low. The NMOS master is now a plain diode, and its copies sit under
+cascodes whose gate comes from a replica (a sink-density diode under a cascode-type
+diode), so the folding nodes stay near the master's Vgs. The cascode under the
+vbpcas diode, which only carried bias current, was removed.
+
+15. Output common mode moved by the master that feeds the PMOS line
+-------------------------------------------------------------------
+
+With the replica cascode bias in place, the NMOS copy that feeds the PMOS master kept
+its first cascode at 1.75 um, four times the new replica's density. Its drain sat
+115 mV below the master's and the PMOS line ran 5.6 % low at slow, so the output
+common mode sat 52 mV high there. The cascode now runs at twice the OTA cascode
+density, which keeps 50 mV of room at slow_cold and the error at 15 mV at slow. The
+remaining spread comes from the input-pair tail, which copies a master at 0.25 V but
+runs at 0.63 V at the fast corner, 9 % above it. The fast corner reads -42 mV against
+the 20 mV asked, and the row stays open.
+
+16. Phase margin at the fast corner after the cascodes grew
+-----------------------------------------------------------
+
+Longer cascodes (L 0.5) loaded the folding nodes and took the differential margin at
+code 0 and fast from 60.1 to 57.0 degrees. The nulling resistor went from 1.0 to about
+1.7 kOhm, which moves the left-half-plane zero near 0.4 GHz, and the Miller capacitors
+from 320 to 270 fF. The margin is 60.6 degrees at fast and the bandwidth at code 31
+is 121 MHz at slow (``signoff sim`` of loop_dm and ac, schematic).
