@@ -154,11 +154,29 @@ DEVICES = {
     "n.xdut.xbias.xn_ncas.nsg13_lv_nmos":             0.03,
     "r.xcoupler.r2":                                  0.02,
 }
+# The core as a schematic, whose devices keep their names.
+CORE_SCHEMATIC = """
+.subckt witsense_core sum_p sum_n outp outn sense_p sense_n fold_p fold_n vbp vbpo vbpcas vbn vbncas avdd avss
+xota sum_p sum_n outp outn fold_p fold_n stage_p stage_n vbp vbpo vbpcas vbn vbncas avdd avss witsense_ota
+xcmfb sense_p sense_n fold_p fold_n stage_p stage_n vbp vbn avdd avss witsense_cmfb
+.ends witsense_core
+.subckt witsense_ota sum_p sum_n outp outn fold_p fold_n stage_p stage_n vbp vbpo vbpcas vbn vbncas avdd avss
+xp_in_p  fold_p sum_p tail tail sg13_lv_pmos w=10u l=0.2u ng=1
+xp_in_n  fold_n sum_n tail tail sg13_lv_pmos w=10u l=0.2u ng=1
+xn_fold_p fold_p vbn avss avss sg13_lv_nmos w=2u l=1u ng=1
+xp_top_n top_n vbp avdd avdd sg13_lv_pmos w=3u l=0.5u ng=1
+.ends witsense_ota
+.subckt witsense_cmfb outp outn fold_p fold_n stage_p stage_n vbp vbn avdd avss
+xn_split_p fold_p sns_d avss avss sg13_lv_nmos w=1u l=0.5u ng=1
+.ends witsense_cmfb
+"""
+
 GROUP_SHARES = {"pair": 0.30, "fold": 0.10, "loads": 0.05, "rin": 0.20, "strings": 0.15,
                 "switches": 0.08, "cmfb": 0.07, "rest": 0.05}
 
 
-def noise_files(folder, raw_writer, devices=DEVICES, total_share=1.0, extra=()):
+def noise_files(folder, raw_writer, devices=DEVICES, total_share=1.0, extra=(), core=CORE_SCHEMATIC):
+    (folder / "cells.spice").write_text(core)
     total = np.full(NOISE_FREQ.size, SOURCE_DENSITY)
     write_real(folder / "noise.txt", NOISE_FREQ, total)
     names = ["frequency", "inoise_spectrum"]
@@ -189,6 +207,38 @@ def test_noise_contributors_known_shares(tmp_path, raw_writer):
         assert figures[f"noise_share_{group}_pct"] == pytest.approx(100 * share, rel=1e-6)
         assert figures[f"noise_{group}_ma_per_ns"] == pytest.approx(math.sqrt(share) * total, rel=1e-6)
     assert sum(figures[f"noise_share_{group}_pct"] for group in GROUP_SHARES) == pytest.approx(100.0)
+
+
+def test_noise_groups_an_extracted_core_by_its_nets(tmp_path, raw_writer):
+    # An extracted core is flat, with renumbered devices, drain and source in either
+    # order, and block nets named xota_NET.
+    extracted = """
+.subckt witsense_core sum_p sum_n outp outn sense_p sense_n fold_p fold_n vbp vbpo vbpcas vbn vbncas avdd avss
+X0 fold_p sum_p xota_tail xota_tail sg13_lv_pmos w=10u l=0.2u
+X1 xota_tail sum_n fold_n xota_tail sg13_lv_pmos w=10u l=0.2u
+X2 avss vbn fold_p avss sg13_lv_nmos w=2u l=1u
+X3 avdd vbp xota_top_n avdd sg13_lv_pmos w=3u l=0.5u
+X4 fold_p xcmfb_sns_d avss avss sg13_lv_nmos w=1u l=0.5u
+.ends witsense_core
+"""
+    renamed = {"xota.xp_in_p": "X0", "xota.xp_in_n": "X1", "xota.xn_fold_p": "X2",
+               "xota.xp_top_n": "X3", "xcmfb.xn_split_p": "X4"}
+    devices = {}
+    for name, share in DEVICES.items():
+        for old, new in renamed.items():
+            name = name.replace(f".{old}.", f".{new}.")
+        devices[name] = share
+    noise_files(tmp_path, raw_writer, devices, core=extracted)
+    figures = post.noise(tmp_path)
+    for group, share in GROUP_SHARES.items():
+        assert figures[f"noise_share_{group}_pct"] == pytest.approx(100 * share, rel=1e-6)
+
+
+def test_noise_needs_the_netlist(tmp_path, raw_writer):
+    noise_files(tmp_path, raw_writer)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(OSError):
+        post.noise(tmp_path)
 
 
 def test_noise_group_without_devices_fails(tmp_path, raw_writer, capsys):
@@ -246,7 +296,7 @@ def test_rppd_noise_from_ngspice(tmp_path):
     deck = "\n".join(["rppd noise", spice.header(spice.CORNERS["tt"]), *body]) + "\n"
     resistance = spice.values(spice.run(deck, tmp_path, "rppd"))["resistance"]
     freq, devices = post.device_noise(*measure.read_raw(tmp_path / "contributors.raw"))
-    groups = post.group_noise(devices, (("single", r"\.xr_a\."), ("pair", r"\.xr_b\d\.")))
+    groups = post.group_noise(devices, (("single", r"\.xr_a\."), ("pair", r"\.xr_b\d\.")), {}, ())
     total = groups["single"] + groups["pair"]
     assert np.allclose(groups["single"] / total, 1 / 3, rtol=0.01)
     assert np.allclose(groups["rest"], 0.0)

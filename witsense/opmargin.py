@@ -89,21 +89,25 @@ def subcircuits(text):
     return cells
 
 
-def devices(cells, top=TOP_CELL, blocks=CHECKED_BLOCKS):
-    """MOS devices below the named instances of the top cell, with hierarchical nets."""
-    if top not in cells:
-        raise ValueError(f"no .subckt {top} in the netlists")
+def cell_leaves(cells, cell, prefix, models=tuple(MOS_MODELS), netmap=None):
+    """Kit devices of the given models inside one cell, as seen from prefix.
+
+    A net inside the cell keeps the cell's path (xcore.xota.tail); a flattened
+    extracted net keeps its own name (xcore.xota_tail). Without a netmap the cell's
+    ports keep their own names.
+    """
+    if cell not in cells:
+        raise ValueError(f"no .subckt {cell} in the netlists")
     found = []
 
     def walk(cell, prefix, netmap, depth):
         if depth > 20:
             raise ValueError(f"hierarchy deeper than 20 levels at {prefix}")
-        ports, instances = cells[cell]
-        for name, nets, child in instances:
-            path = f"{prefix}.{name}" if prefix else name
-            outer = tuple(netmap.get(net, f"{prefix}.{net}" if prefix else net) for net in nets)
-            if child in MOS_MODELS:
-                if len(outer) != 4:
+        for name, nets, child in cells[cell][1]:
+            path = f"{prefix}.{name}"
+            outer = tuple(netmap.get(net, f"{prefix}.{net}") for net in nets)
+            if child in models:
+                if child in MOS_MODELS and len(outer) != 4:
                     raise ValueError(f"{path} has {len(outer)} nets, a MOS needs 4")
                 found.append(Device(path, child, outer))
             elif child in cells:
@@ -112,26 +116,41 @@ def devices(cells, top=TOP_CELL, blocks=CHECKED_BLOCKS):
                     raise ValueError(f"{path} gives {len(outer)} nets to {child} with {len(child_ports)} ports")
                 walk(child, path, dict(zip(child_ports, outer)), depth + 1)
 
-    ports, instances = cells[top]
+    walk(cell, prefix, netmap if netmap is not None else {port: port for port in cells[cell][0]}, 1)
+    return found
+
+
+def leaves(cells, top=TOP_CELL, blocks=CHECKED_BLOCKS, models=tuple(MOS_MODELS)):
+    """Kit devices of the given models below the named instances of the top cell."""
+    if top not in cells:
+        raise ValueError(f"no .subckt {top} in the netlists")
+    instances = cells[top][1]
     chosen = [entry for entry in instances if entry[0] in blocks]
     missing = set(blocks) - {entry[0] for entry in chosen}
     if missing:
         raise ValueError(f"{top} has no instance {', '.join(sorted(missing))}")
+    found = []
     for name, nets, child in chosen:
         if child not in cells:
             raise ValueError(f"{name} is a {child}, which no netlist defines")
-        walk(child, name, dict(zip(cells[child][0], nets)), 1)
+        found += cell_leaves(cells, child, name, models, dict(zip(cells[child][0], nets)))
     if not found:
-        raise ValueError("no MOS device found below the checked blocks")
+        raise ValueError("no kit device found below the checked blocks")
     return found
+
+
+def devices(cells, top=TOP_CELL, blocks=CHECKED_BLOCKS):
+    """MOS devices below the checked blocks, with hierarchical nets."""
+    return leaves(cells, top, blocks)
 
 
 def judged(device):
     """Whether a device is held to the saturation margin."""
     if any(pattern.match(device.path) for pattern in EXCLUDED_NAMES):
         return False
+    # An extracted netlist may give drain and source in either order.
     return not any(net.split(".")[-1] in EXCLUDED_NETS or net.endswith(f"_{excluded}")
-                   for net in device.nets[:2] for excluded in EXCLUDED_NETS)
+                   for net in device.nets[:3] for excluded in EXCLUDED_NETS)
 
 
 # ============================================================================
@@ -179,11 +198,13 @@ def read_runs(log, chosen, codes=CODES):
 
 
 def margins(states, minimum_current=MIN_CURRENT):
-    """vds - vdss in V of every device that carries current, by path.
+    """|vds| - vdss in V of every device that carries current, by path.
 
     PSP reports vds and vdss of a PMOS with the n-type sign, so one formula serves both.
+    An extracted netlist may name a device's source as its drain, so vds is taken by
+    magnitude.
     """
-    found = {path: vds - vdss for path, (vds, vdss, ids) in states.items() if abs(ids) >= minimum_current}
+    found = {path: abs(vds) - vdss for path, (vds, vdss, ids) in states.items() if abs(ids) >= minimum_current}
     if not found:
         raise ValueError("no judged device carries current")
     return found
@@ -248,8 +269,9 @@ def main(argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     print(f"worst margin at {path}, code {code}")
+    nets = {device.path: " ".join(device.nets[:3]) for device in chosen}
     for value, where, at in lowest(results):
-        print(f"  {where:<28} code {at:<3} {value * 1e3:8.1f} mV")
+        print(f"  {where:<28} code {at:<3} {value * 1e3:8.1f} mV   d g s: {nets[where]}")
     return 0
 
 

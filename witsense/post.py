@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, trim
+from . import measure, opmargin, trim
 
 
 def _folder():
@@ -90,17 +90,16 @@ def linearity(folder):
 # ---------------------------------------------------------------- noise
 NOISE_BAND = (1e6, 1e8)
 
-# A device joins the first group whose pattern its instance path holds, and the rest
-# of the circuit, harness included, is counted as rest.
+# The core's devices are grouped by their nets, because an extracted core renumbers
+# them. The feedback network stays a schematic, so its devices are grouped by name.
+# Everything else, harness included, is counted as rest.
+CORE_GROUPS = ("pair", "fold", "loads", "cmfb")
 NOISE_GROUPS = (
-    ("pair",     r"\.xcore\.xota\.xp_in_"),
-    ("fold",     r"\.xcore\.xota\.xn_fold_"),
-    ("loads",    r"\.xcore\.xota\.xp_top_"),
     ("rin",      r"\.xfbnet\.xrin_"),
     ("strings",  r"\.xfbnet\.xr(s|up)_"),
     ("switches", r"\.xfbnet\.xm_"),
-    ("cmfb",     r"\.xcore\.xcmfb\."),
 )
+NOISE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 NOISE_SUM_TOLERANCE = 0.01
 
 
@@ -149,17 +148,63 @@ def device_noise(names, table):
     return freq, devices
 
 
-def group_noise(devices, groups):
-    """Add the device powers into the groups and rest. An empty group is an error."""
+def _own_name(net):
+    """A net's name inside its block: xcore.xota.fold_p, xcore.xota_fold_p and fold_p give fold_p."""
+    name = net.rsplit(".", 1)[-1]
+    for block in ("xota_", "xcmfb_"):
+        if name.startswith(block):
+            name = name[len(block):]
+    return name
+
+
+def core_group(device):
+    """Noise group of one core device, from its model and nets."""
+    nets = [_own_name(net) for net in device.nets]
+    if any("xcmfb" in net for net in device.nets) or ".xcmfb." in device.path:
+        return "cmfb"
+    if device.model.startswith("sg13_lv_"):
+        drain, gate, source = nets[:3]
+        if gate in ("sum_p", "sum_n"):
+            return "pair"
+        if gate == "vbn" and {"fold_p", "fold_n"} & {drain, source}:
+            return "fold"
+        if gate == "vbp" and {"top_p", "top_n"} & {drain, source}:
+            return "loads"
+    return None
+
+
+def core_groups(netlist_text):
+    """Instance path (xcore.x11) to noise group for every grouped device of the core."""
+    cells = opmargin.subcircuits(netlist_text)
+    found = opmargin.cell_leaves(cells, "witsense_core", "xcore", NOISE_MODELS)
+    return {device.path: group for device in found if (group := core_group(device))}
+
+
+def _device_path(name):
+    """n.xdut.xcore.x11.nsg13_lv_pmos gives xcore.x11."""
+    parts = name.lower().split(".")
+    if len(parts) < 3 or parts[0] != "n":
+        return None
+    parts = parts[2:] if parts[1] == "xdut" else parts[1:]
+    return ".".join(parts[:-1])
+
+
+def group_noise(devices, groups, core, core_names=CORE_GROUPS):
+    """Add the device powers into the core groups, the named groups and rest.
+
+    core maps instance paths to the groups in core_names. An empty group is an error.
+    """
     patterns = [(group, re.compile(pattern)) for group, pattern in groups]
-    members = {group: [] for group, _ in groups}
-    members["rest"] = []
+    names = [*core_names, *(group for group, _ in groups)]
+    members = {group: [] for group in [*names, "rest"]}
     for device, power in devices.items():
-        group = next((group for group, pattern in patterns if pattern.search(device)), "rest")
+        group = core.get(_device_path(device))
+        if group is None:
+            group = next((group for group, pattern in patterns if pattern.search(device)), "rest")
         members[group].append(power)
-    empty = [f"{group} ({pattern})" for group, pattern in groups if not members[group]]
+    empty = [group for group in names if not members[group]]
     if empty:
-        raise ValueError(f"no device matches the noise group {', '.join(empty)}")
+        raise ValueError(f"no device falls in the noise group {', '.join(empty)}")
     zero = np.zeros_like(next(iter(devices.values())))
     return {group: sum(powers, zero) for group, powers in members.items()}
 
@@ -174,7 +219,8 @@ def noise(folder):
     other, devices = device_noise(names, table)
     _same_axis(freq, other)
     shares = {}
-    for group, power in group_noise(devices, NOISE_GROUPS).items():
+    netlist = (folder / "cells.spice").read_text()
+    for group, power in group_noise(devices, NOISE_GROUPS, core_groups(netlist)).items():
         rms = measure.integrated_noise(freq, _didt(freq, np.sqrt(power)), *NOISE_BAND)
         figures[f"noise_{group}_ma_per_ns"] = rms
         shares[f"noise_share_{group}_pct"] = 100 * (rms / total) ** 2
