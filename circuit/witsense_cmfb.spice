@@ -82,10 +82,4 @@ xp_sref  start     vbp       avdd      avdd   sg13_lv_pmos  w=18u    l=0.5u  ng=
 xp_pu_p  stage_p   start     avdd      avdd   sg13_lv_pmos  w=10u    l=0.13u ng=2   as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; several hundred uA once on, off in normal use
 xp_pu_n  stage_n   start     avdd      avdd   sg13_lv_pmos  w=10u    l=0.13u ng=2   as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* ---------------------------------------------------------------- wire load estimate
-cw_sense   sense     avss   5f
-cw_ref     reference avss   3f
-cw_sns_d   sns_d     avss   5f
-cw_start   start     avss   3f
-
 .ends witsense_cmfb

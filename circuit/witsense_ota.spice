@@ -40,15 +40,4 @@ xc_mil_n   outn      miller_n   cap_cmim w=14.6u l=14.6u
 xr_nul_p   miller_p  stage_p    avss   rppd w=1u l=3.6u b=0   ; 1.0 kOhm
 xr_nul_n   miller_n  stage_n    avss   rppd w=1u l=3.6u b=0
 
-* ---------------------------------------------------------------- wire load estimate
-cw_sum_p   sum_p     avss   5f
-cw_sum_n   sum_n     avss   5f
-cw_fold_p  fold_p    avss   8f
-cw_fold_n  fold_n    avss   8f
-cw_stage_p stage_p   avss   5f
-cw_stage_n stage_n   avss   5f
-cw_out_p   outp      avss   10f
-cw_out_n   outn      avss   10f
-cw_tail    tail      avss   5f
-
 .ends witsense_ota
