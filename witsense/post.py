@@ -139,6 +139,7 @@ BENCHES = {
     "function": function,
     "loop_dm": lambda folder: loop_gain_figures(folder, "loop", (0, 31)),
     "loop_cm": lambda folder: loop_gain_figures(folder, "cmloop", (0, 31)),
+    "core_loop": lambda folder: loop_gain_figures(folder, "loop", (0,)),
     "ac": ac,
     "cmrr": cmrr,
     "psrr": psrr,
