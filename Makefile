@@ -2,13 +2,14 @@
 # Makefile  --  build, tests and sign-off of the Witsense macro
 # ============================================================================
 
-PYTHON   ?= python3
-CONFIG   := signoff/witsense.toml
-PACKAGES := numpy matplotlib pytest
+PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+CONFIG         := signoff/witsense.toml
+PACKAGES       := numpy matplotlib pytest
 
 # ---------------------------------------------------------------- build
 .PHONY: all
-all: build/witsense_trim.spice build/gmid/nmos_l0.5.csv
+all: build/witsense_trim.spice build/gmid/nmos_l0.5.csv build/layout/witsense_core.gds
 
 build/witsense_trim.spice: rtl/witsense_trim.sv witsense/trim_netlist.py | deps
 	$(PYTHON) -m witsense.trim_netlist --out $@
@@ -32,6 +33,15 @@ deps:
 		echo "pip install$$missing"; \
 		$(PYTHON) -m pip install -q --disable-pip-version-check $$missing; \
 	fi
+
+# ---------------------------------------------------------------- layout
+CORE_CIRCUITS := circuit/witsense_ota.spice circuit/witsense_cmfb.spice circuit/witsense_core.spice
+
+.PHONY: layout
+layout: build/layout/witsense_core.gds
+
+build/layout/witsense_core.gds: layout/witsense_core.py $(CORE_CIRCUITS)
+	$(KLAYOUT_PYTHON) layout/witsense_core.py --out $@ --png doc/witsense_core.png
 
 # ---------------------------------------------------------------- main job
 # Whole-circuit di/dt transient at typical, with the reconstructed rail current.

@@ -294,6 +294,7 @@ BENCHES = {
     "loop_dm": lambda folder: loop_gain_figures(folder, "loop", (0, 31)),
     "loop_cm": lambda folder: loop_gain_figures(folder, "cmloop", (0, 31)),
     "cm_step": cm_step,
+    "core_loop": lambda folder: loop_gain_figures(folder, "loop", (0,)),
     "ac": ac,
     "cmrr": cmrr,
     "psrr": psrr,
