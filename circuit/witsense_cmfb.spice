@@ -64,20 +64,20 @@ xr_repc2    repc_1    avss      avss   rppd w=1u l=30.5u b=0
 xp_etail etail     vbp       avdd      avdd   sg13_lv_pmos  w=24u    l=0.5u  ng=8   as=5.46p ad=4.56p ps=33.64u pd=27.04u   ; 4 iref copies, 40 uA
 xp_esns  sns_d     sense     etail     etail  sg13_lv_pmos  w=30u    l=0.3u  ng=10  as=6.6p ad=5.7p ps=40.4u pd=33.8u   ; 0.67 uA/um, gm/ID 19, so 50 mV steers most of the tail
 xp_eref  ref_d     reference etail     etail  sg13_lv_pmos  w=30u    l=0.3u  ng=10  as=6.6p ad=5.7p ps=40.4u pd=33.8u
-xn_dsns  sns_d     sns_d     avss      avss   sg13_lv_nmos  w=3.2u   l=0.4u  ng=4   as=0.848p ad=0.608p ps=6.92u pd=4.72u   ; 20 uA, 0.8 um fingers at L 0.4 keep the sns_d pole near 500 MHz with the drawn wiring
-xn_dref  ref_d     ref_d     avss      avss   sg13_lv_nmos  w=3.2u   l=0.4u  ng=4   as=0.848p ad=0.608p ps=6.92u pd=4.72u
+xn_dsns  sns_d     sns_d     avss      avss   sg13_lv_nmos  w=4u     l=0.4u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; 20 uA, 1 um fingers at L 0.4 keep the sns_d pole near 500 MHz with the drawn wiring
+xn_dref  ref_d     ref_d     avss      avss   sg13_lv_nmos  w=4u     l=0.4u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
 * ---------------------------------------------------------------- split folding sinks
 * A rising output common mode starves the sense side, so these sinks take less current,
 * the second-stage gates rise and the outputs fall.
-xn_split_p fold_p    sns_d     avss      avss   sg13_lv_nmos  w=7.2u   l=0.4u  ng=9   as=1.488p ad=1.488p ps=11.72u pd=11.72u   ; 45 uA at balance, range 0 to 100 uA
-xn_split_n fold_n    sns_d     avss      avss   sg13_lv_nmos  w=7.2u   l=0.4u  ng=9   as=1.488p ad=1.488p ps=11.72u pd=11.72u
+xn_split_p fold_p    sns_d     avss      avss   sg13_lv_nmos  w=9u     l=0.4u  ng=9   as=1.86p ad=1.86p ps=13.72u pd=13.72u   ; 45 uA at balance, range 0 to 100 uA
+xn_split_n fold_n    sns_d     avss      avss   sg13_lv_nmos  w=9u     l=0.4u  ng=9   as=1.86p ad=1.86p ps=13.72u pd=13.72u
 
 * ---------------------------------------------------------------- start-up branch
 * When the sense node is about 0.1 V above its reference, the reference side carries
 * more than 30 uA of the 40 uA tail. The comparator node then falls and the pull-ups
 * lift both second-stage gates out of the state with both outputs at avdd.
-xn_scmp  start     ref_d     avss      avss   sg13_lv_nmos  w=3.2u   l=0.4u  ng=4   as=0.848p ad=0.608p ps=6.92u pd=4.72u   ; copy of the reference side, 20 uA in normal use
+xn_scmp  start     ref_d     avss      avss   sg13_lv_nmos  w=4u     l=0.4u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; copy of the reference side, 20 uA in normal use
 xp_sref  start     vbp       avdd      avdd   sg13_lv_pmos  w=18u    l=0.5u  ng=6   as=4.32p ad=3.42p ps=26.88u pd=20.28u   ; 30 uA threshold
 xp_pu_p  stage_p   start     avdd      avdd   sg13_lv_pmos  w=10u    l=0.13u ng=2   as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; several hundred uA once on, off in normal use
 xp_pu_n  stage_n   start     avdd      avdd   sg13_lv_pmos  w=10u    l=0.13u ng=2   as=3.4p ad=1.9p ps=21.36u pd=10.76u

@@ -162,3 +162,21 @@ code 0 and fast from 60.1 to 57.0 degrees. The nulling resistor went from 1.0 to
 1.7 kOhm, which moves the left-half-plane zero near 0.4 GHz, and the Miller capacitors
 from 320 to 270 fF. The margin is 60.6 degrees at fast and the bandwidth at code 31
 is 121 MHz at slow (``signoff sim`` of loop_dm and ac, schematic).
+
+17. Margins lost to the drawn wiring
+------------------------------------
+
+The first extraction of the drawn core added about 90 fF to each stage and folding
+node and 52 fF to the CMFB mirror node, against the 5 to 8 fF of the estimates. The
+differential margin at code 0 and fast fell to 53.5 degrees and the common-mode
+margin to 48.6 degrees (``signoff sim`` of loop_dm and loop_cm, extracted core). The
+nulling resistor went from 1.7 to 2.2 kOhm and the CMFB mirror devices from L 0.5 to
+L 0.4, which gave 56.6 and 51.0 degrees there.
+
+18. Metal2 notches beside narrow mirror fingers
+-----------------------------------------------
+
+The CMFB mirror first moved to L 0.4 with 0.8 um fingers, and the layout script's
+gate straps then left eleven Metal2 notches under 0.21 um (rule M2.b) beside that row.
+The fingers went back to 1 um, with the same 2.25 ratio of split to diode, and DRC
+is clean.
