@@ -29,8 +29,8 @@ xcoupler   vdig      load       inp        inn        0          witsense_couple
 * ---------------------------------------------------------------- blocks
 * The blocks are joined as in circuit/witsense.spice, so that the bench reaches the
 * folding nodes.
-xbias      iref vbp vbpo vbpcas vbncas vdac avdd 0 witsense_bias
-xcore      sum_p sum_n outp outn outp outn fold_p fold_n vbp vbpo vbpcas iref vbncas avdd 0 witsense_core
+xbias      iref vbp vbpo vbpcas vbncas vbn vdac avdd 0 witsense_bias
+xcore      sum_p sum_n outp outn outp outn fold_p fold_n vbp vbpo vbpcas vbn vbncas avdd 0 witsense_core
 xfbnet     inp inn outp outn sum_p sum_n
 +          sel_0 sel_1 sel_2 sel_3 sel_4 sel_5 sel_6 sel_7 sel_8 sel_9 sel_10 sel_11 sel_12 sel_13 sel_14 sel_15 sel_16 sel_17 sel_18 sel_19 sel_20 sel_21 sel_22 sel_23 sel_24 sel_25 sel_26 sel_27 sel_28 sel_29 sel_30 sel_31  0 witsense_fbnet
 xdac       fold_p fold_n vdac dac_0 dac_1 dac_2 dac_3 dac_4 dac_5

@@ -12,10 +12,10 @@ Witsense core_loop: differential loop gain of the drawn core alone by double inj
 * ---------------------------------------------------------------- supplies and bias
 vavdd      avdd      0          {vdd}
 xiref      iref      avdd       0          witsense_iref
-xbias      iref vbp vbpo vbpcas vbncas vdac avdd 0 witsense_bias
+xbias      iref vbp vbpo vbpcas vbncas vbn vdac avdd 0 witsense_bias
 
 * ---------------------------------------------------------------- core, broken at its inputs
-xcore      x_p x_n outp outn outp outn fold_p fold_n vbp vbpo vbpcas iref vbncas avdd 0 witsense_core
+xcore      x_p x_n outp outn outp outn fold_p fold_n vbp vbpo vbpcas vbn vbncas avdd 0 witsense_core
 
 * ---------------------------------------------------------------- feedback at gain code 0
 * The feedback network at code 0, from its generator: Rin 993.4 ohm, R2/2 10 ohm and

@@ -75,9 +75,10 @@ xn_split_n fold_n    sns_d     avss      avss   sg13_lv_nmos  w=9u     l=0.4u  n
 
 * ---------------------------------------------------------------- start-up branch
 * When the sense node is about 0.1 V above its reference, the reference side carries
-* more than 30 uA of the 40 uA tail. The comparator node then falls and the pull-ups
-* lift both second-stage gates out of the state with both outputs at avdd.
-xn_scmp  start     ref_d     avss      avss   sg13_lv_nmos  w=4u     l=0.4u  ng=4   as=1.06p ad=0.76p ps=8.12u pd=5.52u   ; copy of the reference side, 20 uA in normal use
+* nearly all of the 40 uA tail, and its three-quarter copy at the comparator's high vds
+* passes the 30 uA threshold. The comparator node then falls and the pull-ups lift
+* both second-stage gates out of the state with both outputs at avdd.
+xn_scmp  start     ref_d     avss      avss   sg13_lv_nmos  w=3u     l=0.4u  ng=3   as=0.72p ad=0.72p ps=5.44u pd=5.44u   ; three quarters of the reference side, as at L 0.4 its high vds adds to the copy; 4 fingers half-opened the pull-ups at fast
 xp_sref  start     vbp       avdd      avdd   sg13_lv_pmos  w=18u    l=0.5u  ng=6   as=4.32p ad=3.42p ps=26.88u pd=20.28u   ; 30 uA threshold
 xp_pu_p  stage_p   start     avdd      avdd   sg13_lv_pmos  w=10u    l=0.13u ng=2   as=3.4p ad=1.9p ps=21.36u pd=10.76u   ; several hundred uA once on, off in normal use
 xp_pu_n  stage_n   start     avdd      avdd   sg13_lv_pmos  w=10u    l=0.13u ng=2   as=3.4p ad=1.9p ps=21.36u pd=10.76u

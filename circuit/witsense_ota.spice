@@ -40,12 +40,14 @@ xp_out_n outn      vbpo      avdd      avdd   sg13_lv_pmos  w=420u   l=0.5u  ng=
 
 * ---------------------------------------------------------------- Miller compensation
 * 270 fF against gm1 of 2.1 mS puts the unity-gain frequency near 1.2 GHz.
-* The nulling resistor sits at about eight times 1/gm2, so the zero is in the left
+* The nulling resistor sits at about nine times 1/gm2, so the zero is in the left
 * half-plane near 0.3 GHz and returns the phase that the drawn wiring of the stage
-* and folding nodes takes.
+* and folding nodes takes, at the corners and crossings. It cannot grow much more:
+* above it the loop gain flattens near gm1 times the resistor times the feedback
+* factor, which nears one at slow_cold, and the core's own loop loses its margin.
 xc_mil_p   outp      miller_p   cap_cmim w=13.4u l=13.4u      ; 270 fF
 xc_mil_n   outn      miller_n   cap_cmim w=13.4u l=13.4u
-xr_nul_p   miller_p  stage_p    avss   rppd w=1u l=8.6u b=0   ; about 2.2 kOhm
-xr_nul_n   miller_n  stage_n    avss   rppd w=1u l=8.6u b=0
+xr_nul_p   miller_p  stage_p    avss   rppd w=1u l=9.3u b=0   ; about 2.4 kOhm
+xr_nul_n   miller_n  stage_n    avss   rppd w=1u l=9.3u b=0
 
 .ends witsense_ota

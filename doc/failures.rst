@@ -180,3 +180,56 @@ The CMFB mirror first moved to L 0.4 with 0.8 um fingers, and the layout script'
 gate straps then left eleven Metal2 notches under 0.21 um (rule M2.b) beside that row.
 The fingers went back to 1 um, with the same 2.25 ratio of split to diode, and DRC
 is clean.
+
+19. Output common mode spread by the tail's drain voltage
+---------------------------------------------------------
+
+The operating-point bench put the output common mode 43 mV below avdd/2 at fast and
+13 mV above it at slow (``signoff sim`` of opmargin, schematic). At code 31 the CMFB
+split had to carry 39.3 uA at slow, 42.0 at slow_cold, 45.5 at tt and 52.5 at fast,
+against 45 at balance: half the tail moved by 10 uA with the supply, because the tail
+runs at 0.4 to 0.64 V of vds while its master runs at 0.24 V, and the DAC's common
+current, which follows gm, moved by 3 uA. A tail at L 1 um (150 um and then 300 um
+wide) no longer matched its L 0.5 master and spread the error over about 100 mV in
+both cases. The fix gives the folding sinks a master of their own: two iref copies
+pass through a replica tail and a replica input device whose gate sits at the input
+common mode, into a diode at the sinks' density. The fixed sinks now carry the tail's
+error with it, and the split mends only what is left.
+
+20. Start-up pull-ups half on at the fast corner
+------------------------------------------------
+
+Once the output common mode sat near avdd/2 at fast, the common-mode margin there
+fell to 17.6 degrees (``signoff sim`` of loop_cm, extracted core). The comparator
+node of the start-up branch sat at 1.008 V with avdd at 1.32 V, so the 10 um pull-ups
+had 0.31 V of Vsg and fed the second-stage gates. The comparator's copy of the
+reference side runs at L 0.4 with nearly 1 V of vds, which adds a large share to its
+copy, and with the error amplifier balanced it reached the 30 uA threshold. Before,
+the error amplifier ran unbalanced towards the sense side at fast, which hid this.
+The copy now has three fingers against four in the reference diode: the node sits
+at 1.22 V, the margin is 47.3 degrees, and the start-up runs still settle within
+4.5 us at every corner.
+
+21. Common-mode loop coupled through the new sink master
+--------------------------------------------------------
+
+With the sinks on their own master, the common-mode margin at fast stayed 6 degrees
+below that with the sinks on iref (47.3 against 53.2 degrees, loop_cm, extracted
+core). vbp moves near the loop crossover through the gate capacitance of the tail and
+loads, and the new master copied that into the sinks. A 16 kOhm resistor and a 1 pF
+capacitor filter the sink gate line near 10 MHz, which gave 52.0 degrees at fast and
+55.1 at tt.
+
+22. Differential margin at the crossings after extraction
+---------------------------------------------------------
+
+The crossing record on the extracted core read 54.8 degrees of differential margin at
+ff 1.32 V 100 C and 54.7 at ss 1.08 V 100 C with bcs passives, against 55 (``make
+crossings``). A nulling resistor of 3.1 kOhm gave 58.2 and 58.4 degrees there, but
+the core's own loop (core_loop, closed through the code-0 network) fell to 41 degrees
+at slow_cold with a crossover near 490 MHz: above the zero the OTA's gain flattens
+near gm1 times the resistor, and times the feedback factor that plateau neared one.
+At 2.6 kOhm the core loop read 57.4 degrees at slow_cold. The resistor is now about
+2.4 kOhm (rppd, 9.3 um), which gives 55.8 and 55.7 degrees at the two crossings,
+57.0 at fast and 65.2 degrees in the core loop at slow_cold (``signoff sim`` of
+loop_dm and core_loop, extracted core).

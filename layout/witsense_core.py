@@ -219,7 +219,7 @@ ROWS = [
     Row("tail",         "avdd",  [Matched("xp_sref", 6, "A"),
                                   Matched("xp_tail", 10, "AAAAA"),
                                   Matched("xp_etail", 8, "A")]),
-    Row("diodes",       None,    [Matched("xn_scmp", 4, "A"),
+    Row("diodes",       None,    [Matched("xn_scmp", 3, "A"),
                                   Matched("xn_dsns xn_dref", 2, "ABBA")]),
     Row("error_pair",   "etail", [Matched("xp_esns xp_eref", 5, "DABBAD")], ring=True),
     Row("sense_caps",   None,    [Line("xc_avg_p xc_sns xc_avg_n")]),
