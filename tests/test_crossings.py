@@ -81,6 +81,9 @@ def test_row_of_the_typical_corner_alone_is_marked(configuration):
 def test_netlist_basis():
     assert crossings.netlist_of("Schematic of witsense_bias, witsense_core") == "schematic"
     assert crossings.netlist_of("Extracted witsense_core; schematic of witsense_bias") == "extracted core"
+    assert crossings.netlist_of("Schematic of witsense_bias, witsense_fbnet, witsense_offset_dac, "
+                                "witsense_trim; runs in build/x") == "extracted core"
+    assert crossings.netlist_of("Schematic of witsense_fbnet; runs in build/x") == "schematic"
     assert crossings.netlist_of("Something else") == "Something else"
 
 

@@ -184,11 +184,21 @@ def read_values(path):
 
 
 def netlist_of(basis):
-    """schematic or extracted core from the basis signoff prints, else the basis as printed."""
+    """schematic or extracted core from the basis signoff prints, else the basis as printed.
+
+    signoff names only the cells it simulated from their schematics. A whole-macro
+    bench names the bias block; when it does not name witsense_core there, the core
+    came from its layout. A bench of one block (fbnet) is schematic throughout.
+    """
     lowered = basis.lower()
     if "extract" in lowered or "layout" in lowered:
         return "extracted core" if "witsense_core" in lowered else basis
-    return "schematic" if lowered.startswith("schematic of") else basis
+    if not lowered.startswith("schematic of"):
+        return basis
+    cells = {cell.strip() for cell in lowered[len("schematic of"):].split(";")[0].split(",")}
+    if "witsense_bias" in cells and "witsense_core" not in cells:
+        return "extracted core"
+    return "schematic"
 
 
 # ============================================================================
@@ -255,6 +265,10 @@ def collect(job, returncode, text, values_path, configuration):
             if "corners" in spec and job.corner not in spec["corners"]:
                 status += f" (row held at {', '.join(spec['corners'])} only)"
             netlist = values.get((spec["name"], f"{job.corner} {where}".strip()), (None, None, basis))[2]
+            # signoff's values name the macro's own netlist, a schematic; the basis line
+            # tells whether the core inside it came from its layout.
+            if netlist == "schematic" and basis == "extracted core":
+                netlist = basis
             outcome.figures.append(Figure(job.corner, job.bench, where, name, value, spec.get("unit", "-"),
                                           spec["name"], limit_text(spec), status, netlist))
 
@@ -349,7 +363,8 @@ def render(outcomes, configuration, missing_benches, not_run, invocation="python
         "configuration judges the figure, its limit and the verdict of signoff are given.",
         "A row that the specification states at one corner alone is judged at the crossing",
         "too, and is marked so. The netlist column says whether the figure comes from the",
-        "schematic or the extracted core, as signoff reports it.",
+        "schematic or the extracted core, read from the line in which signoff names the",
+        "cells that it simulated from their schematics.",
         "",
         *_table(["Corner", "Bench", "Where", "Figure", "Value", "Unit", "Row", "Limit", "Verdict", "Netlist"],
                 [[figure.corner, figure.bench, figure.where, figure.name, f"{figure.value:.6g}", figure.unit,
