@@ -5,48 +5,59 @@
 Design review
 =============
 
+Unless a row says otherwise, a status gives the figures of the last whole sign-off
+run, ``signoff run signoff/witsense.toml`` at tt, slow, slow_cold and fast, with 20
+fixed-seed mismatch samples where a row asks for them. In that run witsense_core is
+the extracted layout (capacitance only) and every other block is its schematic.
+The crossing figures come from ``make crossings`` (doc/crossings.rst), on the same
+netlists. A status of open means the item is not fully covered, and the same item
+stands in signoff/pending.
+
 1. Findings on the plan
 -----------------------
 
 The plan was reviewed before any circuit work. Each finding below was fixed in the
-plan, and the table gives the testbench or run that covers it and its status in the
-sign-off run of the schematic at tt, slow, slow_cold and fast (``signoff run
-signoff/witsense.toml``, schematic netlists, 20 mismatch samples where a row asks
-for them). A status of open means the finding is not fully covered yet, and the same
-item stands in signoff/pending.
+plan, and the table gives the testbench or run that covers it and its status.
 
 ===== ========= ============================================= ============================================ ================================ ==========================================
 No.   Severity  Failing case                                  Fix                                          Test or run                      Status
 ===== ========= ============================================= ============================================ ================================ ==========================================
-DR-1  blocking  A PMOS-pair CMFB at a 0.30 V sense node       NMOS diode loads mirrored into a split of    loop_cm and startup at every     The loop holds. Output common mode
-                cannot drive split PMOS sources, so the       the folding sinks, loop sign negative        corner. No bench yet checks the  ends 10 to 56 mV from avdd/2 (fast is
-                outputs rail.                                 through the sense side.                      vdsat margins or the ff 1.32 V  worst), above the 20 mV asked. Open.
-                                                                                                           100 C crossing.
-DR-2  blocking  With both outputs at avdd the strings lift    Start-up branch that lifts the second-stage  startup: ramp, iref after avdd,  Met at every corner. The bench also
-                the input pair out of range and the sinks     gates while the sense node is 0.1 V above    and both outputs held at avdd    found a zero-current state of the
-                hold the outputs high.                        its reference.                               or avss at full supply, then     cascoded bias masters at slow_cold,
-                                                                                                           released.                        now fixed (design failures, 8).
-DR-3  blocking  The OTA input node and a weak second stage    Input node in the phase budget, gm2 at least loop_dm at codes 0 and 31 with   Met at every corner on the
-                leave 40 to 49 degrees at code 0.             2.5 mS, 60 fF lead capacitors.               real switches, ac at code 31.    schematic. The extracted core is
-                                                                                                                                            not drawn yet.
-DR-4  serious   Only the averaging resistors were bypassed,   Capacitors across all three divider          loop_cm at codes 0 and 31 at     Margin met at every corner. The
-                so the sense ratio rises above 100 MHz.       resistors.                                   every corner.                    50 mV step run is not built yet.
-DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from a replica of the input     offset on 20 samples, trim at    Plain run met. The run with 3.5 mV in
-                drifts 21 % against 1/gm over temperature.    pair unbalanced by iref times rppd.          27 C, checks at -20 and 100 C    series moves the code from 32 to 49 at
-                                                                                                           and both supplies, again with    tt without mismatch, and its worst is
-                                                                                                           3.5 mV in series in the spiral   1.52 mV. Its 20 samples are not run yet.
-                                                                                                           (gain code 31 alone).
-DR-6  serious   CM resistors at the string bottoms carry      CM resistors moved to inp and inn, gain law  fbnet over all 32 codes (own     Met: largest law error 0.27 %, largest
-                signal at every code but 31.                  with R2/2.                                   rows fbnet_law and fbnet_step).  step 1.68 % (slow_cold).
-DR-7  serious   The planned runs take over 35 minutes on      Trim in two transients, start-up with 2 ns   CPU time per bench from one      Recorded in the bench run times. The
-                2 cores.                                      steps.                                       whole run.                       whole run takes about 10 minutes on 8
-                                                                                                                                            cores.
-DR-8  minor     The strings draw 60 to 80 uA from each        String current in the second-stage budget.   linearity at 1.08 V, -20 C;      Both met.
-                output stage.                                                                              power.
+DR-1  blocking  A PMOS-pair CMFB at a 0.30 V sense node       NMOS diode loads mirrored into a split of    loop_cm and startup at every     Closed. The output common mode ends
+                cannot drive split PMOS sources, so the       the folding sinks, loop sign negative        corner; opmargin prints the      within 14.7 mV of avdd/2 at the
+                outputs rail.                                 through the sense side. The folding sinks    output common mode at codes 0    four corners (row common_mode_error,
+                                                              copy a replica of the input-pair tail        and 31, and the crossings run    at most 20) and within 10.2 mV at
+                                                              (design failures, 19).                       it at seven more corners.        the crossings. Three attempts are
+                                                                                                                                            recorded in design failures 15 and 19.
+DR-2  blocking  With both outputs at avdd the strings lift    Start-up branch that lifts the second-stage  startup: ramp, iref after avdd,  Met at every corner and crossing
+                the input pair out of range and the sinks     gates while the sense node is 0.1 V above    and both outputs held at avdd    (worst 4.42 us). The comparator copy
+                hold the outputs high.                        its reference.                               or avss at full supply, then     is three quarters of the reference
+                                                                                                           released.                        side (design failures, 20).
+DR-3  blocking  The OTA input node and a weak second stage    Input node in the phase budget, gm2 at least loop_dm at codes 0 and 31 with   Met with the extracted core: lowest
+                leave 40 to 49 degrees at code 0.             2.5 mS, 60 fF lead capacitors.               real switches, ac at code 31.    57.0 degrees at fast, 55.7
+                                                                                                                                            degrees at the crossings.
+DR-4  serious   Only the averaging resistors were bypassed,   Capacitors across all three divider          loop_cm at codes 0 and 31 at     Closed. Common-mode margin 52.4
+                so the sense ratio rises above 100 MHz.       resistors.                                   every corner; cm_step, a 50 mV   degrees at fast; the step overshoots
+                                                                                                           step on the outputs (row         by 32.9 % at worst (fast), against
+                                                                                                           cm_step_overshoot).              40 %.
+DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from a replica of the input     offset on 20 samples, trim at    Closed. Plain runs: worst 2.43 mV.
+                drifts 21 % against 1/gm over temperature.    pair unbalanced by iref times rppd.          27 C, checks at -20 and 100 C    With 3.5 mV in series on all 20
+                                                                                                           and both supplies, again with    samples the code moves by 13 to
+                                                                                                           3.5 mV in series in the spiral   27 steps and the worst is 6.05 mV;
+                                                                                                           (gain code 31 alone).            sample 1 ends at code 63 with 3.4 mV
+                                                                                                                                            left after the trim.
+DR-6  serious   CM resistors at the string bottoms carry      CM resistors moved to inp and inn, gain law  fbnet over all 32 codes (own     Met at the four corners: law error
+                signal at every code but 31.                  with R2/2.                                   rows fbnet_law and fbnet_step).  0.268 %, step 1.68 %. At the three
+                                                                                                                                            crossings with bcs passives and 100 C
+                                                                                                                                            the law error is 0.383 %; open.
+DR-7  serious   The planned runs take over 35 minutes on      Trim in two transients, start-up with 2 ns   CPU time per bench from one      Recorded in the bench run times: about
+                2 cores.                                      steps.                                       whole run.                       208 CPU minutes in all.
+DR-8  minor     The strings draw 60 to 80 uA from each        String current in the second-stage budget.   linearity at 1.08 V, -20 C;      Both met (linearity 0.0012 %, power
+                output stage.                                                                              power.                           2.28 mW).
 DR-9  minor     Contact heads against long bodies move the    One rppd unit in series and parallel for the trim at the slow corner with K   Met.
                 code 0 gain 0.6 to 1.2 % at 100 C.            whole network.                               0.80.
-DR-10 minor     The noise budget left out the strings.        OTA noise near 3.6 nV/sqrt(Hz), row at risk. noise at K 0.55, code 15.        Stretch row missed. Contributors are
-                                                                                                                                            not printed yet.
+DR-10 minor     The noise budget left out the strings.        OTA noise near 3.6 nV/sqrt(Hz), row at risk. noise at K 0.55, code 15; the    Stretch row missed: 0.099 mA/ns rms at
+                                                                                                           bench prints each group's share  slow. The contributors and the one
+                                                                                                           at slow.                         attempt are in section 4.
 ===== ========= ============================================= ============================================ ================================ ==========================================
 
 2. Cases from a second reading
@@ -59,11 +70,73 @@ which held for the plan as written.
 No.   Severity  Failing case                                  Fix                                          Test or run                      Status
 ===== ========= ============================================= ============================================ ================================ ==========================================
 R-1   serious   Presets set before a supply ramp decay in     Runs with avdd and iref at full value and    startup, runs high and low. A    Met. The released presets settle
-                nanoseconds, so both presets become one       both outputs held at avdd or at avss, then   run whose output common mode     within about 40 ns of their release.
+                nanoseconds, so both presets become one       both outputs held at avdd or at avss, then   run whose output common mode     within about 0.6 us of their release.
                 ordinary ramp, and a record as long as the    released. A run fails unless its output      does not end within 100 mV of
                 limit can never exceed it.                    common mode ends within 100 mV of avdd/2.    avdd/2 reads as never settled.
-R-2   serious   K 0.55, 0.67 and 0.80 fall near whole codes,  The trim command applies the drift measured  trim at every corner and K.      Met: 7.88 to 8.10 mV per mA/ns with
-                so the sensitivity row sees little of the     from trim to corner to a half-code rounding                                   the half-code rounding applied.
+R-2   serious   K 0.55, 0.67 and 0.80 fall near whole codes,  The trim command applies the drift measured  trim at every corner and K.      Met: 7.896 to 8.092 mV per mA/ns
+                so the sensitivity row sees little of the     from trim to corner to a half-code rounding                                   with the half-code rounding applied.
                 half-code rounding error (K 0.61 would).      of either sign and reports the value
                                                               farthest from 8.0.
 ===== ========= ============================================= ============================================ ================================ ==========================================
+
+3. Review of the first circuit
+------------------------------
+
+The first circuit met every binding row on the schematic. A review of its netlists
+and operating points, with the shortest benches run at seven crossings, raised the
+cases below.
+
+===== ========= ============================================= ============================================ ================================ ==========================================
+No.   Severity  Failing case                                  Fix                                          Test or run                      Status
+===== ========= ============================================= ============================================ ================================ ==========================================
+RV-1  serious   The NMOS half of the folded cascode ran out   Second stage at gm/ID 6, so the stage nodes  opmargin at every corner (row    Closed. Smallest margin 57.4 mV
+                of headroom when hot: xn_cas 91 mV inside     sit a strong-inversion Vgs above avss;       saturation_margin, at least      (at least 50), 55.1 mV at the
+                triode at ff 1.08 V 100 C, loop gain at code  cascodes at L 0.5; cascode biases from       50 mV); loop_dm prints the DC    crossings. Loop gain at code 31 at
+                31 down to 45 there.                          replicas of the nodes they protect; PMOS     loop gain at code 31 (row        least 232 (at least 200), 211
+                                                              masters as plain diodes (design failures,    loop_gain_dc, at least 200).     at ff 1.08 V 100 C.
+                                                              13, 14 and 19).
+RV-2  serious   Bandwidth (105 MHz at slow) and differential  Second stage near 630 uA, Miller capacitors   ac and loop_dm at every corner   Met with the extracted core:
+                margin (59.4 degrees at fast) had little to   270 fF, nulling resistor about 2.4 kOhm      and crossing, with the core      bandwidth 123 MHz at slow, differential
+                give to extraction.                           (design failures, 16, 17 and 22).            extracted.                       margin 57.0 degrees at fast, power
+                                                                                                                                            2.28 mW at tt (at most 4.0).
+RV-5  moderate  On a fresh machine with an empty HOME,        A deps step in the Makefile installs the     make demo and make test in a     Closed: both commands ran in a fresh
+                ``make test`` stopped at "No module named     Python packages that do not import; make     fresh clone with an empty HOME;  clone with an empty HOME, and CI ran
+                pytest", and ``make demo`` needs numpy and    demo, make test and CI run it first.         .ci/run on a clean clone.        on a clean clone.
+                matplotlib.
+RV-6  minor     bench/cmnodes_tmp.sp was a stale copy of      Removed.                                     The file list.                   Closed.
+                loop_cm.sp with the old port list.
+RV-7  minor     The start-up deck's iref source had two       The delayed source starts one step after     startup at every corner.         Closed: the start-up logs hold no
+                points at t = 0 when iref_delay is 0.         t = 0.                                                                        warning of non-increasing time points.
+===== ========= ============================================= ============================================ ================================ ==========================================
+
+4. Noise
+--------
+
+The noise bench integrates the input-referred noise from 1 to 100 MHz at code 15,
+K 0.55 and slow, and prints the share of each group of devices. In the last whole
+sign-off run (extracted core) the groups read as follows; the shares add the
+noise powers.
+
+================================  ==========  ===============  =========
+Group                             Name        mA/ns rms        Share (%)
+================================  ==========  ===============  =========
+input pair                        pair        0.0502           25.7
+folding sinks                     fold        0.0361           13.2
+first-stage PMOS loads            loads       0.0370           13.9
+CMFB                              cmfb        0.0201           4.1
+input resistors                   rin         0.0448           20.4
+tap strings                       strings     0.0325           10.7
+tap switches                      switches    0.0309           9.7
+the rest                          rest        0.0150           2.3
+================================  ==========  ===============  =========
+all                                           0.0992           100
+================================  ==========  ===============  =========
+
+One attempt at the 0.05 mA/ns rms stretch row was made while the OTA was being
+resized: the input pair at 1.6 times its gm (the tail and pair scaled together). It
+gave 0.087 mA/ns rms at slow, against 0.099, and took the differential margin at fast
+to 49.5 degrees, below the 55 asked, so it was undone (``signoff sim`` of noise and
+loop_dm, schematic). The input resistors, strings and switches alone give about
+0.065 mA/ns rms, so the row cannot be met by the OTA alone: the network's impedance
+would have to fall with gm1, which costs power and margin. The row stays missed and
+stands in signoff/pending.

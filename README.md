@@ -31,7 +31,7 @@ Each block is one SPICE subcircuit under circuit/. The top level
 
 | Cell | Contents |
 |---|---|
-| witsense_bias | cascoded mirrors from the 10 uA iref, cascode biases, a separate master for the output stage, and the input-pair replica that sets the DAC unit current |
+| witsense_bias | mirrors from the 10 uA iref, cascode biases from replicas, a separate master for the output stage, a tail replica that sets the folding sinks, and the input-pair replica that sets the DAC unit current |
 | witsense_core | PMOS-input folded cascode with NMOS second stages and Miller compensation (witsense_ota), and the CMFB with its start-up branch (witsense_cmfb) |
 | witsense_fbnet | input resistors, two logarithmic 32-tap strings, tap switches, input common-mode resistors and lead capacitors, all from one rppd unit |
 | witsense_offset_dac | 6-bit steered PMOS current DAC into the folding nodes |
@@ -52,29 +52,41 @@ The macro has the following ports.
 
 ## 3. Results
 
-The table gives every row of the specification from one `signoff run
-signoff/witsense.toml` on the schematic netlists (no block is drawn yet) at tt,
-slow, slow_cold and fast, with 20 fixed-seed mismatch samples where the row asks for
-them. Sensitivity and bandwidth are to be judged on the extracted core, which does
-not exist yet.
+The table gives every row of the specification and the project's own rows from one
+`signoff run signoff/witsense.toml` at tt, slow, slow_cold and fast, with 20
+fixed-seed mismatch samples where a row asks for them. In that run witsense_core
+(the OTA and its CMFB) is the extracted layout, capacitance only, and the other
+blocks are their schematics; the netlist column says so for each row.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| Sensitivity after trim, K 0.55 to 0.80 | 7.76 to 8.24 mV per mA/ns | 7.879 (range 7.879 to 8.103) | slow, K 0.55 |
-| Bandwidth at code 31, 300 fF loads | at least 100 MHz | 105 MHz | slow |
-| Differential phase margin, codes 0 and 31 | at least 55 deg | 59.4 deg | fast |
-| Common-mode phase margin, codes 0 and 31 | at least 50 deg | 61.1 deg | fast |
-| Linearity over +-300 mV, 1.08 V, -20 C | at most 1 % | 0.0011 % | fast |
-| Spiral common-mode rejection to 100 MHz | at least 36 dB | 50.0 dB | tt, sample 12 |
-| Output offset after trim, supply and temperature | at most 8 mV | 3.95 mV | tt, sample 5 |
-| Power | at most 4.0 mW | 1.82 mW | tt |
-| Untrimmed sensitivity, code 15 | 7.6 to 8.4 (tt), 7.2 to 8.8 | 7.983 at tt, 7.941 to 8.012 | all corners |
-| Start-up settling | at most 10 us | 4.46 us | slow_cold |
-| Input noise 1 to 100 MHz (stretch, .noise estimate) | at most 0.05 mA/ns rms | 0.098, missed | slow |
-| Supply rejection at 10 MHz (stretch) | at least 46 dB | 51.9 dB | tt, sample 4 |
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Sensitivity after trim, K 0.55 to 0.80 | 7.76 to 8.24 mV per mA/ns | 7.896 (range 7.896 to 8.092) | slow, K 0.55 | extracted core |
+| Bandwidth at code 31, 300 fF loads | at least 100 MHz | 123 MHz | slow | extracted core |
+| Differential phase margin, codes 0 and 31 | at least 55 deg | 57.0 deg | fast | extracted core |
+| Common-mode phase margin, codes 0 and 31 | at least 50 deg | 52.4 deg | fast | extracted core |
+| Linearity over +-300 mV, 1.08 V, -20 C | at most 1 % | 0.0012 % | fast | extracted core |
+| Spiral common-mode rejection to 100 MHz | at least 36 dB | 46.6 dB | tt, sample 6 | extracted core |
+| Output offset after trim, supply and temperature | at most 8 mV | 6.05 mV (3.5 mV in series); 2.43 mV without | tt, sample 1 | extracted core |
+| Power | at most 4.0 mW | 2.28 mW | tt | extracted core |
+| Untrimmed sensitivity, code 15 | 7.6 to 8.4 (tt), 7.2 to 8.8 | 7.990 at tt, 7.964 to 8.014 | all corners | extracted core |
+| Start-up settling | at most 10 us | 4.42 us | slow | extracted core |
+| Input noise 1 to 100 MHz (stretch, .noise estimate) | at most 0.05 mA/ns rms | 0.099, missed | slow | extracted core |
+| Supply rejection at 10 MHz (stretch) | at least 46 dB | 44.8 dB, missed | tt, sample 2 | extracted core |
+| Tap-ladder gain law (own row) | at most 0.3 % | 0.268 % | slow_cold | schematic (feedback network alone) |
+| Tap-ladder gain step (own row) | at most 1.7 % | 1.676 % | slow_cold | schematic (feedback network alone) |
+| Saturation margin of every source and cascode (own row) | at least 50 mV | 57.4 mV | slow_cold | extracted core |
+| Output common mode from avdd/2 (own row) | at most 20 mV | 14.7 mV | fast | extracted core |
+| DC loop gain at code 31 (own row) | at least 200 | 232 | slow | extracted core |
+| Common-mode step overshoot, 50 mV (own row) | at most 40 % | 32.9 % | fast | extracted core |
 
 The model, the logic bench and the logic flow are not built yet, so their rows
 stand in signoff/pending with every other open item. The run ends in SIGNOFF OPEN.
+
+The drawn core, from `make layout`, is below: 24 843 um² (`signoff run
+signoff/witsense_core.toml`: DRC clean, LVS matched with 75 devices, the core's own
+loop at least 65.2 degrees of margin at the four corners, SIGNOFF PASS).
+
+![witsense_core layout](doc/witsense_core.png)
 
 ![Function bench at tt](doc/function_tt.png)
 
