@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .spice import ROOT
+from .spice import ROOT, Corner
 
 CONFIG = "crossings/witsense_crossings.toml"
 OUT = "build/crossings"
@@ -52,15 +52,6 @@ class Job:
     def command(self):
         # One core for each command, so that two jobs at once run two ngspice at most.
         return ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner, *self.extra, "-j", "1", "--out", self.out]
-
-
-@dataclass(frozen=True)
-class Corner:
-    name:     str
-    process:  str
-    vdd:      float
-    temp:     float
-    passives: str
 
 
 @dataclass

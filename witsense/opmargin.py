@@ -6,7 +6,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -259,7 +258,7 @@ def main(argv=None):
         local_header = folder / "header.spice"
         local_header.write_text(trim.absolute_includes(header.read_text(), header.parent))
         deck = trim.build_deck(expanded, local_header, netlist, {"vdd": f"{vdd:g}", "vdig": f"{vdd:g}"})
-        log = run(folder, deck)
+        log = trim.run_ngspice(folder, deck)
         results = read_runs(log, chosen)
         values, (path, code) = figures(results)
     except (KeyError, ValueError, OSError, trim.SpiceError) as error:
@@ -273,20 +272,6 @@ def main(argv=None):
     for value, where, at in lowest(results):
         print(f"  {where:<28} code {at:<3} {value * 1e3:8.1f} mV   d g s: {nets[where]}")
     return 0
-
-
-def run(folder, deck):
-    folder = Path(folder)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise trim.SpiceError(f"ngspice exited with {done.returncode}, see {folder}/run.log")
-    failure = trim._FAILURE.search(log)
-    if failure:
-        raise trim.SpiceError(f"ngspice reported '{failure[0].strip()}', see {folder}/run.log")
-    return log
 
 
 if __name__ == "__main__":

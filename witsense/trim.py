@@ -288,8 +288,8 @@ def build_deck(template, header, netlist, params):
     return "\n".join(deck) + "\n"
 
 
-def run_deck(folder, deck):
-    """Run one deck in its folder; return the time and output of its wave.txt."""
+def run_ngspice(folder, deck):
+    """Run one deck in its folder as deck.sp; return ngspice's output, kept in run.log."""
     folder = Path(folder)
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
@@ -300,6 +300,13 @@ def run_deck(folder, deck):
     failure = _FAILURE.search(log)
     if failure:
         raise SpiceError(f"ngspice reported '{failure[0].strip()}', see {folder}/run.log")
+    return log
+
+
+def run_deck(folder, deck):
+    """Run one deck in its folder; return the time and output of its wave.txt."""
+    folder = Path(folder)
+    run_ngspice(folder, deck)
     wave = folder / "wave.txt"
     if not wave.is_file():
         raise SpiceError(f"ngspice wrote no wave.txt, see {folder}/run.log")
