@@ -9,8 +9,9 @@ Unless a row says otherwise, a status gives the figures of the last whole sign-o
 run, ``signoff run signoff/witsense.toml`` at tt, slow, slow_cold and fast, with 20
 fixed-seed mismatch samples where a row asks for them. In that run witsense_core is
 the extracted layout (capacitance only) and every other block is its schematic.
-The crossing figures come from ``make crossings`` (doc/crossings.rst), on the same
-netlists. A status of open means the item is not fully covered, and the same item
+The CI run of the same commit on a clean clone gave the same figures, and its CPU
+times are those of doc/cpu_time.rst. The crossing figures come from ``make
+crossings`` (doc/crossings.rst), on the same netlists. A status of open means the item is not fully covered, and the same item
 stands in signoff/pending.
 
 1. Findings on the plan
@@ -50,7 +51,8 @@ DR-6  serious   CM resistors at the string bottoms carry      CM resistors moved
                                                                                                                                             crossings with bcs passives and 100 C
                                                                                                                                             the law error is 0.383 %; open.
 DR-7  serious   The planned runs take over 35 minutes on      Trim in two transients, start-up with 2 ns   CPU time per bench from one      Recorded in the bench run times: about
-                2 cores.                                      steps.                                       whole run.                       208 CPU minutes in all.
+                2 cores.                                      steps.                                       whole run.                       166 CPU minutes in all; the whole of
+                                                                                                                                            CI took 23 minutes on 8 cores.
 DR-8  minor     The strings draw 60 to 80 uA from each        String current in the second-stage budget.   linearity at 1.08 V, -20 C;      Both met (linearity 0.0012 %, power
                 output stage.                                                                              power.                           2.28 mW).
 DR-9  minor     Contact heads against long bodies move the    One rppd unit in series and parallel for the trim at the slow corner with K   Met.
@@ -95,7 +97,7 @@ RV-1  serious   The NMOS half of the folded cascode ran out   Second stage at gm
                 31 down to 45 there.                          replicas of the nodes they protect; PMOS     loop gain at code 31 (row        least 232 (at least 200), 211
                                                               masters as plain diodes (design failures,    loop_gain_dc, at least 200).     at ff 1.08 V 100 C.
                                                               13, 14 and 19).
-RV-2  serious   Bandwidth (105 MHz at slow) and differential  Second stage near 630 uA, Miller capacitors   ac and loop_dm at every corner   Met with the extracted core:
+RV-2  serious   Bandwidth (105 MHz at slow) and differential  Second stage near 630 uA, Miller capacitors  ac and loop_dm at every corner   Met with the extracted core:
                 margin (59.4 degrees at fast) had little to   270 fF, nulling resistor about 2.4 kOhm      and crossing, with the core      bandwidth 123 MHz at slow, differential
                 give to extraction.                           (design failures, 16, 17 and 22).            extracted.                       margin 57.0 degrees at fast, power
                                                                                                                                             2.28 mW at tt (at most 4.0).
@@ -128,7 +130,6 @@ input resistors                   rin         0.0448           20.4
 tap strings                       strings     0.0325           10.7
 tap switches                      switches    0.0309           9.7
 the rest                          rest        0.0150           2.3
-================================  ==========  ===============  =========
 all                                           0.0992           100
 ================================  ==========  ===============  =========
 
