@@ -44,7 +44,7 @@ xn_pcas  vbpcas    iref      avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=
 xp_pcas  vbpcas    vbpcas    avdd      avdd   sg13_lv_pmos  w=0.9u   l=0.6u  ng=1   as=0.306p ad=0.306p ps=2.48u pd=2.48u   ; W/L 1.5, Vsg near Vsg(cascode) + 0.3 V
 xp_ncas  vbncas    vbp       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; iref copy
 xn_ncas  vbncas    vbncas    ncas_mid  avss   sg13_lv_nmos  w=15u    l=0.5u  ng=2   as=5.1p ad=2.85p ps=31.36u pd=15.76u   ; 0.44 of the OTA cascode density, which lowers the folding nodes and leaves the NMOS cascodes 57 mV at ff 1.32 V 100 C
-xn_ncasf ncas_mid  ncas_mid  avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; sink density, so the folding nodes sit at Vgs of the master
+xn_ncasf ncas_mid  ncas_mid  avss      avss   sg13_lv_nmos  w=4u     l=1u    ng=2   as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; sink density, the replica of a folding sink under its cascode
 
 * ---------------------------------------------------------------- start-up trickle
 * The bias has a state with no current: vbncas at avss blocks the copies that feed
