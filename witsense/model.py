@@ -3,6 +3,11 @@
 # ============================================================================
 
 import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure
 
 # ============================================================================
 # trim codes
@@ -41,3 +46,336 @@ def dac_drive(code):
 def offset_steps(code):
     """Signed DAC steps from zero correction, -31.5 at code 0 and +31.5 at code 63."""
     return _code(code, OFFSET_CODES, "offset code") - OFFSET_ZERO
+
+
+# ============================================================================
+# coupling
+# ============================================================================
+
+L1_NH, L2_NH, K_NOMINAL = 0.50, 14.4, 0.67
+R2_OHM, R2_TC1, R2_TNOM = 20.0, 3.9e-3, 27.0
+TARGET                  = 8.0                  # mV per mA/ns
+
+
+def mutual_nh(kcoup, l1=L1_NH, l2=L2_NH):
+    """M = K sqrt(L1 L2), in nH."""
+    return kcoup * math.sqrt(l1 * l2)
+
+
+def sensitivity(gain, kcoup, l1=L1_NH, l2=L2_NH):
+    """G M in mV per mA/ns: 1 nH carries 1 mV at 1 mA/ns."""
+    return gain * mutual_nh(kcoup, l1, l2)
+
+
+def inverse_sensitivity(gain, kcoup, l1=L1_NH, l2=L2_NH):
+    """1/(G K sqrt(L1 L2)), in mA/ns per mV."""
+    return 1.0 / sensitivity(gain, kcoup, l1, l2)
+
+
+def spiral_ohm(temp):
+    """Spiral resistance R2 at temp (C), copper tempco."""
+    return R2_OHM * (1.0 + R2_TC1 * (temp - R2_TNOM))
+
+
+# ============================================================================
+# feedback network
+# ============================================================================
+
+@dataclass(frozen=True)
+class Network:
+    """One side of witsense_fbnet: resistances in Ohm by gain code, capacitances in F."""
+
+    above:  tuple           # output to sum node, R_above(k)
+    below:  tuple           # sum node to spiral terminal, Rin + R_below(k)
+    common: float           # input common-mode resistor to avss
+    lead:   float = 0.0     # lead capacitor, output to sum node
+    node:   float = 0.0     # sum node to ground, network side
+
+    def __post_init__(self):
+        if len(self.above) != GAIN_CODES or len(self.below) != GAIN_CODES:
+            raise ValueError(f"a network needs {GAIN_CODES} codes, got {len(self.above)} and {len(self.below)}")
+        values = [*self.above, *self.below, self.common]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ValueError("every resistance of the network must be positive and finite")
+        if not (self.lead >= 0 and self.node >= 0):
+            raise ValueError("network capacitances must not be negative")
+
+
+def gain_law(network, code, r2):
+    """G(k) = R_above / (Rin + R2/2 + R_below)."""
+    _code(code, GAIN_CODES, "gain code")
+    return network.above[code] / (network.below[code] + r2 / 2)
+
+
+def spiral_division(r2, common):
+    """Share of the spiral's voltage left across its terminals by the two common-mode resistors."""
+    return 2 * common / (2 * common + r2)
+
+
+def source_ohm(r2, common):
+    """Source resistance that each side sees, half of R2 in parallel with 2 Rcm."""
+    return r2 * 2 * common / (r2 + 2 * common) / 2
+
+
+# ============================================================================
+# OTA
+# ============================================================================
+
+@dataclass(frozen=True)
+class Ota:
+    """Open-loop OTA with its input, offset and noise, from block runs.
+
+    The gain A(s) = N(s)/D(s) is a rational fit with D(0) = 1. Its dominant pole
+    times A0 is the gain-bandwidth product gm1/(2 pi Cc), the nulling resistor gives
+    the left-half-plane zero, and the second stage and folding nodes the rest.
+    """
+
+    numerator:   tuple             # N(s), highest power first
+    denominator: tuple             # D(s), highest power first, D(0) = 1
+    input_cap:   float             # gate capacitance of one input, F
+    offset_v:    float = 0.0       # input-referred offset at offset code 31.5
+    dac_step_v:  float = 0.0       # input-referred offset per DAC code, signed
+    noise:       tuple = ()        # (frequencies, V/sqrt(Hz) at the differential input)
+
+    def __post_init__(self):
+        if not math.isclose(self.denominator[-1], 1.0):
+            raise ValueError("D(0) of the OTA must be 1")
+        if not (self.dc_gain > 1 and self.input_cap >= 0):
+            raise ValueError(f"OTA parameters out of range: A0 {self.dc_gain}, input {self.input_cap} F")
+        if any(root.real >= 0 for root in np.roots(self.denominator)):
+            raise ValueError("the OTA has a pole in the right half plane")
+
+    @property
+    def dc_gain(self):
+        return float(self.numerator[-1])
+
+    def poles_hz(self):
+        return sorted(-np.roots(self.denominator) / (2 * math.pi), key=abs)
+
+    def zeros_hz(self):
+        return sorted(-np.roots(self.numerator) / (2 * math.pi), key=abs)
+
+    @property
+    def first_hz(self):
+        return float(abs(self.poles_hz()[0]))
+
+    @property
+    def gbw_hz(self):
+        return self.dc_gain * self.first_hz
+
+    def gain(self, freq):
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        return np.polyval(self.numerator, s) / np.polyval(self.denominator, s)
+
+    def noise_density(self, freq):
+        if not self.noise:
+            raise ValueError("the OTA has no noise density")
+        frequencies, density = self.noise
+        return np.interp(freq, frequencies, density)
+
+
+# ============================================================================
+# closed loop
+# ============================================================================
+
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (1e6, 1e8)
+GRID = np.logspace(4, 10, 601)
+
+
+@dataclass(frozen=True)
+class Macro:
+    """The macro at one process, supply and temperature, with the coupling K."""
+
+    network: Network
+    ota:     Ota
+    temp:    float
+    kcoup:   float = K_NOMINAL
+
+    @property
+    def r2(self):
+        return spiral_ohm(self.temp)
+
+    def admittances(self, code):
+        """(Y_a, Y_t) of one half circuit as polynomials in s.
+
+        Y_a joins the output to the sum node (R_above and the lead capacitor), and
+        Y_t is everything at the sum node, the OTA gate included.
+        """
+        network = self.network
+        above = 1.0 / network.above[_code(code, GAIN_CODES, "gain code")]
+        below = 1.0 / (network.below[code] + source_ohm(self.r2, network.common))
+        total = network.lead + network.node + self.ota.input_cap
+        return np.array([network.lead, above]), np.array([total, above + below]), below
+
+    def closed_loop(self, code):
+        """H(s) = -G_d N / (N Y_a + Y_t D), spiral terminal to output, with A = N/D."""
+        lead, total, below = self.admittances(code)
+        ota = self.ota
+        denominator = np.polyadd(np.polymul(ota.numerator, lead), np.polymul(total, ota.denominator))
+        return -below * np.array(ota.numerator), denominator
+
+    def response(self, code, freq):
+        numerator, denominator = self.closed_loop(code)
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+    def loop_gain(self, code, freq):
+        """T(s) = A(s) Y_a / Y_t."""
+        lead, total, _ = self.admittances(code)
+        s = 2j * math.pi * np.asarray(freq, dtype=float)
+        return self.ota.gain(freq) * np.polyval(lead, s) / np.polyval(total, s)
+
+    def dc_loop_gain(self, code):
+        return float(abs(self.loop_gain(code, [0.0])[0]))
+
+    def phase_margin_deg(self, code):
+        return measure.phase_margin(GRID, self.loop_gain(code, GRID))[1]
+
+    def crossover_hz(self, code):
+        return measure.phase_margin(GRID, self.loop_gain(code, GRID))[0]
+
+    def poles_hz(self, code):
+        """Closed-loop poles as complex frequencies in Hz, slowest first."""
+        roots = np.roots(self.closed_loop(code)[1]) / (2 * math.pi)
+        return sorted(roots, key=abs)
+
+    def bandwidth_hz(self, code):
+        return measure.bandwidth(GRID, self.response(code, GRID))
+
+    def lag_s(self, code):
+        """(a1, a2) of H(0)/H(s) = 1 + a1 s + a2 s^2 + ..., in s and s^2."""
+        numerator, denominator = self.closed_loop(code)
+        series = _series(denominator[::-1] / denominator[-1], numerator[::-1] / numerator[-1], 3)
+        return float(series[1]), float(series[2])
+
+    # ---------------------------------------------------------------- gain and sensitivity
+    def gain(self, code):
+        """DC gain from the spiral's induced voltage to the differential output."""
+        return spiral_division(self.r2, self.network.common) * abs(self.response(code, [0.0])[0])
+
+    def sensitivity(self, code):
+        """mV per mA/ns at the output."""
+        return sensitivity(self.gain(code), self.kcoup)
+
+    # ---------------------------------------------------------------- offset
+    def noise_gain(self, code):
+        return 1.0 + gain_law(self.network, code, self.r2)
+
+    def offset_mv(self, gain_code, offset_code, series_mv=0.0):
+        """Output offset: OTA offset and DAC through the noise gain, a spiral source through the gain."""
+        ota = self.ota
+        inside = ota.offset_v + ota.dac_step_v * offset_steps(offset_code)
+        return self.noise_gain(gain_code) * inside * 1e3 + self.gain(gain_code) * series_mv
+
+    def dac_step_mv(self, gain_code):
+        """Output offset per offset code, signed."""
+        return self.noise_gain(gain_code) * self.ota.dac_step_v * 1e3
+
+    # ---------------------------------------------------------------- noise
+    def noise_density(self, code, freq):
+        """Input-referred noise in mA/ns per sqrt(Hz).
+
+        Referred to the spiral's voltage, the spiral and both input sections add
+        4kTR, both feedback sections 4kTR/G^2, and the OTA its own noise times
+        (1 + G)/G. The tap switches and the common-mode resistors are left out.
+        """
+        network, r2 = self.network, self.r2
+        gain = gain_law(network, code, r2)
+        thermal = 4 * BOLTZMANN * (self.temp + 273.15)
+        resistors = thermal * (r2 + 2 * network.below[code] + 2 * network.above[code] / gain ** 2)
+        ota = (self.ota.noise_density(freq) * (1 + gain) / gain) ** 2
+        volts = np.sqrt(resistors + ota) / spiral_division(r2, network.common)
+        return volts * 1e3 / mutual_nh(self.kcoup)
+
+    def input_noise(self, code, band=NOISE_BAND):
+        """Integrated input noise in mA/ns rms."""
+        freq = np.logspace(math.log10(band[0]), math.log10(band[1]), 201)
+        return measure.integrated_noise(freq, self.noise_density(code, freq), *band)
+
+
+def _series(top, bottom, terms):
+    """First terms of the power series of top/bottom, both given lowest power first."""
+    top = np.concatenate([top, np.zeros(terms)])
+    bottom = np.concatenate([bottom, np.zeros(terms)])
+    series = np.zeros(terms)
+    for index in range(terms):
+        series[index] = (top[index] - sum(series[j] * bottom[index - j] for j in range(index))) / bottom[0]
+    return series
+
+
+# ============================================================================
+# rejection
+# ============================================================================
+
+def common_mode_rejection_db(imbalance):
+    """Spiral common mode against di/dt for a gain imbalance between the sides.
+
+    Common mode v reaches the output as G d v and the spiral voltage as G v, so the
+    rejection as equivalent di/dt is 1/d.
+    """
+    if not imbalance > 0:
+        raise ValueError(f"imbalance {imbalance!r} must be positive")
+    return 20 * math.log10(1.0 / imbalance)
+
+
+def supply_rejection_db(coupling, gain):
+    """Supply against di/dt for an input-referred supply coupling (V/V).
+
+    A mismatched OTA turns a supply change v into an input offset c v, which reaches
+    the output through the noise gain 1 + G against the signal's G.
+    """
+    if not coupling > 0 or not gain > 0:
+        raise ValueError(f"coupling {coupling!r} and gain {gain!r} must be positive")
+    return 20 * math.log10(gain / (coupling * (1 + gain)))
+
+
+# ============================================================================
+# rail reconstruction
+# ============================================================================
+
+def rebuild_rail(time, output, sensitivity, lag):
+    """Rail current change in mA from the output in V.
+
+    di/dt = H(0)/H(s) applied to vout / S, so the current is
+    (integral of vout + a1 vout + a2 dvout/dt) / S with time in ns.
+    """
+    time = np.asarray(time, dtype=float)
+    output = np.asarray(output, dtype=float) * 1e3         # mV
+    if time.ndim != 1 or time.shape != output.shape or time.size < 3:
+        raise ValueError("time and output must be equal one-dimensional records of 3 points or more")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must increase")
+    if not sensitivity > 0:
+        raise ValueError(f"sensitivity {sensitivity!r} must be positive")
+    ns = time * 1e9
+    first, second = lag[0] * 1e9, lag[1] * 1e18
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(ns) * (output[1:] + output[:-1]) / 2)])
+    return (integral + first * output + second * np.gradient(output, ns)) / sensitivity
+
+
+# ============================================================================
+# records
+# ============================================================================
+
+def to_record(macro):
+    """Plain dictionary of a macro's parameters, for JSON."""
+    ota, network = macro.ota, macro.network
+    return {"temp": macro.temp, "kcoup": macro.kcoup,
+            "network": {"above": list(network.above), "below": list(network.below),
+                        "common": network.common, "lead": network.lead, "node": network.node},
+            "ota": {"numerator": [float(value) for value in ota.numerator],
+                    "denominator": [float(value) for value in ota.denominator],
+                    "input_cap": ota.input_cap, "offset_v": float(ota.offset_v),
+                    "dac_step_v": float(ota.dac_step_v),
+                    "noise": [[float(value) for value in column] for column in ota.noise]}}
+
+
+def from_record(record):
+    network = record["network"]
+    ota = record["ota"]
+    return Macro(Network(tuple(network["above"]), tuple(network["below"]), network["common"],
+                         network["lead"], network["node"]),
+                 Ota(tuple(ota["numerator"]), tuple(ota["denominator"]), ota["input_cap"],
+                     ota["offset_v"], ota["dac_step_v"], tuple(tuple(column) for column in ota["noise"])),
+                 record["temp"], record["kcoup"])

@@ -30,6 +30,13 @@ EXTRA_RUNS       = 2
 TRIM_TEMP        = 27.0
 TRIM_VDD         = 1.2
 
+# A trim fails when its nearest code is more than half the largest allowed ladder
+# step (1.7 %) from the target, plus the measurement's own error. The plateaus are
+# read 10 ns after each edge of a loop that settles with about 1.5 ns, which leaves
+# 0.15 % on a transistor run.
+HALF_STEP_LIMIT      = 0.0085
+MEASUREMENT_ERROR    = 0.0015
+
 
 def gain_of(code):
     return GAIN_LOW * (GAIN_HIGH / GAIN_LOW) ** (code / (CODES - 1))
@@ -136,6 +143,10 @@ class Stimulus:
 # procedure
 # ============================================================================
 
+class TrimError(RuntimeError):
+    pass
+
+
 @dataclass(frozen=True)
 class Run:
     kind:        str
@@ -164,13 +175,14 @@ class TrimResult:
         return {run.gain_code: run.value for run in self.runs if run.kind == "gain" and run.at == "trim"}
 
 
-def production_trim(simulate, kcoup, target=TARGET):
+def production_trim(simulate, kcoup, target=TARGET, tolerance=MEASUREMENT_ERROR):
     """Offset code with the rail quiet, gain code from code 15 and a check, then the corner.
 
     simulate(kind, gain_code, offset_code, at) returns the offset in mV
     (kind "offset") or the sensitivity in mV/(mA/ns) (kind "gain"), with at
     either "trim" (27 C, 1.20 V) or "corner". A code already simulated at the
-    trim condition is not run again, so a trim takes 4 to 7 runs.
+    trim condition is not run again, so a trim takes 4 to 7 runs. A K outside
+    the ladder's reach raises TrimError rather than returning an end code.
     """
     kcoup = _finite(kcoup, "kcoup")
     runs = []
@@ -203,6 +215,10 @@ def production_trim(simulate, kcoup, target=TARGET):
 
     # A ladder step far from nominal can leave the last move worse, so the nearest code is kept.
     code = min(trimmed, key=lambda candidate: abs(trimmed[candidate] / target - 1.0))
+    error = trimmed[code] / target - 1.0
+    if abs(error) > HALF_STEP_LIMIT + tolerance:
+        raise TrimError(f"K {kcoup:g} is out of the trim range: the nearest gain code {code} gives "
+                        f"{trimmed[code]:.4g} mV per mA/ns, {100 * error:+.2f} % from {target:g}")
 
     # corner
     corner = run("gain", code, offset, "corner")
@@ -386,7 +402,7 @@ def main(argv=None):
 
         bench = SpiceBench(options.template, header, netlist, folder, kcoup)
         result = production_trim(bench, kcoup)
-    except (ValueError, OSError, SpiceError) as error:
+    except (ValueError, OSError, SpiceError, TrimError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 
