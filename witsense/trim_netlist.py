@@ -98,19 +98,23 @@ def kit_cells(path=CELL_SPICE):
 
 
 # ---------------------------------------------------------------- synthesis
-def synthesise(rtl=RTL, liberty=LIBERTY):
-    """Yosys's JSON netlist of the RTL, mapped onto the kit's cells."""
+def synthesise(rtl=RTL, liberty=LIBERTY, verilog=None):
+    """Yosys's JSON netlist of the RTL, mapped onto the kit's cells, and its Verilog if asked."""
     with tempfile.TemporaryDirectory(prefix="witsense_trim_") as folder:
         folder = Path(folder)
         script = folder / "synth.ys"
         design = folder / "design.json"
-        script.write_text(YOSYS_SCRIPT.format(liberty=liberty, rtl=rtl, top=TOP, json=design))
+        text = YOSYS_SCRIPT.format(liberty=liberty, rtl=rtl, top=TOP, json=design)
+        if verilog:
+            Path(verilog).unlink(missing_ok=True)
+            text += f"write_verilog -noattr {Path(verilog).resolve()}\n"
+        script.write_text(text)
 
         # abc writes its scratch files under TMPDIR
         done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(script)],
                               capture_output=True, text=True, timeout=300,
                               env=os.environ | {"TMPDIR": "/tmp"})
-        if done.returncode != 0 or not design.exists():
+        if done.returncode != 0 or not design.exists() or (verilog and not Path(verilog).exists()):
             tail = "\n".join((done.stdout + done.stderr).splitlines()[-20:])
             raise TrimNetlistError(f"yosys failed on {rtl}:\n{tail}")
         return design.read_text()
