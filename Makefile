@@ -54,6 +54,16 @@ demo: deps all
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
+# ---------------------------------------------------------------- trim logic
+# The bench runs in build/logic and the stock flow in build/flow. Sign-off runs
+# both as benches of its own.
+.PHONY: logic flow
+logic: deps
+	$(PYTHON) -m witsense.logic
+
+flow:
+	$(PYTHON) -m witsense.flow
+
 # ---------------------------------------------------------------- crossings
 # Outside CI. CROSSINGS_ARGS can narrow the runs, for example
 # CROSSINGS_ARGS="--bench ac --corner ff_1v08_100c".

@@ -79,8 +79,24 @@ blocks are their schematics; the netlist column says so for each row.
 | DC loop gain at code 31 (own row) | at least 200 | 232 | slow | extracted core |
 | Common-mode step overshoot, 50 mV (own row) | at most 40 % | 32.9 % | fast | extracted core |
 
-The model, the logic bench and the logic flow are not built yet, so their rows
-stand in signoff/pending with every other open item. The run ends in SIGNOFF OPEN.
+The model is not built yet, so its row stands in signoff/pending with every other
+open item. The run ends in SIGNOFF OPEN.
+
+The trim logic's rows came after that run and were measured by `signoff sim` on
+their two benches alone. The logic bench runs the RTL and the synthesised kit-cell
+netlist in Icarus through all 2048 pairs of gain and offset codes, against the
+Python model. The flow bench takes the stock OpenROAD flow through detailed route
+and times the extracted layout at the slow and fast corners with a 5 % derate,
+against a 5 ns budget from the code pins to the selects and DAC drives. Their
+figures are given in the following table.
+
+| Row | Limit | Value | Netlist |
+|---|---|---|---|
+| Mismatches against the model | 0 | 0 | RTL and kit cells |
+| Unknown outputs after power-up | 0 | 0 | RTL and kit cells |
+| Routing violations | 0 | 0 | routed |
+| Setup slack at slow | at least 0 ns | 3.79 ns | routed, extracted |
+| Hold slack at fast | at least 0 ns | 0.116 ns | routed, extracted |
 
 The drawn core, from `make layout`, is below: 24 843 um² (`signoff run
 signoff/witsense_core.toml`: DRC clean, LVS matched with 75 devices, the core's own
@@ -110,6 +126,12 @@ tests (measurements, trim procedure, netlist writers and a few ngspice runs):
 Both commands install any missing Python package first (section 7), so a fresh
 machine needs no set-up step of its own.
 
+The trim logic's bench and its flow can be run alone, in build/logic and
+build/flow:
+
+    make logic
+    make flow
+
 The crossing corners (supply and temperature ends that the sign-off corners do not
 pair, and passives against transistors) are run outside CI, once each, and recorded
 in doc/crossings.rst:
@@ -138,7 +160,7 @@ minutes on 8 cores; doc/cpu_time.rst gives each bench's share.
 ## 7. Python packages
 
 The project uses numpy, matplotlib and pytest from PyPI, and the tools of the chip
-machine image (ngspice 45, Yosys with read_slang, the IHP SG13G2 kit under
-$PDK_ROOT). `make deps` runs pip for those of the three packages that do not
+machine image (ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD and
+the stock flow under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT). `make deps` runs pip for those of the three packages that do not
 import, and leaves the machine alone when all of them do. `make demo`, `make test`
 and CI run it first.
