@@ -17,6 +17,6 @@ set_load 0.020 $drives
 # There is no clock. The codes are static while the sensor runs and change only
 # during trim, so a new code must reach the switches within 5 ns, far inside the
 # 10 us settling of the analog part. Nothing samples the outputs, so the minimum
-# delay is zero and hold only confirms that no path arrives early.
+# delay is zero, and the hold slack is the fastest path at the fast corner.
 set_max_delay 5.0 -from $codes -to $drives
 set_min_delay 0.0 -from $codes -to $drives
