@@ -1,5 +1,5 @@
 # ============================================================================
-# demo.py  --  whole-circuit di/dt transient with rail reconstruction
+# demo.py  --  whole-circuit transients with rail reconstruction
 # ============================================================================
 """Run as: python3 -m witsense.demo [--png doc/function_tt.png] [--corner tt]."""
 
@@ -10,31 +10,67 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, trim
+from . import measure, model, model_bench, spice, trim
 
 ROOT = spice.ROOT
 CELLS = ("witsense_bias", "witsense_ota", "witsense_cmfb", "witsense_core", "witsense_fbnet", "witsense_offset_dac")
-SENSITIVITY = 8.0    # mV per mA/ns, the trimmed target
+RAIL_LIMIT_PCT = 2.0
+QUIET_NS = 9.0
+
+# Bursts of bench/burst.sp: name, window (ns) and whether the 2 % limit holds it.
+# The shorter bursts put much of their corners' content past the 100 MHz band, and
+# they are recorded as they come out.
+BURSTS = (("burst_20ns", (9.0, 38.0), True),
+          ("burst_10ns", (38.0, 58.0), False),
+          ("burst_6ns", (58.0, 76.0), False))
 
 
-def deck(corner):
-    """The function bench with the corner's models and every cell read in."""
+def netlist(folder):
+    """Every cell of the macro as schematics, with the decoder on kit cells."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cells = [f".include {kit}", f".include {ROOT / 'build/witsense_trim.spice'}"]
     cells += [f".include {ROOT / 'circuit' / (name + '.spice')}" for name in CELLS]
-    lines = (ROOT / "bench/function.sp").read_text().splitlines()
-    body = trim.absolute_includes("\n".join(lines[1:]), ROOT / "bench")
-    body = body.replace("wrdata wave.txt vd", "wrdata wave.txt vd v(xload.charge)")
-    body = body.replace("save v(outp) v(outn)", "save v(outp) v(outn) v(xload.charge)")
-    values = f".param vdd={corner.vdd:g} vdig={corner.vdd:g}"
-    return "\n".join([lines[0], spice.header(corner), *cells, body.replace("\n.end", f"\n{values}\n.end")]) + "\n"
+    path = Path(folder) / "cells.spice"
+    path.write_text("\n".join(cells) + "\n")
+    return path
 
 
-def reconstruct(time, output, sensitivity=SENSITIVITY):
-    """Rail current change in mA from the output in V: the integral of di/dt = vout/S."""
-    didt = output * 1e3 / sensitivity                    # mA/ns
-    steps = np.diff(time) * 1e9 * (didt[1:] + didt[:-1]) / 2
-    return np.concatenate([[0.0], np.cumsum(steps)])
+def run_folder(folder, deck):
+    return spice.run(deck, folder, "deck")
+
+
+def transient(template, header, cells, folder, params):
+    """Output and strap current of a whole-circuit deck, with the load's integral saved."""
+    deck = trim.build_deck(template, header, cells, params)
+    deck = deck.replace("wrdata wave.txt vd", "wrdata wave.txt vd v(xload.charge)")
+    deck = deck.replace("save v(outp) v(outn)", "save v(outp) v(outn) v(xload.charge)")
+    run_folder(folder, deck)
+    time, output, charge = measure.read_wrdata(Path(folder) / "wave.txt", 2)
+    rail = (charge - charge[0]) * 1e6 * 1e3              # mA, as the load subcircuit integrates di/dt
+    return time, output, rail
+
+
+def rebuilt(time, output, macro, code):
+    """Rail current from the output, with the quiet-rail offset taken off first."""
+    quiet = time < QUIET_NS * 1e-9
+    baseline = np.interp(QUIET_NS * 1e-9, time, output)
+    signal = np.where(quiet, baseline, output) - baseline
+    return model.rebuild_rail(time, signal, macro.sensitivity(code), macro.lag_s(code))
+
+
+def error_pct(rail, estimate):
+    return float(np.max(np.abs(estimate - rail)) / np.max(np.abs(rail)) * 100)
+
+
+def burst_errors(time, rail, estimate):
+    """Largest error of each burst as a share of that burst's own peak, in percent."""
+    errors = {}
+    for name, (start, stop), _ in BURSTS:
+        window = (time >= start * 1e-9) & (time < stop * 1e-9)
+        if np.count_nonzero(window) < 10:
+            raise ValueError(f"the burst record holds too few points in {name}")
+        errors[name] = error_pct(rail[window], estimate[window])
+    return errors
 
 
 def main(argv=None):
@@ -44,33 +80,63 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/demo")
     options = parser.parse_args(argv)
     corner = spice.CORNERS[options.corner]
+    folder = Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    cells = netlist(folder)
 
-    spice.run(deck(corner), options.folder, "function")
-    time, output, charge = measure.read_wrdata(Path(options.folder) / "wave.txt", 2)
+    # model and its trim
+    at_trim, at_corner = model_bench.build(header, cells, folder / "model", run_folder)
+    result = model_bench.trim_model(at_trim, at_corner, model.K_NOMINAL)
+    macro = model_bench.with_coupling(at_corner, model.K_NOMINAL)
+    code = result.gain_code
+    params = {"gain_code": code, "offset_code": result.offset_code, "kcoup": model.K_NOMINAL,
+              "vdd": f"{corner.vdd:g}", "vdig": f"{corner.vdd:g}"}
+
+    # square di/dt and bursts
+    time, output, rail = transient(ROOT / "bench/function.sp", header, cells, folder / "function", params)
     sensitivity = trim.Stimulus().sensitivity(time * 1e9, output * 1e3)
-    rail = (charge - charge[0]) * 1e6 * 1e3              # mA, as the load subcircuit integrates di/dt
-    # The rail is quiet until 10 ns, so the output there is the untrimmed offset.
-    quiet = time < 9e-9
-    baseline = np.interp(9e-9, time, output)
-    rebuilt = reconstruct(time, np.where(quiet, baseline, output) - baseline)
-    print(f"sensitivity = {sensitivity:.6g}")
-    print(f"rail_error_ma = {np.max(np.abs(rebuilt - rail)):.6g}")
+    square = rebuilt(time, output, macro, code)
+    burst_time, burst_output, burst_rail = transient(ROOT / "bench/burst.sp", header, cells, folder / "burst", params)
+    burst = rebuilt(burst_time, burst_output, macro, code)
+    errors = burst_errors(burst_time, burst_rail, burst)
+
+    figures = {"gain_code": code, "offset_code": result.offset_code,
+               "sensitivity": sensitivity, "model_sensitivity": macro.sensitivity(code),
+               "lag_ns": macro.lag_s(code)[0] * 1e9,
+               "square_rail_error_pct": error_pct(rail, square),
+               **{f"{name}_rail_error_pct": value for name, value in errors.items()}}
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    upper.plot(time * 1e9, output * 1e3, color="tab:blue")
-    upper.set_ylabel("outp - outn (mV)")
-    upper.set_title(f"Witsense function bench, schematic, {corner.name}: {sensitivity:.3f} mV per mA/ns")
-    lower.plot(time * 1e9, rail, color="tab:gray", label="strap current")
-    lower.plot(time * 1e9, rebuilt, color="tab:red", linestyle="--", label="rebuilt from output at 8.0 mV per mA/ns")
-    lower.set_xlabel("time (ns)")
-    lower.set_ylabel("rail current change (mA)")
-    lower.legend(loc="lower right", fontsize=8)
+    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(9, 5))
+    for column, (t, out, current, estimate, title) in enumerate((
+            (time, output, rail, square, f"square di/dt, {sensitivity:.3f} mV per mA/ns"),
+            (burst_time, burst_output, burst_rail, burst, "bursts of 20, 10 and 6 ns"))):
+        axes[0, column].plot(t * 1e9, out * 1e3, color="tab:blue")
+        axes[0, column].set_title(title, fontsize=9)
+        axes[1, column].plot(t * 1e9, current, color="tab:gray", label="strap current")
+        axes[1, column].plot(t * 1e9, estimate, color="tab:red", linestyle="--", label="rebuilt from the output")
+        axes[1, column].set_xlabel("time (ns)")
+    axes[0, 0].set_ylabel("outp - outn (mV)")
+    axes[1, 0].set_ylabel("rail current change (mA)")
+    axes[1, 1].legend(loc="upper right", fontsize=8)
+    figure.suptitle(f"Witsense whole circuit, schematic, {corner.name}, gain code {code}", fontsize=10)
     figure.tight_layout()
     Path(options.png).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.png, dpi=90)
+    figure.savefig(options.png, dpi=80)
+
+    missed = [name for name, _, held in BURSTS if held and errors[name] > RAIL_LIMIT_PCT]
+    for name, _, held in BURSTS:
+        if not held and errors[name] > RAIL_LIMIT_PCT:
+            print(f"listed miss: {name} is rebuilt {errors[name]:.2f} % of its peak off")
+    if missed:
+        print(f"demo failed: {', '.join(missed)} rebuilt more than {RAIL_LIMIT_PCT:g} % of the peak off", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -22,7 +22,7 @@ OTA_DECK = ROOT / "bench" / "model_ota.sp"
 FUNCTION_DECK = ROOT / "bench" / "function.sp"
 
 FIT_CODE      = 15           # gain code of the OTA run
-FIT_HZ        = 200e6        # frequency where the network's capacitances are read
+FIT_BAND      = (10e6, 200e6)  # band where the network's capacitances are fitted
 INPUT_HZ      = 100e6        # frequency where the OTA gate capacitance is read
 OFFSET_CODES  = (16, 47, 31)
 NETWORK_PARTS = (".xfbnet.", ".xcoupler.")
@@ -133,15 +133,22 @@ def fit_rational(freq, response, zeros=FIT_ZEROS, poles=FIT_POLES, top=FIT_TOP_H
     return tuple(numerator * powers[:zeros + 1])[::-1], tuple(denominator * powers[:poles + 1])[::-1]
 
 
-def fit_network(feedback, above, below, freq=FIT_HZ):
-    """(lead, node) capacitances from the feedback factor b = (Ga + jwCf)/(Ga + Gd + jw(Cf + Cn))."""
+def fit_network(freq, feedback, above, below, band=FIT_BAND):
+    """(lead, node) capacitances of b = (Ga + jwCf)/(Ga + Gd + jw(Cf + Cn)), least squares over band.
+
+    The strings carry their taps' capacitance along their length, so one sum node is
+    a fit, made over the band where the loop crosses over.
+    """
+    keep = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(keep) < 4:
+        raise ModelError("too few points in the network's fit band")
     conductance_above, conductance_below = 1.0 / above, 1.0 / below
-    omega = 2 * math.pi * freq
-    q = (conductance_above - feedback * (conductance_above + conductance_below)) / (1j * omega)
-    matrix = np.array([[feedback.real - 1.0, feedback.real], [feedback.imag, feedback.imag]])
-    if abs(np.linalg.det(matrix)) < 1e-12:
-        raise ModelError("the feedback factor has no phase to fit capacitances to")
-    lead, node = np.linalg.solve(matrix, [q.real, q.imag])
+    omega = 2 * math.pi * freq[keep]
+    values = feedback[keep]
+    q = (conductance_above - values * (conductance_above + conductance_below)) / (1j * omega)
+    matrix = np.vstack([np.column_stack([values.real - 1.0, values.real]),
+                        np.column_stack([values.imag, values.imag])])
+    (lead, node), *_ = np.linalg.lstsq(matrix, np.concatenate([q.real, q.imag]), rcond=None)
     if lead < 0 or node < 0:
         raise ModelError(f"network capacitances fit negative (lead {lead:.3g} F, node {node:.3g} F)")
     return float(lead), float(node)
@@ -191,7 +198,7 @@ def characterise(runs, temp, vdd):
     numerator, denominator = fit_rational(freq, outputs / inputs)
     input_cap = (_at(freq, current / (inputs / 2), INPUT_HZ) / (2j * math.pi * INPUT_HZ)).real
     source = model.source_ohm(r2, common)
-    lead, node = fit_network(_at(freq, -feedback / outputs, FIT_HZ), above[FIT_CODE], below[FIT_CODE] + source)
+    lead, node = fit_network(freq, -feedback / outputs, above[FIT_CODE], below[FIT_CODE] + source)
     network = model.Network(above, below, common, lead, node)
 
     measured = offsets(log)
@@ -294,11 +301,11 @@ def conditions(header, folder):
     return (trim_path, trim.TRIM_TEMP, trim.TRIM_VDD), (corner_path, temp, vdd)
 
 
-def build(header, netlist, folder):
+def build(header, netlist, folder, run=None):
     """(model at the trim condition, model at the corner); each also kept as model.json."""
     macros = []
     for name, (path, temp, vdd) in zip(("trim", "corner"), conditions(header, folder)):
-        macro = characterise(BlockRuns(path, netlist, folder / name), temp, vdd)
+        macro = characterise(BlockRuns(path, netlist, folder / name, run), temp, vdd)
         (folder / name / "model.json").write_text(json.dumps(model.to_record(macro), indent=1) + "\n")
         macros.append(macro)
     return macros
