@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from witsense import offset, trim
+from witsense import offset, spice, trim
 
 DRIFT = {(-20.0, 1.08): -1.5, (-20.0, 1.32): 0.5, (100.0, 1.08): 2.5, (100.0, 1.32): -3.0}
 
@@ -107,9 +107,9 @@ def test_offset_check_fails_when_one_check_gives_no_number():
 
 def test_offset_check_passes_a_failed_simulation_on():
     def simulate(gain, code, temp, vdd, series_mv):
-        raise trim.SpiceError("ngspice exited with 1")
+        raise spice.SpiceError("ngspice exited with 1")
 
-    with pytest.raises(trim.SpiceError):
+    with pytest.raises(spice.SpiceError):
         offset.offset_check(simulate)
 
 

@@ -47,7 +47,7 @@ def decode(netlist, folder):
     assert deck.count(".param vdd=1.2\n") == 1
     deck = deck.replace(".include ../build/witsense_trim.spice\n", f".include {netlist}\n")
     deck = deck.replace(".param vdd=1.2\n", header(CORNERS["tt"]))
-    return run(deck, folder, "trim_decoder", minutes=5)
+    return run(deck, folder, "trim_decoder")
 
 
 @pytest.fixture(scope="module")

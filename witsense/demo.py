@@ -23,7 +23,7 @@ def deck(corner):
     cells = [f".include {kit}", f".include {ROOT / 'build/witsense_trim.spice'}"]
     cells += [f".include {ROOT / 'circuit' / (name + '.spice')}" for name in CELLS]
     lines = (ROOT / "bench/function.sp").read_text().splitlines()
-    body = trim.absolute_includes("\n".join(lines[1:]), ROOT / "bench")
+    body = spice.absolute_includes("\n".join(lines[1:]), ROOT / "bench")
     body = body.replace("wrdata wave.txt vd", "wrdata wave.txt vd v(xload.charge)")
     body = body.replace("save v(outp) v(outn)", "save v(outp) v(outn) v(xload.charge)")
     values = f".param vdd={corner.vdd:g} vdig={corner.vdd:g}"
@@ -45,7 +45,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     corner = spice.CORNERS[options.corner]
 
-    spice.run(deck(corner), options.folder, "function")
+    spice.run(deck(corner), options.folder, "function", outputs=("wave.txt",))
     time, output, charge = measure.read_wrdata(Path(options.folder) / "wave.txt", 2)
     sensitivity = trim.Stimulus().sensitivity(time * 1e9, output * 1e3)
     rail = (charge - charge[0]) * 1e6 * 1e3              # mA, as the load subcircuit integrates di/dt

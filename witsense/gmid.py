@@ -39,7 +39,7 @@ wrdata table.txt {probes}
 
 
 def sweep(device, length, corner, folder):
-    spice.run(deck(device, length, corner), folder, f"{device}_{length}")
+    spice.run(deck(device, length, corner), folder, f"{device}_{length}", outputs=("table.txt",))
     raw = np.loadtxt(Path(folder) / "table.txt")
     vgs = np.abs(raw[:, 0])
     ids, gm, gds, cgg, vdss, vth = (np.abs(raw[:, 2 * k + 1]) for k in range(6))

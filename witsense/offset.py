@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, trim
+from . import measure, spice, trim
 from .spice import ROOT
 
 SUPPLIES = (1.08, 1.32)
@@ -39,7 +39,7 @@ class OffsetBench:
 
     def __init__(self, template, header, netlist, folder):
         self.template = Path(template)
-        self.header = trim.absolute_includes(Path(header).read_text(), Path(header).parent)
+        self.header = spice.absolute_includes(Path(header).read_text(), Path(header).parent)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.count = 0
@@ -55,9 +55,11 @@ class OffsetBench:
         folder = self.folder / f"run{self.count:02d}_g{gain}_o{offset}_{temp:g}C_{vdd:g}V{tag}"
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(trim.trim_header(self.header, temp=temp, vdd=vdd))
+        header.write_text(spice.move_header(self.header, temp, vdd))
         params = self.parameters(gain, offset, vdd, series_mv)
-        time, output = trim.run_deck(folder, trim.build_deck(self.template, header, self.netlist, params))
+        deck = spice.build_deck(self.template, header, self.netlist, params)
+        spice.run(deck, folder, standalone=False, outputs=("wave.txt",))
+        time, output = measure.read_wrdata(folder / "wave.txt", 1)
         return measure.window_mean(time * 1e9, output * 1e3, WINDOW_NS)
 
 
@@ -110,7 +112,7 @@ def main(argv=None):
         plain = offset_check(bench)
         series = offset_check(bench, SERIES_GAIN_CODES, SERIES_MV)
         results = figures(plain, series)
-    except (KeyError, ValueError, OSError, trim.SpiceError) as error:
+    except (KeyError, ValueError, OSError, spice.SpiceError) as error:
         print(f"offset failed: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

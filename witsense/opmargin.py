@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import trim
+from . import spice
 from .spice import ROOT
 
 MOS_MODELS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
@@ -245,23 +245,23 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-        vdd = trim.header_conditions(header.read_text())[1]
+        vdd = spice.header_conditions(header.read_text())[1]
         cells = subcircuits(netlist.read_text() + "\n" + Path(options.top).read_text())
         chosen = [device for device in devices(cells) if judged(device)]
 
         template = Path(options.template)
-        text = trim.absolute_includes(template.read_text(), template.parent)
+        text = spice.absolute_includes(template.read_text(), template.parent)
         if text.count("*PRINT_DEVICES*") != len(CODES):
             raise ValueError(f"{template} needs one *PRINT_DEVICES* line for each code")
         expanded = folder / "opmargin_template.sp"
         expanded.write_text(text.replace("*PRINT_DEVICES*", print_lines(chosen)))
         local_header = folder / "header.spice"
-        local_header.write_text(trim.absolute_includes(header.read_text(), header.parent))
-        deck = trim.build_deck(expanded, local_header, netlist, {"vdd": f"{vdd:g}", "vdig": f"{vdd:g}"})
-        log = trim.run_ngspice(folder, deck)
+        local_header.write_text(spice.absolute_includes(header.read_text(), header.parent))
+        deck = spice.build_deck(expanded, local_header, netlist, {"vdd": f"{vdd:g}", "vdig": f"{vdd:g}"})
+        log = spice.run(deck, folder, standalone=False)
         results = read_runs(log, chosen)
         values, (path, code) = figures(results)
-    except (KeyError, ValueError, OSError, trim.SpiceError) as error:
+    except (KeyError, ValueError, OSError, spice.SpiceError) as error:
         print(f"opmargin failed: {error}", file=sys.stderr)
         return 1
     print(f"devices_judged = {len(chosen)}")

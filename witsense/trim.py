@@ -6,16 +6,13 @@
 import argparse
 import math
 import os
-import re
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure
-
-ROOT = Path(__file__).resolve().parent.parent
+from . import measure, spice
+from .spice import ROOT
 
 # ============================================================================
 # trim codes
@@ -213,112 +210,15 @@ def production_trim(simulate, kcoup, target=TARGET):
 
 
 # ============================================================================
-# decks
+# ngspice bench
 # ============================================================================
-
-class SpiceError(RuntimeError):
-    pass
-
-
-_TEMP_LINE = re.compile(r"^\s*\.temp\b\s*=?\s*(\S+)", re.IGNORECASE)
-_PARAM_LINE = re.compile(r"^\s*\.param\b", re.IGNORECASE)
-_VDD_VALUE = re.compile(r"(?<![\w.])(vdd\s*=\s*)([^\s{}]+)", re.IGNORECASE)
-_INCLUDE_LINE = re.compile(r"^(\s*\.(?:inc|include|lib)\s+)(['\"]?)([^'\"\s]+)\2(.*)$", re.IGNORECASE)
-_SECTION_LINE = re.compile(r"^\s*\.lib\s+\S+\s*$", re.IGNORECASE)
-_END_LINE = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
-_FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small", re.IGNORECASE | re.MULTILINE)
-
-
-def absolute_includes(text, folder):
-    """Relative .include and .lib paths made absolute against folder.
-
-    A copied file runs from another folder, where its relative paths would
-    no longer resolve.
-    """
-    lines = []
-    for line in text.splitlines():
-        match = _INCLUDE_LINE.match(line)
-        if match and not _SECTION_LINE.match(line) and not Path(match[3]).is_absolute():
-            line = f"{match[1]}{Path(folder).resolve() / match[3]}{match[4]}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def header_conditions(text):
-    """(temperature, vdd) of a corner header; both must be there exactly once."""
-    temps = [match[1] for match in map(_TEMP_LINE.match, text.splitlines()) if match]
-    vdds = [match[2] for line in text.splitlines() if _PARAM_LINE.match(line)
-            for match in _VDD_VALUE.finditer(line)]
-    if len(temps) != 1 or len(vdds) != 1:
-        raise ValueError(f"header needs one .temp line and one vdd parameter, "
-                         f"found {len(temps)} and {len(vdds)}")
-    return float(temps[0]), float(vdds[0])
-
-
-def trim_header(text, temp=TRIM_TEMP, vdd=TRIM_VDD):
-    """The corner header moved to the trim condition (.temp and vdd replaced)."""
-    header_conditions(text)
-    lines = []
-    for line in text.splitlines():
-        if _TEMP_LINE.match(line):
-            line = f".temp {temp:g}"
-        elif _PARAM_LINE.match(line):
-            line = _VDD_VALUE.sub(lambda match: f"{match[1]}{vdd:g}", line)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def build_deck(template, header, netlist, params):
-    """Title, header, cells, template body, the run's .param line, .end."""
-    template = Path(template).resolve()
-    lines = template.read_text().splitlines()
-    if not lines or not lines[0].strip():
-        raise ValueError(f"{template} has no title line")
-
-    body = []
-    for line in lines[1:]:
-        if _END_LINE.match(line):
-            break
-        body.append(line)
-    body = absolute_includes("\n".join(body), template.parent).splitlines()
-
-    values = " ".join(f"{name}={value}" for name, value in params.items())
-    deck = [lines[0], f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}",
-            *body, f".param {values}", ".end"]
-    return "\n".join(deck) + "\n"
-
-
-def run_ngspice(folder, deck):
-    """Run one deck in its folder as deck.sp; return ngspice's output, kept in run.log."""
-    folder = Path(folder)
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode}, see {folder}/run.log")
-    failure = _FAILURE.search(log)
-    if failure:
-        raise SpiceError(f"ngspice reported '{failure[0].strip()}', see {folder}/run.log")
-    return log
-
-
-def run_deck(folder, deck):
-    """Run one deck in its folder; return the time and output of its wave.txt."""
-    folder = Path(folder)
-    run_ngspice(folder, deck)
-    wave = folder / "wave.txt"
-    if not wave.is_file():
-        raise SpiceError(f"ngspice wrote no wave.txt, see {folder}/run.log")
-    return measure.read_wrdata(wave, 1)
-
 
 class SpiceBench:
     """simulate() for production_trim, one ngspice run folder per call."""
 
     def __init__(self, template, header, netlist, folder, kcoup, stimulus=Stimulus()):
         self.template = Path(template)
-        self.header = absolute_includes(Path(header).read_text(), Path(header).parent)
+        self.header = spice.absolute_includes(Path(header).read_text(), Path(header).parent)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.kcoup = kcoup
@@ -328,7 +228,7 @@ class SpiceBench:
             raise FileNotFoundError(f"no deck template at {self.template}")
         if not self.netlist.is_file():
             raise FileNotFoundError(f"no netlist at {self.netlist}")
-        self.trim_header = trim_header(self.header)
+        self.trim_header = spice.move_header(self.header, TRIM_TEMP, TRIM_VDD)
 
     def __call__(self, kind, gain, offset, at):
         if kind not in ("offset", "gain") or at not in ("trim", "corner"):
@@ -343,10 +243,12 @@ class SpiceBench:
         header.write_text(self.trim_header if at == "trim" else self.header)
         # The template holds its own defaults for vdd and vdig, so the run's supplies
         # are written after it, where the last .param wins.
-        supply = TRIM_VDD if at == "trim" else header_conditions(self.header)[1]
+        supply = TRIM_VDD if at == "trim" else spice.header_conditions(self.header)[1]
         params = {"gain_code": gain, "offset_code": offset, "kcoup": f"{self.kcoup:g}",
                   "didt_on": 1 if kind == "gain" else 0, "vdd": f"{supply:g}", "vdig": f"{supply:g}"}
-        time, output = run_deck(folder, build_deck(self.template, header, self.netlist, params))
+        deck = spice.build_deck(self.template, header, self.netlist, params)
+        spice.run(deck, folder, standalone=False, outputs=("wave.txt",))
+        time, output = measure.read_wrdata(folder / "wave.txt", 1)
         time_ns, output_mv = time * 1e9, output * 1e3
         if kind == "offset":
             return self.stimulus.offset(time_ns, output_mv)
@@ -379,14 +281,14 @@ def main(argv=None):
         vdd = float(_environment("SIGNOFF_VDD"))
 
         # The corner runs take the header as it is, so it must agree with the corner.
-        header_temp, header_vdd = header_conditions(header.read_text())
+        header_temp, header_vdd = spice.header_conditions(header.read_text())
         if not (math.isclose(header_temp, temp, abs_tol=1e-6) and math.isclose(header_vdd, vdd, abs_tol=1e-6)):
             raise ValueError(f"header gives {header_temp:g} C and {header_vdd:g} V, "
                              f"the corner {temp:g} C and {vdd:g} V")
 
         bench = SpiceBench(options.template, header, netlist, folder, kcoup)
         result = production_trim(bench, kcoup)
-    except (ValueError, OSError, SpiceError) as error:
+    except (ValueError, OSError, spice.SpiceError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         return 1
 
