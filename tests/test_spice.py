@@ -45,3 +45,47 @@ def test_build_deck(tmp_path):
     assert lines[-2:] == [".param gain_code=18 offset_code=30 kcoup=0.8 didt_on=0", ".end"]
     assert sum(line.strip().lower() == ".end" for line in lines) == 1
 
+
+# ============================================================================
+# runner
+# ============================================================================
+
+def stand_in_deck(template, folder):
+    header = folder / "header.spice"
+    header.write_text(spice.absolute_includes(HEADER, CASES))
+    return spice.build_deck(CASES / template, header, CASES / "standin_cells.sp", {"gain_code": 15})
+
+
+def test_run_keeps_deck_log_and_output(tmp_path):
+    log = spice.run(stand_in_deck("standin_run.sp", tmp_path), tmp_path, standalone=False, outputs=("wave.txt",))
+    assert (tmp_path / "run.sp").is_file()
+    assert (tmp_path / "run.log").read_text() == log
+    assert (tmp_path / "wave.txt").is_file()
+    assert not (tmp_path / ".spiceinit").exists()
+
+
+def test_standalone_run_loads_the_kit(tmp_path):
+    deck = "Divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nlet middle = v(b)\nprint middle\n.endc\n.end\n"
+    log = spice.run(deck, tmp_path, "divider")
+    assert spice.values(log)["middle"] == pytest.approx(0.75)
+    init = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert init[0] == "set num_threads=1"
+    assert any(line.startswith("osdi ") for line in init)
+
+
+@pytest.mark.parametrize("template, message", [
+    ("standin_broken.sp",     "exited with 1"),
+    ("standin_error_line.sp", "reported 'Error"),
+    ("standin_stalled.sp",    "reported 'Timestep too small'"),
+    ("standin_silent.sp",     "no wave.txt"),
+])
+def test_run_failures(tmp_path, template, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.run(stand_in_deck(template, tmp_path), tmp_path, standalone=False, outputs=("wave.txt",))
+
+
+def test_stale_output_is_not_taken(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 0\n")
+    with pytest.raises(spice.SpiceError, match="no wave.txt"):
+        spice.run(stand_in_deck("standin_silent.sp", tmp_path), tmp_path, standalone=False, outputs=("wave.txt",))
+    assert not (tmp_path / "wave.txt").exists()
