@@ -35,16 +35,12 @@ def netlist(folder):
     return path
 
 
-def run_folder(folder, deck):
-    return spice.run(deck, folder, "deck")
-
-
 def transient(template, header, cells, folder, params):
     """Output and strap current of a whole-circuit deck, with the load's integral saved."""
-    deck = trim.build_deck(template, header, cells, params)
+    deck = spice.build_deck(template, header, cells, params)
     deck = deck.replace("wrdata wave.txt vd", "wrdata wave.txt vd v(xload.charge)")
     deck = deck.replace("save v(outp) v(outn)", "save v(outp) v(outn) v(xload.charge)")
-    run_folder(folder, deck)
+    spice.run(deck, folder, "deck", outputs=("wave.txt",))
     time, output, charge = measure.read_wrdata(Path(folder) / "wave.txt", 2)
     rail = (charge - charge[0]) * 1e6 * 1e3              # mA, as the load subcircuit integrates di/dt
     return time, output, rail
@@ -87,7 +83,7 @@ def main(argv=None):
     cells = netlist(folder)
 
     # model and its trim
-    at_trim, at_corner = model_bench.build(header, cells, folder / "model", run_folder)
+    at_trim, at_corner = model_bench.build(header, cells, folder / "model", standalone=True)
     result = model_bench.trim_model(at_trim, at_corner, model.K_NOMINAL)
     macro = model_bench.with_coupling(at_corner, model.K_NOMINAL)
     code = result.gain_code

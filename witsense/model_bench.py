@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post, trim
+from . import measure, model, post, spice, trim
 from .spice import ROOT
 
 FBNET_DECK = ROOT / "bench" / "model_fbnet.sp"
@@ -170,19 +170,22 @@ def ota_noise(raw):
 
 @dataclass
 class BlockRuns:
-    """Runs the block decks with a header and a netlist, one folder each."""
+    """Runs the block decks with a header and a netlist, one folder each.
 
-    header:  Path
-    netlist: Path
-    folder:  Path
-    run:     object = None
+    standalone runs load the kit's models themselves; under signoff the start-up
+    file comes from the environment.
+    """
 
-    def __call__(self, deck, name, params):
+    header:     Path
+    netlist:    Path
+    folder:     Path
+    standalone: bool = False
+
+    def __call__(self, deck, name, params, outputs=()):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
-        text = trim.build_deck(deck, self.header, self.netlist, params)
-        run = self.run or trim.run_ngspice
-        return folder, run(folder, text)
+        text = spice.build_deck(deck, self.header, self.netlist, params)
+        return folder, spice.run(text, folder, standalone=self.standalone, outputs=outputs)
 
 
 def characterise(runs, temp, vdd):
@@ -191,7 +194,7 @@ def characterise(runs, temp, vdd):
     _, log = runs(FBNET_DECK, "fbnet", {"vdd": f"{vdd:g}"})
     above, below, common = sections(log)
 
-    folder, log = runs(OTA_DECK, "ota", supply)
+    folder, log = runs(OTA_DECK, "ota", supply, outputs=("ota_ac.txt", "ota_noise.raw"))
     freq, inputs, outputs, feedback, current = measure.read_wrdata(folder / "ota_ac.txt", 4, complex_values=True)
     r2 = model.spiral_ohm(temp)
     noise_gain = 1.0 + above[FIT_CODE] / (below[FIT_CODE] + r2 / 2)
@@ -292,20 +295,20 @@ def _environment():
 
 def conditions(header, folder):
     """Headers of the trim condition and of the corner, written into folder."""
-    text = trim.absolute_includes(header.read_text(), header.parent)
-    temp, vdd = trim.header_conditions(text)
+    text = spice.absolute_includes(header.read_text(), header.parent)
+    temp, vdd = spice.header_conditions(text)
     folder.mkdir(parents=True, exist_ok=True)
     trim_path, corner_path = folder / "header_trim.spice", folder / "header_corner.spice"
-    trim_path.write_text(trim.trim_header(text))
+    trim_path.write_text(spice.move_header(text, trim.TRIM_TEMP, trim.TRIM_VDD))
     corner_path.write_text(text)
     return (trim_path, trim.TRIM_TEMP, trim.TRIM_VDD), (corner_path, temp, vdd)
 
 
-def build(header, netlist, folder, run=None):
+def build(header, netlist, folder, standalone=False):
     """(model at the trim condition, model at the corner); each also kept as model.json."""
     macros = []
     for name, (path, temp, vdd) in zip(("trim", "corner"), conditions(header, folder)):
-        macro = characterise(BlockRuns(path, netlist, folder / name, run), temp, vdd)
+        macro = characterise(BlockRuns(path, netlist, folder / name, standalone), temp, vdd)
         (folder / name / "model.json").write_text(json.dumps(model.to_record(macro), indent=1) + "\n")
         macros.append(macro)
     return macros
@@ -347,7 +350,7 @@ def main(argv=None):
         header, netlist, folder, _ = _environment()
         run = agreement if options.bench == "agreement" else sweep_bench
         figures = run(header, netlist, folder)
-    except (ModelError, ValueError, OSError, trim.SpiceError, trim.TrimError) as error:
+    except (ModelError, ValueError, OSError, spice.SpiceError, trim.TrimError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
