@@ -71,6 +71,14 @@ flow:
 crossings: deps all
 	$(PYTHON) -m witsense.crossings $(CROSSINGS_ARGS)
 
+# ---------------------------------------------------------------- trim sweep
+# Outside CI. The production trim on the model for K 0.55 to 0.80 at every corner,
+# from the model_sweep bench's block runs on the extracted core.
+.PHONY: trim-sweep
+trim-sweep: deps all
+	signoff sim $(CONFIG) model_sweep --corner tt,slow,slow_cold,fast -j 4 --out build/trim_sweep
+	$(PYTHON) -m witsense.trim_sweep build/trim_sweep
+
 # ---------------------------------------------------------------- sign-off
 .PHONY: signoff
 signoff: all

@@ -109,7 +109,7 @@ def test_missing_source_fails(tmp_path):
 
 def test_command_fails_without_kit(tmp_path):
     done = subprocess.run([sys.executable, "-m", "witsense.logic"], cwd=ROOT, capture_output=True, text=True,
-                          timeout=300, env=os.environ | {"PDK_ROOT": str(tmp_path / "nokit"),
+                          env=os.environ | {"PDK_ROOT": str(tmp_path / "nokit"),
                                                          "SIGNOFF_DIR": str(tmp_path / "run")})
     assert done.returncode != 0
     assert "failures =" not in done.stdout

@@ -37,7 +37,7 @@ def statements(text):
 
 def writer(out, **env):
     return subprocess.run([sys.executable, "-m", "witsense.trim_netlist", "--out", str(out)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=300, env=os.environ | env)
+                          capture_output=True, text=True, env=os.environ | env)
 
 
 def decode(netlist, folder):

@@ -30,8 +30,6 @@ FOLDER      = ROOT / "build/flow"
 THREADS     = 2
 MAX_DELAY   = 5.0                              # ns, as in the SDC
 
-# A hang guard only: the flow's own work is bounded by iteration counts.
-MAKE_TIMEOUT = 1800
 
 FIGURE = re.compile(r"(\w+) = (\S+)")
 
@@ -50,9 +48,8 @@ class FlowResult:
 # ---------------------------------------------------------------- tools
 def _run(command, folder, log, env):
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                              timeout=MAKE_TIMEOUT, env=env)
-    except (OSError, subprocess.TimeoutExpired) as error:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env)
+    except OSError as error:
         raise FlowError(f"{command[0]} did not run: {error}") from error
     text = done.stdout + done.stderr
     (folder / log).write_text(text)

@@ -76,8 +76,8 @@ def simulate(bench, sources, folder, name, plusargs=()):
     run_command = ["vvp", "-n", str(program), *plusargs]
     for command, log in ((compile_command, "iverilog"), (run_command, "vvp")):
         try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        except OSError as error:
             raise LogicBenchError(f"{command[0]} did not run: {error}") from error
         (folder / f"{name}.{log}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:

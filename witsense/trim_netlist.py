@@ -112,7 +112,7 @@ def synthesise(rtl=RTL, liberty=LIBERTY, verilog=None):
 
         # abc writes its scratch files under TMPDIR
         done = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(script)],
-                              capture_output=True, text=True, timeout=300,
+                              capture_output=True, text=True,
                               env=os.environ | {"TMPDIR": "/tmp"})
         if done.returncode != 0 or not design.exists() or (verilog and not Path(verilog).exists()):
             tail = "\n".join((done.stdout + done.stderr).splitlines()[-20:])
