@@ -71,6 +71,13 @@ flow:
 crossings: deps all
 	$(PYTHON) -m witsense.crossings $(CROSSINGS_ARGS)
 
+# ---------------------------------------------------------------- datasheet
+# Outside CI. Tables, plots and the README's results table from the last whole
+# sign-off run, which must hold every row or list it in signoff/pending.
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) -m witsense.datasheet build/signoff/witsense
+
 # ---------------------------------------------------------------- sign-off
 .PHONY: signoff
 signoff: all
