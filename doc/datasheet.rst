@@ -1,0 +1,185 @@
+.. ============================================================================
+.. datasheet.rst  --  Witsense di/dt sensor datasheet
+.. ============================================================================
+
+Witsense di/dt sensor
+=====================
+
+1. Description
+--------------
+
+Witsense is an analog hard macro for IHP SG13G2 that turns the di/dt of a digital
+supply strap into a differential voltage of 8.0 mV per mA/ns. The strap (L1 0.50 nH)
+runs over a spiral (L2 14.4 nH) with a coupling K of 0.67, which gives a mutual
+inductance M of 1.80 nH and 1.80 mV across the spiral per mA/ns. The spiral floats
+across the inputs of a fully differential inverting amplifier with a closed-loop gain
+near 4.45. Rail bounce that the spiral picks up as common mode therefore meets only
+the amplifier's common-mode rejection. The gain is set by a 5-bit logarithmic tap
+ladder from 3.5 to 5.8, and the offset by a 6-bit current DAC into the folding nodes
+of the OTA. Both codes are pins, set once by the production trim of section 5.
+
+The inductor is not part of the macro. It is modelled as lumped elements in every
+testbench, with the package, a Q of 4.5 at 1 GHz and the spiral-to-strap capacitance.
+
+::
+
+     vdig -- package -- strap L1 ------------- digital load i(t)
+                          |  K
+              inp ------ spiral L2, R2 ------ inn
+               |                               |
+          [ Rin + tapped string ]     [ Rin + tapped string ]   witsense_fbnet
+               +-- 32 tap switches --+ +-- 32 tap switches --+
+                                     | |
+      iref -- witsense_bias ----- witsense_core ------- outp, outn
+                                  (OTA + CMFB)
+      witsense_offset_dac ------- folding nodes
+      gain_code[4:0], offset_code[5:0] -- witsense_trim (kit standard cells)
+
+The blocks are listed in the following table.
+
+===================  ==================================================================
+Cell                 Contents
+===================  ==================================================================
+witsense_bias        cascode mirrors from iref, cascode biases, DAC unit reference
+witsense_core        PMOS-input folded cascode with NMOS second stages and Miller
+                     compensation, CMFB with its start-up branch (drawn and extracted)
+witsense_fbnet       input resistors, two 32-tap logarithmic strings, tap switches,
+                     input common-mode resistors and lead capacitors, all rppd
+witsense_offset_dac  6-bit steered PMOS current DAC
+witsense_trim        5-to-32 one-hot tap decoder and DAC bit drivers
+===================  ==================================================================
+
+2. Pins
+-------
+
+The macro has the pins below. The code pins are avdd-level CMOS inputs and must be
+static in use. They drive the tap decoder and the DAC bit drivers, which hold no
+state.
+
+================  =========  =======  ==========================  ==================================
+Pin               Direction  Domain   Level                       Description
+================  =========  =======  ==========================  ==================================
+avdd              supply     analog   1.08 to 1.32 V              analog supply
+avss              supply     analog   0 V                         analog ground
+iref              input      analog   10 uA, sunk by the macro    bias reference
+inp, inn          input      analog   DC near 0.2 V, set inside   spiral terminals
+outp, outn        output     analog   common mode avdd/2          differential output
+gain_code[4:0]    input      avdd     CMOS, static                gain 3.5 at code 0 to 5.8 at 31
+offset_code[5:0]  input      avdd     CMOS, static                offset trim, offset binary
+================  =========  =======  ==========================  ==================================
+
+3. Operating conditions
+-----------------------
+
+Every figure of section 4 holds over the conditions below. The sign-off corners are
+tt (1.20 V, 27 C), slow (ss, 1.08 V, 100 C), slow_cold (ss, 1.08 V, -20 C) and fast
+(ff, 1.32 V, -20 C), with the passives at their worst or best case to match.
+
+=====================  ==============  ================================
+Parameter              Value           Note
+=====================  ==============  ================================
+Supply avdd            1.08 to 1.32 V  1.20 V typical
+Temperature            -20 to 100 C    27 C typical and at trim
+Coupling K             0.55 to 0.80    0.67 nominal, set by the trim
+Reference current      10 uA           through 1 MOhm and 1 pF
+Load on each output    300 fF
+=====================  ==============  ================================
+
+4. Electrical characteristics
+-----------------------------
+
+.. include:: datasheet_tables.rst
+
+5. Production trim
+------------------
+
+The trim is run once per part at 27 C and 1.20 V, on the tester or by firmware
+that can drive the strap current and read the output. The offset is trimmed first,
+because the gain step reads the difference of two plateaus and is not affected by a
+small residual offset. The steps are given in the following table.
+
+====  ==========  ===========  ==========================  ====================================
+Step  Gain code   Offset code  Rail                        Result
+====  ==========  ===========  ==========================  ====================================
+1     15          16, then 47  quiet                       output offset at each code (mV)
+2     15          from step 1  square di/dt, +-10 mA/ns    sensitivity S15 at code 15
+3     predicted   from step 1  square di/dt, +-10 mA/ns    sensitivity at the predicted code
+4     neighbour   from step 1  square di/dt, +-10 mA/ns    at most two further codes, if needed
+====  ==========  ===========  ==========================  ====================================
+
+The offset is the mean output from 10 to 90 ns with the rail quiet. The offset
+code is where the straight line through the two offsets of step 1 crosses zero,
+rounded to the nearest code and held within 0 to 63. The di/dt pattern holds
++10 mA/ns from 10 to 30 ns and from 50 to 70 ns, and -10 mA/ns from 30 to 50 ns and
+from 70 to 90 ns. The sensitivity is the mean output over the last 10 ns of each
+positive half less that over the last 10 ns of each negative half, divided by
+20 mA/ns.
+
+The gain code is predicted from step 2 as
+
+    k = 15 + ln(8.0 / S15) / ln(r),    r = (5.8/3.5)^(1/31) = 1.0164,
+
+rounded and held within 0 to 31. If the sensitivity at that code is more than half a
+step (0.82 %) from 8.0, the next code towards 8.0 is tried, at most twice, and the
+code nearest to 8.0 of those measured is kept. A trim therefore takes two offset
+and one to four sensitivity measurements.
+
+The ladder reaches every K from 0.55 (gain 5.42) to 0.80 (gain 3.73), with 7 % and
+6 % to spare at the two ends. A part whose nearest code is still more than 1.0 % from
+8.0 mV per mA/ns (half the largest allowed step, 0.85 %, plus 0.15 % of measurement
+error) is failed. The procedure then stops with an error that names K, the nearest
+gain code and the sensitivity that it reached, rather than returning an end code.
+The codes must be held on the pins from then on.
+
+6. Rail reconstruction
+----------------------
+
+The output is proportional to di/dt up to the bandwidth of section 4. The strap
+current is rebuilt from the output by integration, with the closed loop's lag
+corrected as
+
+    i(t) = ( integral of vout dt + a1 vout + a2 dvout/dt ) / S,
+
+where vout is the output in mV after the offset read with the rail quiet is
+subtracted, t is in ns, S is 8.0 mV per mA/ns and i is the change of strap current
+in mA. The coefficients a1 and a2 are those of H(0)/H(s) = 1 + a1 s + a2 s^2 of the
+macro's closed loop at the trimmed code, taken from the model's poles.
+
+.. include:: datasheet_rebuild.rst
+
+The error of the rebuilt current against the strap current on the whole-circuit
+function bench at tt is given below.
+
+============================  =======================================
+Figure                        Value
+============================  =======================================
+Largest error, rebuilt rail   *not yet recorded* (make demo)
+============================  =======================================
+
+7. Crossings
+------------
+
+The shortest bench of every block was also run once, outside CI, at seven
+crossings of the specification's ranges that the sign-off corners do not pair. These
+are the fast transistors at 100 C at both supply ends, the slow transistors at 1.32 V
+and -20 C, typical transistors at both supply and temperature ends, and two corners
+that set the passives against the transistors. Every row held at every crossing,
+except two. The stretch noise row was missed at every crossing, as it is at the
+sign-off corners (0.073 to 0.096 mA/ns rms). The gain-law error of the feedback
+network alone read 0.382 to 0.383 % against 0.3 % at the three crossings that combine the best
+case passives with 100 C, and it stands as an open item. Crossing corners, sections
+3 and 4, give every figure and both misses.
+
+8. Rows not met
+---------------
+
+Rows that the run does not meet, or for which it holds no value, are listed here
+with the project's open items. A stretch row gates nothing, and a row with no value
+stands among the open items until a run measures it.
+
+.. include:: datasheet_open.rst
+
+9. Figures
+----------
+
+.. include:: datasheet_figures.rst
