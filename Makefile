@@ -1,6 +1,6 @@
-# ============================================================================
+# =====================================================================
 # Makefile  --  build, tests and sign-off of the Witsense macro
-# ============================================================================
+# =====================================================================
 
 PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
@@ -78,6 +78,13 @@ crossings: deps all
 trim-sweep: deps all
 	signoff sim $(CONFIG) model_sweep --corner tt,slow,slow_cold,fast -j 4 --out build/trim_sweep
 	$(PYTHON) -m witsense.trim_sweep build/trim_sweep
+
+# ---------------------------------------------------------------- datasheet
+# Outside CI. Tables, plots and the README's results table from the last whole
+# sign-off run, which must hold every row or list it in signoff/pending.
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) -m witsense.datasheet build/signoff/witsense
 
 # ---------------------------------------------------------------- sign-off
 .PHONY: signoff
