@@ -80,6 +80,7 @@ def test_closed_loop_pole_bandwidth_and_lag():
     assert macro.bandwidth_hz(0) == pytest.approx(201e6, rel=0.01)
     assert macro.lag_s(0)[0] == pytest.approx(1 / (2 * math.pi * 201e6), rel=1e-6)
     assert macro.lag_s(0)[1] == pytest.approx(0.0, abs=1e-30)
+    assert macro.lag_s(0)[2] == pytest.approx(0.0, abs=1e-40)
     assert 89.0 < macro.phase_margin_deg(0) < 91.0
     assert macro.crossover_hz(0) == pytest.approx(200e6, rel=0.01)
 
@@ -123,19 +124,33 @@ def test_rebuild_of_a_first_order_lag():
     time = np.linspace(0, 40e-9, 4001)
     output = 8.0 * 10.0 * (1 - np.exp(-time / 1.5e-9)) / 1e3
     rail = 10.0 * time * 1e9
-    rebuilt = model.rebuild_rail(time, output, 8.0, (1.5e-9, 0.0))
+    rebuilt = model.rebuild_rail(time, output, 8.0, (1.5e-9, 0.0, 0.0))
     assert np.max(np.abs(rebuilt - rail)) < 0.01
-    plain = model.rebuild_rail(time, output, 8.0, (0.0, 0.0))
+    plain = model.rebuild_rail(time, output, 8.0, (0.0, 0.0, 0.0))
     assert plain[-1] == pytest.approx(rail[-1] - 15.0, abs=0.05)
+
+
+def test_rebuild_of_a_second_order_lag():
+    # A critically damped pair at 200 MHz, 1/(1 + s tau)^2, gives a1 = 2 tau and a2 = tau^2.
+    tau = 1 / (2 * math.pi * 200e6)
+    time = np.linspace(0, 40e-9, 8001)
+    step = 1 - np.exp(-time / tau) * (1 + time / tau)
+    output = 8.0 * 10.0 * step / 1e3
+    rebuilt = model.rebuild_rail(time, output, 8.0, (2 * tau, tau ** 2, 0.0))
+    assert np.max(np.abs(rebuilt[time > 2e-9] - 10.0 * time[time > 2e-9] * 1e9)) < 0.01
+    shy = model.rebuild_rail(time, output, 8.0, (2 * tau, 0.0, 0.0))
+    assert np.max(np.abs(shy - 10.0 * time * 1e9)) > 0.1
 
 
 def test_rebuild_refuses_bad_records():
     with pytest.raises(ValueError):
-        model.rebuild_rail([0, 2, 1], [0, 0, 0], 8.0, (0, 0))
+        model.rebuild_rail([0, 2, 1], [0, 0, 0], 8.0, (0, 0, 0))
     with pytest.raises(ValueError):
-        model.rebuild_rail([0, 1, 2], [0, 0], 8.0, (0, 0))
+        model.rebuild_rail([0, 1, 2], [0, 0], 8.0, (0, 0, 0))
     with pytest.raises(ValueError):
-        model.rebuild_rail([0, 1, 2], [0, 0, 0], 0.0, (0, 0))
+        model.rebuild_rail([0, 1, 2], [0, 0, 0], 0.0, (0, 0, 0))
+    with pytest.raises(ValueError):
+        model.rebuild_rail([0, 1, 2], [0, 0, 0], 8.0, (0, 0))
 
 
 def test_records_round_trip():
@@ -225,12 +240,30 @@ def test_rational_fit_refuses_a_poor_fit():
         model_bench.fit_rational(freq, rough, zeros=0, poles=1)
 
 
-def test_network_fit_recovers_capacitances():
+def test_network_fit_recovers_its_parts():
     freq = np.logspace(6, 9, 61)
-    omega = 2 * math.pi * freq
-    above, below, lead, node = 4000.0, 1000.0, 60e-15, 500e-15
-    feedback = (1 / above + 1j * omega * lead) / (1 / above + 1 / below + 1j * omega * (lead + node))
-    assert model_bench.fit_network(freq, feedback, above, below) == pytest.approx((lead, node), rel=1e-6)
+    parts = (55e-15, 300e-15, 120e-15, 280.0)
+    feedback = model_bench.network_feedback(parts, 4000.0, 1000.0, freq)
+    assert model_bench.fit_network(freq, feedback, 4000.0, 1000.0) == pytest.approx(parts, rel=1e-3)
+
+
+def test_sum_node_by_hand():
+    # Lead capacitor alone: b = (Ga + sCf)/(Ga + Gd + sCf) with the switch shorted.
+    network = model.Network((4000.0,) * 32, (1000.0,) * 32, 1.0, lead=60e-15, switch=1e-6)
+    from_output, from_source, det = model.sum_node(4000.0, 1000.0, network)
+    s = 2j * math.pi * 3e8
+    expected = (1 / 4000 + s * 60e-15) / (1 / 4000 + 1 / 1000 + s * 60e-15)
+    assert np.polyval(from_output, s) / np.polyval(det, s) == pytest.approx(expected, rel=1e-6)
+    assert np.polyval(from_source, 0) / np.polyval(det, 0) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_switch_noise_counts_at_the_gate():
+    quiet = hand_macro().input_noise(0)
+    network = model.Network((4000.0,) * 32, (990.0,) * 32, 1e12, switch=400.0)
+    noisy = model.Macro(network, hand_macro().ota, 27.0).input_noise(0)
+    switch = math.sqrt(noisy ** 2 - quiet ** 2)
+    thermal = 4 * 1.380649e-23 * 300.15 * 800
+    assert switch == pytest.approx(math.sqrt(thermal * 99e6) * 5 / 4 * 1e3 / model.mutual_nh(0.67), rel=1e-3)
 
 
 def test_sweep_figures_count_failures():

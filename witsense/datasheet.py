@@ -637,12 +637,12 @@ def rebuild_rst(summary, command):
     for corner in summary.corners:
         macro = model_record(summary.run, corner)
         for code in RESPONSE_CODES:
-            first, second = macro.lag_s(code)
+            first, second, third = macro.lag_s(code)
             cells.append([corner, str(code), f"{first * 1e9:.4g}", f"{second * 1e18:.4g}",
-                          f"{macro.bandwidth_hz(code) / 1e6:.4g}"])
+                          f"{third * 1e27:.4g}", f"{macro.bandwidth_hz(code) / 1e6:.4g}"])
     lines += ["The coefficients below come from the model's closed loop at each corner, with its",
               f"parameters taken from the block runs of ``{summary.label}``.", ""]
-    lines += rst_table(("Corner", "Gain code", "a1 (ns)", "a2 (ns^2)", "Bandwidth (MHz)"), cells)
+    lines += rst_table(("Corner", "Gain code", "a1 (ns)", "a2 (ns^2)", "a3 (ns^3)", "Bandwidth (MHz)"), cells)
     return "\n".join(lines) + "\n"
 
 

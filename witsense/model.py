@@ -83,13 +83,19 @@ def spiral_ohm(temp):
 
 @dataclass(frozen=True)
 class Network:
-    """One side of witsense_fbnet: resistances in Ohm by gain code, capacitances in F."""
+    """One side of witsense_fbnet: resistances in Ohm by gain code, capacitances in F.
 
-    above:  tuple           # output to sum node, R_above(k)
-    below:  tuple           # sum node to spiral terminal, Rin + R_below(k)
+    The selected tap joins R_above and R_below, and its switch joins the tap to the
+    sum node, where the OTA gate, the lead capacitor and every switch drain sit.
+    """
+
+    above:  tuple           # output to tap, R_above(k)
+    below:  tuple           # tap to spiral terminal, Rin + R_below(k)
     common: float           # input common-mode resistor to avss
     lead:   float = 0.0     # lead capacitor, output to sum node
+    tap:    float = 0.0     # tap to ground, the string's share
     node:   float = 0.0     # sum node to ground, network side
+    switch: float = 1e-3    # on-resistance of the tap switch
 
     def __post_init__(self):
         if len(self.above) != GAIN_CODES or len(self.below) != GAIN_CODES:
@@ -97,14 +103,30 @@ class Network:
         values = [*self.above, *self.below, self.common]
         if not all(math.isfinite(value) and value > 0 for value in values):
             raise ValueError("every resistance of the network must be positive and finite")
-        if not (self.lead >= 0 and self.node >= 0):
+        if not (self.lead >= 0 and self.tap >= 0 and self.node >= 0):
             raise ValueError("network capacitances must not be negative")
+        if not (math.isfinite(self.switch) and self.switch > 0):
+            raise ValueError(f"switch resistance {self.switch!r} must be positive")
 
 
 def gain_law(network, code, r2):
     """G(k) = R_above / (Rin + R2/2 + R_below)."""
     _code(code, GAIN_CODES, "gain code")
     return network.above[code] / (network.below[code] + r2 / 2)
+
+
+def sum_node(above, below, network, gate=0.0):
+    """(P_o, P_s, det) as polynomials in s for one half circuit.
+
+    With the tap t and the sum node x as unknowns, and below holding the source's
+    share too, the sum node is v_x = (P_o v_out + P_s v_source) / det.
+    """
+    above, below, switch = 1.0 / above, 1.0 / below, 1.0 / network.switch
+    tap = np.array([network.tap, above + below + switch])
+    node = np.array([network.lead + network.node + gate, switch])
+    det = np.polysub(np.polymul(tap, node), [switch ** 2])
+    from_output = np.polyadd(np.polymul(tap, [network.lead, 0.0]), [switch * above])
+    return from_output, np.array([switch * below]), det
 
 
 def spiral_division(r2, common):
@@ -196,24 +218,18 @@ class Macro:
     def r2(self):
         return spiral_ohm(self.temp)
 
-    def admittances(self, code):
-        """(Y_a, Y_t) of one half circuit as polynomials in s.
-
-        Y_a joins the output to the sum node (R_above and the lead capacitor), and
-        Y_t is everything at the sum node, the OTA gate included.
-        """
+    def network_terms(self, code):
+        """(P_o, P_s, det) of one half circuit, the OTA gate included; see sum_node."""
         network = self.network
-        above = 1.0 / network.above[_code(code, GAIN_CODES, "gain code")]
-        below = 1.0 / (network.below[code] + source_ohm(self.r2, network.common))
-        total = network.lead + network.node + self.ota.input_cap
-        return np.array([network.lead, above]), np.array([total, above + below]), below
+        below = network.below[_code(code, GAIN_CODES, "gain code")] + source_ohm(self.r2, network.common)
+        return sum_node(network.above[code], below, network, self.ota.input_cap)
 
     def closed_loop(self, code):
-        """H(s) = -G_d N / (N Y_a + Y_t D), spiral terminal to output, with A = N/D."""
-        lead, total, below = self.admittances(code)
+        """H(s) = -N P_s / (D det + N P_o), spiral terminal to output, with A = N/D."""
+        from_output, from_source, det = self.network_terms(code)
         ota = self.ota
-        denominator = np.polyadd(np.polymul(ota.numerator, lead), np.polymul(total, ota.denominator))
-        return -below * np.array(ota.numerator), denominator
+        denominator = np.polyadd(np.polymul(ota.denominator, det), np.polymul(ota.numerator, from_output))
+        return -np.polymul(ota.numerator, from_source), denominator
 
     def response(self, code, freq):
         numerator, denominator = self.closed_loop(code)
@@ -221,10 +237,10 @@ class Macro:
         return np.polyval(numerator, s) / np.polyval(denominator, s)
 
     def loop_gain(self, code, freq):
-        """T(s) = A(s) Y_a / Y_t."""
-        lead, total, _ = self.admittances(code)
+        """T(s) = A(s) P_o / det."""
+        from_output, _, det = self.network_terms(code)
         s = 2j * math.pi * np.asarray(freq, dtype=float)
-        return self.ota.gain(freq) * np.polyval(lead, s) / np.polyval(total, s)
+        return self.ota.gain(freq) * np.polyval(from_output, s) / np.polyval(det, s)
 
     def dc_loop_gain(self, code):
         return float(abs(self.loop_gain(code, [0.0])[0]))
@@ -244,10 +260,10 @@ class Macro:
         return measure.bandwidth(GRID, self.response(code, GRID))
 
     def lag_s(self, code):
-        """(a1, a2) of H(0)/H(s) = 1 + a1 s + a2 s^2 + ..., in s and s^2."""
+        """(a1, a2, a3) of H(0)/H(s) = 1 + a1 s + a2 s^2 + a3 s^3 + ..., in s, s^2 and s^3."""
         numerator, denominator = self.closed_loop(code)
-        series = _series(denominator[::-1] / denominator[-1], numerator[::-1] / numerator[-1], 3)
-        return float(series[1]), float(series[2])
+        series = _series(denominator[::-1] / denominator[-1], numerator[::-1] / numerator[-1], 4)
+        return tuple(float(value) for value in series[1:])
 
     # ---------------------------------------------------------------- gain and sensitivity
     def gain(self, code):
@@ -277,15 +293,16 @@ class Macro:
         """Input-referred noise in mA/ns per sqrt(Hz).
 
         Referred to the spiral's voltage, the spiral and both input sections add
-        4kTR, both feedback sections 4kTR/G^2, and the OTA its own noise times
-        (1 + G)/G. The tap switches and the common-mode resistors are left out.
+        4kTR, both feedback sections 4kTR/G^2, and the OTA and both tap switches,
+        which carry no signal current, their noise at the gate times (1 + G)/G.
+        The common-mode resistors are left out.
         """
         network, r2 = self.network, self.r2
         gain = gain_law(network, code, r2)
         thermal = 4 * BOLTZMANN * (self.temp + 273.15)
         resistors = thermal * (r2 + 2 * network.below[code] + 2 * network.above[code] / gain ** 2)
-        ota = (self.ota.noise_density(freq) * (1 + gain) / gain) ** 2
-        volts = np.sqrt(resistors + ota) / spiral_division(r2, network.common)
+        at_gate = self.ota.noise_density(freq) ** 2 + thermal * 2 * network.switch
+        volts = np.sqrt(resistors + at_gate * ((1 + gain) / gain) ** 2) / spiral_division(r2, network.common)
         return volts * 1e3 / mutual_nh(self.kcoup)
 
     def input_noise(self, code, band=NOISE_BAND):
@@ -337,8 +354,10 @@ def supply_rejection_db(coupling, gain):
 def rebuild_rail(time, output, sensitivity, lag):
     """Rail current change in mA from the output in V.
 
-    di/dt = H(0)/H(s) applied to vout / S, so the current is
-    (integral of vout + a1 vout + a2 dvout/dt) / S with time in ns.
+    di/dt = H(0)/H(s) applied to vout / S, cut after s^3, so the current is
+    (integral of vout + a1 vout + a2 dvout/dt + a3 d2vout/dt2) / S with time in ns.
+    Further terms of the series pick up the loop's unmodelled high-frequency
+    behaviour and make the estimate worse.
     """
     time = np.asarray(time, dtype=float)
     output = np.asarray(output, dtype=float) * 1e3         # mV
@@ -348,10 +367,14 @@ def rebuild_rail(time, output, sensitivity, lag):
         raise ValueError("time must increase")
     if not sensitivity > 0:
         raise ValueError(f"sensitivity {sensitivity!r} must be positive")
+    if len(lag) != 3:
+        raise ValueError(f"the lag needs a1, a2 and a3, got {len(lag)} terms")
     ns = time * 1e9
-    first, second = lag[0] * 1e9, lag[1] * 1e18
     integral = np.concatenate([[0.0], np.cumsum(np.diff(ns) * (output[1:] + output[:-1]) / 2)])
-    return (integral + first * output + second * np.gradient(output, ns)) / sensitivity
+    slope = np.gradient(output, ns)
+    curvature = np.gradient(slope, ns)
+    first, second, third = lag[0] * 1e9, lag[1] * 1e18, lag[2] * 1e27
+    return (integral + first * output + second * slope + third * curvature) / sensitivity
 
 
 # ============================================================================
@@ -363,7 +386,8 @@ def to_record(macro):
     ota, network = macro.ota, macro.network
     return {"temp": macro.temp, "kcoup": macro.kcoup,
             "network": {"above": list(network.above), "below": list(network.below),
-                        "common": network.common, "lead": network.lead, "node": network.node},
+                        "common": network.common, "lead": network.lead, "tap": network.tap,
+                        "node": network.node, "switch": network.switch},
             "ota": {"numerator": [float(value) for value in ota.numerator],
                     "denominator": [float(value) for value in ota.denominator],
                     "input_cap": ota.input_cap, "offset_v": float(ota.offset_v),
@@ -375,7 +399,7 @@ def from_record(record):
     network = record["network"]
     ota = record["ota"]
     return Macro(Network(tuple(network["above"]), tuple(network["below"]), network["common"],
-                         network["lead"], network["node"]),
+                         network["lead"], network["tap"], network["node"], network["switch"]),
                  Ota(tuple(ota["numerator"]), tuple(ota["denominator"]), ota["input_cap"],
                      ota["offset_v"], ota["dac_step_v"], tuple(tuple(column) for column in ota["noise"])),
                  record["temp"], record["kcoup"])

@@ -22,7 +22,7 @@ OTA_DECK = ROOT / "bench" / "model_ota.sp"
 FUNCTION_DECK = ROOT / "bench" / "function.sp"
 
 FIT_CODE      = 15           # gain code of the OTA run
-FIT_BAND      = (10e6, 200e6)  # band where the network's capacitances are fitted
+FIT_BAND      = (5e6, 400e6)   # band where the network's capacitances are fitted
 INPUT_HZ      = 100e6        # frequency where the OTA gate capacitance is read
 OFFSET_CODES  = (16, 47, 31)
 NETWORK_PARTS = (".xfbnet.", ".xcoupler.")
@@ -133,25 +133,52 @@ def fit_rational(freq, response, zeros=FIT_ZEROS, poles=FIT_POLES, top=FIT_TOP_H
     return tuple(numerator * powers[:zeros + 1])[::-1], tuple(denominator * powers[:poles + 1])[::-1]
 
 
-def fit_network(freq, feedback, above, below, band=FIT_BAND):
-    """(lead, node) capacitances of b = (Ga + jwCf)/(Ga + Gd + jw(Cf + Cn)), least squares over band.
+NETWORK_START = (60e-15, 100e-15, 500e-15, 300.0)     # lead, tap, node (F), switch (Ohm)
+NETWORK_PASSES = 200
+NETWORK_ERROR = 0.01
 
-    The strings carry their taps' capacitance along their length, so one sum node is
-    a fit, made over the band where the loop crosses over.
+
+def network_feedback(parts, above, below, freq):
+    """Sum node over output with the OTA gate absent, for (lead, tap, node, switch)."""
+    network = model.Network((above,) * model.GAIN_CODES, (below,) * model.GAIN_CODES, 1.0, *parts)
+    from_output, _, det = model.sum_node(above, below, network)
+    s = 2j * math.pi * np.asarray(freq)
+    return np.polyval(from_output, s) / np.polyval(det, s)
+
+
+def fit_network(freq, feedback, above, below, band=FIT_BAND):
+    """(lead, tap, node, switch) through the measured feedback factor over band.
+
+    Levenberg-Marquardt on the logarithms of the four values, which keeps them
+    positive. The fit must hold within 1 % rms over the band.
     """
     keep = (freq >= band[0]) & (freq <= band[1])
-    if np.count_nonzero(keep) < 4:
+    if np.count_nonzero(keep) < 8:
         raise ModelError("too few points in the network's fit band")
-    conductance_above, conductance_below = 1.0 / above, 1.0 / below
-    omega = 2 * math.pi * freq[keep]
-    values = feedback[keep]
-    q = (conductance_above - values * (conductance_above + conductance_below)) / (1j * omega)
-    matrix = np.vstack([np.column_stack([values.real - 1.0, values.real]),
-                        np.column_stack([values.imag, values.imag])])
-    (lead, node), *_ = np.linalg.lstsq(matrix, np.concatenate([q.real, q.imag]), rcond=None)
-    if lead < 0 or node < 0:
-        raise ModelError(f"network capacitances fit negative (lead {lead:.3g} F, node {node:.3g} F)")
-    return float(lead), float(node)
+    freq, feedback = freq[keep], feedback[keep]
+
+    def residual(logs):
+        error = network_feedback(np.exp(logs), above, below, freq) / feedback - 1
+        return np.concatenate([error.real, error.imag])
+
+    logs, damping = np.log(NETWORK_START), 1e-2
+    for _ in range(NETWORK_PASSES):
+        error = residual(logs)
+        jacobian = np.empty((error.size, logs.size))
+        for index in range(logs.size):
+            shift = np.zeros(logs.size)
+            shift[index] = 1e-6
+            jacobian[:, index] = (residual(logs + shift) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        step = np.linalg.solve(normal + damping * np.diag(np.diag(normal)), -jacobian.T @ error)
+        if np.sum(residual(logs + step) ** 2) < np.sum(error ** 2):
+            logs, damping = logs + step, damping * 0.3
+        else:
+            damping *= 10
+    rms = float(np.sqrt(np.mean(residual(logs) ** 2)))
+    if rms > NETWORK_ERROR:
+        raise ModelError(f"the network fits its feedback factor only to {100 * rms:.2f} % rms")
+    return tuple(float(value) for value in np.exp(logs))
 
 
 def ota_noise(raw):
@@ -201,8 +228,8 @@ def characterise(runs, temp, vdd):
     numerator, denominator = fit_rational(freq, outputs / inputs)
     input_cap = (_at(freq, current / (inputs / 2), INPUT_HZ) / (2j * math.pi * INPUT_HZ)).real
     source = model.source_ohm(r2, common)
-    lead, node = fit_network(freq, -feedback / outputs, above[FIT_CODE], below[FIT_CODE] + source)
-    network = model.Network(above, below, common, lead, node)
+    parts = fit_network(freq, -feedback / outputs, above[FIT_CODE], below[FIT_CODE] + source)
+    network = model.Network(above, below, common, *parts)
 
     measured = offsets(log)
     step = (measured[47] - measured[16]) / (47 - 16) / noise_gain
@@ -279,7 +306,9 @@ def model_figures(macro, prefix=""):
     figures[f"{prefix}ota_dc_gain"] = macro.ota.dc_gain
     figures[f"{prefix}ota_gbw_mhz"] = macro.ota.gbw_hz / 1e6
     figures[f"{prefix}lead_cap_ff"] = macro.network.lead * 1e15
+    figures[f"{prefix}tap_cap_ff"] = macro.network.tap * 1e15
     figures[f"{prefix}node_cap_ff"] = (macro.network.node + macro.ota.input_cap) * 1e15
+    figures[f"{prefix}switch_ohm"] = macro.network.switch
     return figures
 
 
