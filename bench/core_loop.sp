@@ -18,19 +18,19 @@ xbias      iref vbp vbpo vbpcas vbncas vbn vdac avdd 0 witsense_bias
 xcore      x_p x_n outp outn outp outn fold_p fold_n vbp vbpo vbpcas vbn vbncas avdd 0 witsense_core
 
 * ---------------------------------------------------------------- feedback at gain code 0
-* The feedback network at code 0, from its generator: Rin 993.4 ohm, R2/2 10 ohm and
-* R_below 513.1 ohm on the input side (1516.5 ohm), R_above 5307.5 ohm, and the 60 fF
+* The feedback network at code 0, from its generator: Rin 1252.5 ohm, R2/2 10.6 ohm and
+* R_below 645.8 ohm on the input side (1908.9 ohm), R_above 6681.1 ohm, and the 65 fF
 * lead capacitor. Each rppd is w 1 um with l from the generator's unit law. mid is the
 * differential ground of the spiral, held at the input common mode by the two
 * common-mode resistors in parallel.
 *          a         b          bulk   model  size
-xr_in_p    mid       y_p        0      rppd   w=1u  l=5.63u    b=0
-xr_in_n    mid       y_n        0      rppd   w=1u  l=5.63u    b=0
-xr_fb_p    y_p       outn       0      rppd   w=1u  l=20.385u  b=0
-xr_fb_n    y_n       outp       0      rppd   w=1u  l=20.385u  b=0
+xr_in_p    mid       y_p        0      rppd   w=1u  l=7.157u   b=0
+xr_in_n    mid       y_n        0      rppd   w=1u  l=7.157u   b=0
+xr_fb_p    y_p       outn       0      rppd   w=1u  l=25.732u  b=0
+xr_fb_n    y_n       outp       0      rppd   w=1u  l=25.732u  b=0
 xr_cm      mid       0          0      rppd   w=1u  l=5.92u    b=0
-xc_lead_p  outn      y_p        cap_cmim  w=6.27u  l=6.27u
-xc_lead_n  outp      y_n        cap_cmim  w=6.27u  l=6.27u
+xc_lead_p  outn      y_p        cap_cmim  w=6.6u   l=6.6u
+xc_lead_n  outp      y_n        cap_cmim  w=6.6u   l=6.6u
 
 * ---------------------------------------------------------------- injection
 * The network drives y, the core's gates are x. vinj is the voltage injection,

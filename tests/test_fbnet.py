@@ -56,9 +56,10 @@ def test_code_31_taps_the_string_bottom(network):
     assert switches["xm_n_31"] == ["sum_n", "sel_31", "bot_n"]
 
 
-def test_input_resistor_near_one_kilohm(network):
+def test_input_resistor_near_1260_ohm(network):
+    # Rin keeps the spiral's copper below 1.1 % of the code-31 denominator when hot.
     rin = fbnet.chain(network.rin) * network.unit_ohm
-    assert 950 < rin + fbnet.R2_HALF_OHM < 1050
+    assert 1200 < rin + fbnet.R2_HALF_OHM < 1320
     assert 3000 < fbnet.chain(network.cm) * network.unit_ohm < 3400
 
 

@@ -17,7 +17,10 @@ OUTPUT = ROOT / "circuit" / "witsense_fbnet.spice"
 GAIN_LOW       = 3.5
 GAIN_HIGH      = 5.8
 CODES          = 32
-R2_HALF_OHM    = 10.0
+# R2/2 is the spiral's copper, which rises 28 % from 27 to 100 C while the rppd
+# sections barely move, so the design value sits at the middle of its share over
+# temperature and passive corners rather than at 27 C.
+R2_HALF_OHM    = 10.6
 LAW_LIMIT_PCT  = 0.3
 STEP_LIMIT_PCT = 1.7
 
@@ -33,14 +36,15 @@ UNIT_W_UM       = 0.5
 UNIT_L_UM       = 0.83
 
 # ---------------------------------------------------------------- sections
-RIN_SERIES         = 23
+RIN_SERIES         = 29
 RIN_PARALLEL       = 13
 UPPER_PARALLEL     = 5
 TRIM_MAX_COUNT     = 64
 TRIM_TOLERANCE_OHM = 1.0
 CM_TARGET_OHM      = 3200.0
 CM_PARALLEL        = 3
-LEAD_CAP_UM        = 6.27
+LEAD_CAP_UM        = 6.6
+CMIM_FF_PER_UM2    = 1.5
 
 # ---------------------------------------------------------------- switch
 SWITCH_W_UM   = 5.5
@@ -299,7 +303,7 @@ def netlist(network=None):
 
     lines += [rule("lead capacitors"),
               f"xc_lead_p  outn  sum_p  cap_cmim  w={lead}u  l={lead}u"
-              "   ; 60 fF, zero near the loop crossover",
+              f"   ; {CMIM_FF_PER_UM2 * lead ** 2:.0f} fF, zero near the loop crossover",
               f"xc_lead_n  outp  sum_n  cap_cmim  w={lead}u  l={lead}u",
               ""]
 
