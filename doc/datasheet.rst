@@ -138,23 +138,35 @@ The output is proportional to di/dt up to the bandwidth of section 4. The strap
 current is rebuilt from the output by integration, with the closed loop's lag
 corrected as
 
-    i(t) = ( integral of vout dt + a1 vout + a2 dvout/dt ) / S,
+    i(t) = ( integral of vout dt + a1 vout + a2 dvout/dt + a3 d2vout/dt2 ) / S,
 
 where vout is the output in mV after the offset read with the rail quiet is
-subtracted, t is in ns, S is 8.0 mV per mA/ns and i is the change of strap current
-in mA. The coefficients a1 and a2 are those of H(0)/H(s) = 1 + a1 s + a2 s^2 of the
-macro's closed loop at the trimmed code, taken from the model's poles.
+subtracted, t is in ns, S is the trimmed sensitivity in mV per mA/ns and i is the
+change of strap current in mA. The coefficients a1 to a3 are the first terms of
+H(0)/H(s) = 1 + a1 s + a2 s^2 + a3 s^3 + ... of the macro's closed loop at the
+trimmed code, taken from the model's poles. Further terms make the estimate worse,
+because the series then follows the loop above 1 GHz, where the model is a fit.
 
 .. include:: datasheet_rebuild.rst
 
-The error of the rebuilt current against the strap current on the whole-circuit
-function bench at tt is given below.
+The error of the rebuilt current is given below for the whole circuit at tt on the
+schematic (``make demo``, gain code 15 from the trim on the model, S 7.996 from the
+model). Each error is the largest distance from the strap current over the waveform,
+as a share of that waveform's own peak. The current bursts are raised cosines, so
+di/dt has no step but its slope has one at each end.
 
-============================  =======================================
-Figure                        Value
-============================  =======================================
-Largest error, rebuilt rail   *not yet recorded* (make demo)
-============================  =======================================
+==========================================  ===========  ==========  ==========
+Strap current                               Peak di/dt   Peak (mA)   Error
+==========================================  ===========  ==========  ==========
+Square di/dt, 0.3 ns edges                  10 mA/ns     200         1.53 %
+Burst over 20 ns                            10 mA/ns     63.7        0.49 %
+Burst over 10 ns                            15 mA/ns     47.7        1.91 %
+Burst over 6 ns                             20 mA/ns     38.2        4.93 %
+==========================================  ===========  ==========  ==========
+
+The rebuilt current holds within 2 % of its peak for bursts of 10 ns and longer.
+The di/dt of the 6 ns burst is one period of a 167 MHz sine, above the 100 MHz band
+of section 4, and that burst is listed in section 8.
 
 7. Crossings
 ------------
@@ -163,12 +175,22 @@ The shortest bench of every block was also run once, outside CI, at seven
 crossings of the specification's ranges that the sign-off corners do not pair. These
 are the fast transistors at 100 C at both supply ends, the slow transistors at 1.32 V
 and -20 C, typical transistors at both supply and temperature ends, and two corners
-that set the passives against the transistors. Every row held at every crossing,
-except two. The stretch noise row was missed at every crossing, as it is at the
-sign-off corners (0.073 to 0.096 mA/ns rms). The gain-law error of the feedback
-network alone read 0.382 to 0.383 % against 0.3 % at the three crossings that combine the best
-case passives with 100 C, and it stands as an open item. Crossing corners, sections
-3 and 4, give every figure and both misses.
+that set the passives against the transistors. Every row held at every crossing
+except the stretch noise row, which is missed there as at the sign-off corners
+(0.077 to 0.100 mA/ns rms). The lowest figures are given below. Crossing corners,
+sections 3 and 4, gives every figure.
+
+===================================  ===========  ======================
+Figure                               Lowest       Crossing
+===================================  ===========  ======================
+Differential phase margin            55.9 deg     ss 1.08 V 100 C, bcs
+Common-mode phase margin             55.0 deg     ff 1.32 V 100 C
+Bandwidth at code 31                 147 MHz      ff 1.32 V -20 C, wcs
+Saturation margin                    55.1 mV      ff 1.08 V 100 C
+DC loop gain at code 31              223          ff 1.08 V 100 C
+Gain-law error (highest)             0.267 %      ff 1.32 V 100 C
+Trimmed sensitivity, K 0.55          7.895        ff 1.08 V 100 C
+===================================  ===========  ======================
 
 8. Rows not met
 ---------------

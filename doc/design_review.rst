@@ -10,9 +10,9 @@ run, ``signoff run signoff/witsense.toml`` at tt, slow, slow_cold and fast, with
 fixed-seed mismatch samples where a row asks for them. In that run witsense_core is
 the extracted layout (capacitance only) and every other block is its schematic.
 The CI run of the same commit on a clean clone gave the same figures, and its CPU
-times are those of doc/cpu_time.rst. The crossing figures come from ``make
-crossings`` (doc/crossings.rst), on the same netlists. A status of open means the item is not fully covered, and the same item
-stands in signoff/pending.
+times are those of the bench run times. The crossing figures come from ``make
+crossings`` (Crossing corners), on the same netlists. A status of open means the
+item is not fully covered, and the same item stands in signoff/pending.
 
 1. Findings on the plan
 -----------------------
@@ -24,9 +24,9 @@ plan, and the table gives the testbench or run that covers it and its status.
 No.   Severity  Failing case                                  Fix                                          Test or run                      Status
 ===== ========= ============================================= ============================================ ================================ ==========================================
 DR-1  blocking  A PMOS-pair CMFB at a 0.30 V sense node       NMOS diode loads mirrored into a split of    loop_cm and startup at every     Closed. The output common mode ends
-                cannot drive split PMOS sources, so the       the folding sinks, loop sign negative        corner; opmargin prints the      within 14.7 mV of avdd/2 at the
+                cannot drive split PMOS sources, so the       the folding sinks, loop sign negative        corner; opmargin prints the      within 17.3 mV of avdd/2 at the
                 outputs rail.                                 through the sense side. The folding sinks    output common mode at codes 0    four corners (row common_mode_error,
-                                                              copy a replica of the input-pair tail        and 31, and the crossings run    at most 20) and within 10.2 mV at
+                                                              copy a replica of the input-pair tail        and 31, and the crossings run    at most 20) and within 8.5 mV at
                                                               (design failures, 19).                       it at seven more corners.        the crossings. Three attempts are
                                                                                                                                             recorded in design failures 15 and 19.
 DR-2  blocking  With both outputs at avdd the strings lift    Start-up branch that lifts the second-stage  startup: ramp, iref after avdd,  Met at every corner and crossing
@@ -34,22 +34,22 @@ DR-2  blocking  With both outputs at avdd the strings lift    Start-up branch th
                 hold the outputs high.                        its reference.                               or avss at full supply, then     is three quarters of the reference
                                                                                                            released.                        side (design failures, 20).
 DR-3  blocking  The OTA input node and a weak second stage    Input node in the phase budget, gm2 at least loop_dm at codes 0 and 31 with   Met with the extracted core: lowest
-                leave 40 to 49 degrees at code 0.             2.5 mS, 60 fF lead capacitors.               real switches, ac at code 31.    57.0 degrees at fast, 55.7
+                leave 40 to 49 degrees at code 0.             2.5 mS, 60 fF lead capacitors.               real switches, ac at code 31.    58.7 degrees at fast, 55.9
                                                                                                                                             degrees at the crossings.
-DR-4  serious   Only the averaging resistors were bypassed,   Capacitors across all three divider          loop_cm at codes 0 and 31 at     Closed. Common-mode margin 52.4
+DR-4  serious   Only the averaging resistors were bypassed,   Capacitors across all three divider          loop_cm at codes 0 and 31 at     Closed. Common-mode margin 53.1
                 so the sense ratio rises above 100 MHz.       resistors.                                   every corner; cm_step, a 50 mV   degrees at fast; the step overshoots
-                                                                                                           step on the outputs (row         by 32.9 % at worst (fast), against
+                                                                                                           step on the outputs (row         by 31.0 % at worst (fast), against
                                                                                                            cm_step_overshoot).              40 %.
-DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from a replica of the input     offset on 20 samples, trim at    Closed. Plain runs: worst 2.43 mV.
+DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from a replica of the input     offset on 20 samples, trim at    Closed. Plain runs: worst 3.13 mV.
                 drifts 21 % against 1/gm over temperature.    pair unbalanced by iref times rppd.          27 C, checks at -20 and 100 C    With 3.5 mV in series on all 20
-                                                                                                           and both supplies, again with    samples the code moves by 13 to
-                                                                                                           3.5 mV in series in the spiral   27 steps and the worst is 6.05 mV;
-                                                                                                           (gain code 31 alone).            sample 1 ends at code 63 with 3.4 mV
+                                                                                                           and both supplies, again with    samples the code moves by 14 to
+                                                                                                           3.5 mV in series in the spiral   27 steps and the worst is 4.98 mV;
+                                                                                                           (gain code 31 alone).            sample 1 ends at code 63 with 2.1 mV
                                                                                                                                             left after the trim.
 DR-6  serious   CM resistors at the string bottoms carry      CM resistors moved to inp and inn, gain law  fbnet over all 32 codes (own     Met at the four corners: law error
-                signal at every code but 31.                  with R2/2.                                   rows fbnet_law and fbnet_step).  0.268 %, step 1.68 %. At the three
-                                                                                                                                            crossings with bcs passives and 100 C
-                                                                                                                                            the law error is 0.383 %; open.
+                signal at every code but 31.                  with R2/2.                                   rows fbnet_law and fbnet_step)   0.258 %, step 1.69 %, and at every
+                                                                                                           at the corners and crossings.    crossing (0.267 %) since Rin grew
+                                                                                                                                            to 1.25 kOhm (design failures, 23).
 DR-7  serious   The planned runs take over 35 minutes on      Trim in two transients, start-up with 2 ns   CPU time per bench from one      Recorded in the bench run times: about
                 2 cores.                                      steps.                                       whole run.                       166 CPU minutes in all; the whole of
                                                                                                                                             CI took 23 minutes on 8 cores.
@@ -57,7 +57,7 @@ DR-8  minor     The strings draw 60 to 80 uA from each        String current in 
                 output stage.                                                                              power.                           2.28 mW).
 DR-9  minor     Contact heads against long bodies move the    One rppd unit in series and parallel for the trim at the slow corner with K   Met.
                 code 0 gain 0.6 to 1.2 % at 100 C.            whole network.                               0.80.
-DR-10 minor     The noise budget left out the strings.        OTA noise near 3.6 nV/sqrt(Hz), row at risk. noise at K 0.55, code 15; the    Stretch row missed: 0.099 mA/ns rms at
+DR-10 minor     The noise budget left out the strings.        OTA noise near 3.6 nV/sqrt(Hz), row at risk. noise at K 0.55, code 15; the    Stretch row missed: 0.104 mA/ns rms at
                                                                                                            bench prints each group's share  slow. The contributors and the one
                                                                                                            at slow.                         attempt are in section 4.
 ===== ========= ============================================= ============================================ ================================ ==========================================
@@ -75,7 +75,7 @@ R-1   serious   Presets set before a supply ramp decay in     Runs with avdd and
                 nanoseconds, so both presets become one       both outputs held at avdd or at avss, then   run whose output common mode     within about 0.6 us of their release.
                 ordinary ramp, and a record as long as the    released. A run fails unless its output      does not end within 100 mV of
                 limit can never exceed it.                    common mode ends within 100 mV of avdd/2.    avdd/2 reads as never settled.
-R-2   serious   K 0.55, 0.67 and 0.80 fall near whole codes,  The trim command applies the drift measured  trim at every corner and K.      Met: 7.896 to 8.092 mV per mA/ns
+R-2   serious   K 0.55, 0.67 and 0.80 fall near whole codes,  The trim command applies the drift measured  trim at every corner and K.      Met: 7.902 to 8.088 mV per mA/ns
                 so the sensitivity row sees little of the     from trim to corner to a half-code rounding                                   with the half-code rounding applied.
                 half-code rounding error (K 0.61 would).      of either sign and reports the value
                                                               farthest from 8.0.
@@ -91,16 +91,26 @@ cases below.
 ===== ========= ============================================= ============================================ ================================ ==========================================
 No.   Severity  Failing case                                  Fix                                          Test or run                      Status
 ===== ========= ============================================= ============================================ ================================ ==========================================
-RV-1  serious   The NMOS half of the folded cascode ran out   Second stage at gm/ID 6, so the stage nodes  opmargin at every corner (row    Closed. Smallest margin 57.4 mV
+RV-1  serious   The NMOS half of the folded cascode ran out   Second stage at gm/ID 6, so the stage nodes  opmargin at every corner (row    Closed. Smallest margin 55.8 mV
                 of headroom when hot: xn_cas 91 mV inside     sit a strong-inversion Vgs above avss;       saturation_margin, at least      (at least 50), 55.1 mV at the
                 triode at ff 1.08 V 100 C, loop gain at code  cascodes at L 0.5; cascode biases from       50 mV); loop_dm prints the DC    crossings. Loop gain at code 31 at
-                31 down to 45 there.                          replicas of the nodes they protect; PMOS     loop gain at code 31 (row        least 232 (at least 200), 211
+                31 down to 45 there.                          replicas of the nodes they protect; PMOS     loop gain at code 31 (row        least 242 (at least 200), 223
                                                               masters as plain diodes (design failures,    loop_gain_dc, at least 200).     at ff 1.08 V 100 C.
                                                               13, 14 and 19).
 RV-2  serious   Bandwidth (105 MHz at slow) and differential  Second stage near 630 uA, Miller capacitors  ac and loop_dm at every corner   Met with the extracted core:
-                margin (59.4 degrees at fast) had little to   270 fF, nulling resistor about 2.4 kOhm      and crossing, with the core      bandwidth 123 MHz at slow, differential
-                give to extraction.                           (design failures, 16, 17 and 22).            extracted.                       margin 57.0 degrees at fast, power
+                margin (59.4 degrees at fast) had little to   270 fF, nulling resistor about 2.4 kOhm      and crossing, with the core      bandwidth 114 MHz at slow, differential
+                give to extraction.                           (design failures, 16, 17 and 22).            extracted.                       margin 58.7 degrees at fast, power
                                                                                                                                             2.28 mW at tt (at most 4.0).
+RV-3  serious   With K below the trim range the procedure     The trim fails with an error naming K, the   Model trim tests at K 0.50 and   Closed. K 0.50 and 0.90 fail with the
+                returned the end code 31 and a sensitivity    code and the sensitivity when the nearest    0.90; the model_sweep bench      code and sensitivity named; the sweep
+                13 % low, and the command exited 0.           code is more than 0.85 % plus 0.15 % from    trims K 0.55 to 0.80 in steps    of 26 K values at each corner fails
+                                                              8.0 (half the largest allowed step and the   of 0.01 at every corner (rows    none and lands within 1.13 % of 8.0
+                                                              plateau's settling).                         model_trim_range and             (Production trim on the model).
+                                                                                                           model_trim_sweep).
+RV-4  moderate  A plain integral of the output rebuilt the    The rebuild adds a1 vout + a2 dvout/dt +     make demo at tt on the           Met for the 20 and 10 ns bursts (0.49
+                strap current 8.4 % off its swing at tt,      a3 d2vout/dt2, with a1 to a3 from the        schematic: raised-cosine         and 1.91 % of peak). The 6 ns burst
+                because the output lags the di/dt by about    model's closed-loop poles (design failure    current bursts of 20, 10 and     reads 4.93 % and is listed in the
+                1.5 ns.                                       24).                                         6 ns.                            open items.
 RV-5  moderate  On a fresh machine with an empty HOME,        A deps step in the Makefile installs the     make demo and make test in a     Closed: both commands ran in a fresh
                 ``make test`` stopped at "No module named     Python packages that do not import; make     fresh clone with an empty HOME;  clone with an empty HOME, and CI ran
                 pytest", and ``make demo`` needs numpy and    demo, make test and CI run it first.         .ci/run on a clean clone.        on a clean clone.
@@ -122,22 +132,28 @@ noise powers.
 ================================  ==========  ===============  =========
 Group                             Name        mA/ns rms        Share (%)
 ================================  ==========  ===============  =========
-input pair                        pair        0.0502           25.7
-folding sinks                     fold        0.0361           13.2
-first-stage PMOS loads            loads       0.0370           13.9
-CMFB                              cmfb        0.0201           4.1
-input resistors                   rin         0.0448           20.4
-tap strings                       strings     0.0325           10.7
-tap switches                      switches    0.0309           9.7
-the rest                          rest        0.0150           2.3
-all                                           0.0992           100
+input pair                        pair        0.0511           24.2
+folding sinks                     fold        0.0367           12.5
+first-stage PMOS loads            loads       0.0378           13.3
+CMFB                              cmfb        0.0206           3.9
+input resistors                   rin         0.0503           23.4
+tap strings                       strings     0.0364           12.3
+tap switches                      switches    0.0298           8.2
+the rest                          rest        0.0154           2.2
+all                                           0.1039           100
 ================================  ==========  ===============  =========
+
+The model's estimate at the same condition is 0.103 mA/ns rms (model bench, slow),
+from the OTA's own input noise in its open-loop run and the thermal noise of the
+network's sections and switches. The input resistors grew from 993 to 1252 Ohm to
+hold the gain law at the hot crossings (design failures, 23), which raised their
+share from 0.045 to 0.050 mA/ns rms.
 
 One attempt at the 0.05 mA/ns rms stretch row was made while the OTA was being
 resized: the input pair at 1.6 times its gm (the tail and pair scaled together). It
-gave 0.087 mA/ns rms at slow, against 0.099, and took the differential margin at fast
+gave 0.087 mA/ns rms at slow, against 0.099 then, and took the differential margin at fast
 to 49.5 degrees, below the 55 asked, so it was undone (``signoff sim`` of noise and
-loop_dm, schematic). The input resistors, strings and switches alone give about
-0.065 mA/ns rms, so the row cannot be met by the OTA alone: the network's impedance
+loop_dm, schematic). The input resistors, strings and switches alone now give about
+0.069 mA/ns rms, so the row cannot be met by the OTA alone: the network's impedance
 would have to fall with gm1, which costs power and margin. The row stays missed and
 stands in signoff/pending.

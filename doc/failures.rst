@@ -233,3 +233,45 @@ At 2.6 kOhm the core loop read 57.4 degrees at slow_cold. The resistor is now ab
 2.4 kOhm (rppd, 9.3 um), which gives 55.8 and 55.7 degrees at the two crossings,
 57.0 at fast and 65.2 degrees in the core loop at slow_cold (``signoff sim`` of
 loop_dm and core_loop, extracted core).
+
+23. Gain law at the hot crossings with best-case passives
+---------------------------------------------------------
+
+The feedback network read 0.383 % of gain-law error at ff 1.08 V and 1.32 V 100 C
+and at ss 1.08 V 100 C with bcs passives, against 0.3 (``make crossings``, fbnet,
+schematic of the network). The spiral's R2/2 is copper and rises 28 % from 27 to
+100 C, while the rppd sections hardly move and fall with the bcs passives. Its share
+of the code-31 denominator therefore ran from 0.74 % at slow_cold to 1.38 % at the hot
+bcs crossings, and a ladder fitted at 27 C left that whole spread on one side. The
+runs below are ``signoff sim`` of fbnet at the four corners and seven crossings, and
+of loop_dm and ac where the network grew (extracted core).
+
+- R2/2 taken at 10.6 Ohm, the middle of its share, in place of 10 Ohm: 0.328 % at
+  slow_cold and ss 1.32 V -20 C, because a spread of 0.65 % cannot be centred within
+  0.3 % of the law.
+- Rin from 23 to 29 series groups (1252 Ohm) with R2/2 at 10.6 Ohm, so the copper
+  takes a fifth less of the denominator: 0.267 % everywhere, but a differential margin
+  of 54.3 degrees at ss 1.08 V 100 C bcs, as the larger network lowers the sum node's
+  pole.
+- The lead capacitor scaled to keep R_above Cf (5.59 um): 51.1 degrees at that
+  crossing, so the zero must move down rather than stay. At 7.0 um the margin was
+  57.9 degrees there and 61.1 at fast, but the bandwidth fell to 106 MHz at slow.
+
+The network now has Rin of 29 groups, R2/2 at 10.6 Ohm and a 6.6 um lead capacitor
+(65 fF). These runs gave a law error of at most 0.267 %, 58.7 degrees at fast and 55.9
+at the lowest crossing, 113.8 MHz at slow and 57.8 degrees in core_loop at slow_cold.
+
+24. Model's closed loop slower than the transistors
+---------------------------------------------------
+
+The first model put every capacitance of the network on the sum node, fitted to the
+feedback factor at 200 MHz. At tt and code 15 its closed loop read 164 MHz and a
+delay of 1.41 ns, against 192 MHz and 1.35 ns in the ac bench on the schematic, and
+the strap current rebuilt from the 10 ns burst stayed 2.2 % of its peak off. A least
+squares fit from 10 to 200 MHz gave 169 MHz and 1.38 ns. The string's capacitance
+sits at the selected tap and the switch drains and the OTA gate sit behind the tap
+switch (about 306 Ohm), and with that split the model read 195 MHz. With the lag
+series cut after s^2 the 10 ns burst still read 2.13 %, and a least squares fit of
+a1 and a2 to the transistor record itself read 2.05 %. The model's s^3 term brought
+it to 1.41 %, and the rebuild now uses three terms. A fourth term made it worse
+(5.5 %), as the series then follows the loop's unmodelled behaviour above 1 GHz.

@@ -147,14 +147,14 @@ def test_trim_finds_codes():
 
 
 def test_trim_extra_runs_are_capped():
-    # A ladder step of 3 % in place of 1.64 % keeps the check off target after every move.
+    # A ladder step of 3 % in place of 1.64 % keeps the check off target after every move,
+    # so the capped search ends 4.5 % from 8.0 and the trim must fail.
     sensor = FakeSensor(factor=7.0 / 8.0, step=1.03)
-    result = trim.production_trim(sensor, 0.55)
+    with pytest.raises(trim.TrimError, match=r"K 0.55 .* gain code 21 gives 8.358 .* \+4.48 %"):
+        trim.production_trim(sensor, 0.55)
     gains = [call[1] for call in sensor.calls if call[0] == "gain"]
-    assert gains == [15, 23, 22, 21, 21]
-    assert len(sensor.calls) == 2 + 1 + 1 + trim.EXTRA_RUNS + 1
-    assert result.gain_code == 21
-    assert result.sensitivity_trim == pytest.approx(7.0 * 1.03 ** 6)
+    assert gains == [15, 23, 22, 21]
+    assert len(sensor.calls) == 2 + 1 + 1 + trim.EXTRA_RUNS
 
 
 @pytest.mark.parametrize("factor, gains", [

@@ -18,8 +18,8 @@ RAIL_LIMIT_PCT = 2.0
 QUIET_NS = 9.0
 
 # Bursts of bench/burst.sp: name, window (ns) and whether the 2 % limit holds it.
-# The 6 ns burst puts much of its corners' content past the 100 MHz band, and it is
-# recorded as it comes out.
+# The 6 ns burst's di/dt is one period of a 167 MHz sine, above the 100 MHz band,
+# and it is recorded as it comes out.
 BURSTS = (("burst_20ns", (9.0, 38.0), True),
           ("burst_10ns", (38.0, 58.0), True),
           ("burst_6ns", (58.0, 76.0), False))
