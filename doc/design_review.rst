@@ -51,8 +51,8 @@ DR-6  serious   CM resistors at the string bottoms carry      CM resistors moved
                                                                                                            at the corners and crossings.    crossing (0.267 %) since Rin grew
                                                                                                                                             to 1.25 kOhm (design failures, 23).
 DR-7  serious   The planned runs take over 35 minutes on      Trim in two transients, start-up with 2 ns   CPU time per bench from one      Recorded in the bench run times: about
-                2 cores.                                      steps.                                       whole run.                       166 CPU minutes in all; the whole of
-                                                                                                                                            CI took 23 minutes on 8 cores.
+                2 cores.                                      steps.                                       whole run.                       198 CPU minutes in all; the whole of
+                                                                                                                                            CI took 29 minutes on 8 cores.
 DR-8  minor     The strings draw 60 to 80 uA from each        String current in the second-stage budget.   linearity at 1.08 V, -20 C;      Both met (linearity 0.0012 %, power
                 output stage.                                                                              power.                           2.28 mW).
 DR-9  minor     Contact heads against long bodies move the    One rppd unit in series and parallel for the trim at the slow corner with K   Met.

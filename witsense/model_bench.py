@@ -28,7 +28,6 @@ OFFSET_CODES  = (16, 47, 31)
 NETWORK_PARTS = (".xfbnet.", ".xcoupler.")
 
 SWEEP = tuple(round(0.55 + 0.01 * step, 2) for step in range(26))
-SWEEP_LIMIT_PCT = 3.0
 AGREEMENT_K = 0.67
 
 
@@ -224,7 +223,6 @@ def characterise(runs, temp, vdd):
     folder, log = runs(OTA_DECK, "ota", supply, outputs=("ota_ac.txt", "ota_noise.raw"))
     freq, inputs, outputs, feedback, current = measure.read_wrdata(folder / "ota_ac.txt", 4, complex_values=True)
     r2 = model.spiral_ohm(temp)
-    noise_gain = 1.0 + above[FIT_CODE] / (below[FIT_CODE] + r2 / 2)
     numerator, denominator = fit_rational(freq, outputs / inputs)
     input_cap = (_at(freq, current / (inputs / 2), INPUT_HZ) / (2j * math.pi * INPUT_HZ)).real
     source = model.source_ohm(r2, common)
@@ -232,6 +230,7 @@ def characterise(runs, temp, vdd):
     network = model.Network(above, below, common, *parts)
 
     measured = offsets(log)
+    noise_gain = 1.0 + model.gain_law(network, FIT_CODE, r2)
     step = (measured[47] - measured[16]) / (47 - 16) / noise_gain
     offset = measured[31] / noise_gain - step * model.offset_steps(31)
     ota = model.Ota(numerator, denominator, input_cap, offset, step, ota_noise(folder / "ota_noise.raw"))
@@ -315,11 +314,9 @@ def model_figures(macro, prefix=""):
 def _environment():
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        header, netlist, folder = (Path(os.environ[name]) for name in names)
-        kcoup = float(os.environ.get("SIGNOFF_KCOUP", AGREEMENT_K))
+        return tuple(Path(os.environ[name]) for name in names)
     except KeyError as error:
         raise ModelError(f"{error.args[0]} is not set") from None
-    return header, netlist, folder, kcoup
 
 
 def conditions(header, folder):
@@ -376,7 +373,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=("agreement", "sweep"))
     options = parser.parse_args(argv)
     try:
-        header, netlist, folder, _ = _environment()
+        header, netlist, folder = _environment()
         run = agreement if options.bench == "agreement" else sweep_bench
         figures = run(header, netlist, folder)
     except (ModelError, ValueError, OSError, spice.SpiceError, trim.TrimError) as error:
