@@ -1,5 +1,5 @@
 # ============================================================================
-# test_model.py  --  behavioural model on hand-worked cases
+# test_model.py  --  behavioural model on closed-form cases
 # ============================================================================
 
 import json
@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "slow", "slow_cold", "fast")
 
 
-# ---------------------------------------------------------------- hand-worked macro
+# ---------------------------------------------------------------- closed-form macro
 # One-pole OTA (A0 1000, pole 1 MHz), R_above 4 kOhm, Rin + R_below 990 Ohm and
 # R2/2 10 Ohm give G 4, a DC loop gain of 1000/5 = 200 and a closed-loop pole at
 # 201 MHz. The common-mode resistors are made large enough to drop out.
