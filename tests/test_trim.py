@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from witsense import trim
+from witsense import model, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -21,12 +21,12 @@ CASES = Path(__file__).parent / "cases"
 # ============================================================================
 
 def test_gain_law():
-    assert trim.gain_of(0) == pytest.approx(3.5)
-    assert trim.gain_of(31) == pytest.approx(5.8)
-    assert trim.gain_of(15) == pytest.approx(4.469, abs=1e-3)
+    assert model.nominal_gain(0) == pytest.approx(3.5)
+    assert model.nominal_gain(31) == pytest.approx(5.8)
+    assert model.nominal_gain(15) == pytest.approx(4.469, abs=1e-3)
     assert trim.step_ratio() == pytest.approx(1.01642, abs=1e-5)
     assert trim.half_step() == pytest.approx(0.00821, abs=1e-5)
-    assert trim.gain_of(16) / trim.gain_of(15) == pytest.approx(trim.step_ratio())
+    assert model.nominal_gain(16) / model.nominal_gain(15) == pytest.approx(trim.step_ratio())
 
 
 @pytest.mark.parametrize("measured, expected", [
@@ -115,7 +115,7 @@ class FakeSensor:
 
     def sensitivity(self, gain):
         if self.step is None:
-            ratio = trim.gain_of(gain) / trim.gain_of(15)
+            ratio = model.nominal_gain(gain) / model.nominal_gain(15)
         else:
             ratio = self.step ** (gain - 15)
         return 8.0 * self.factor * ratio
@@ -206,7 +206,7 @@ def test_stimulus_windows():
 def stand_in(gain, kcoup, temp, vdd):
     """Sensitivity of the stand-in deck: the divider's lower resistor has tc1 1e-4."""
     divider = 2 * (1 + 1e-4 * (temp - 27)) / (2 + 1e-4 * (temp - 27))
-    return 7.64 * trim.gain_of(gain) / trim.gain_of(15) * kcoup / 0.67 * (1 + 0.02 * (vdd - 1.2)) * divider
+    return 7.64 * model.nominal_gain(gain) / model.nominal_gain(15) * kcoup / 0.67 * (1 + 0.02 * (vdd - 1.2)) * divider
 
 
 def bench_environment(folder, temp="100", vdd="1.08"):

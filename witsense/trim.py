@@ -12,15 +12,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import measure, spice
+from .model import GAIN_CODES, GAIN_HIGH, GAIN_LOW, OFFSET_CODES, TARGET
 from .spice import ROOT
 
 # ============================================================================
 # trim codes
 # ============================================================================
 
-GAIN_LOW, GAIN_HIGH, CODES = 3.5, 5.8, 32
-OFFSET_CODES     = 64
-TARGET           = 8.0          # mV/(mA/ns)
 START_GAIN_CODE  = 15
 OFFSET_PROBES    = (16, 47)
 EXTRA_RUNS       = 2
@@ -35,12 +33,8 @@ HALF_STEP_LIMIT      = 0.0085
 MEASUREMENT_ERROR    = 0.0015
 
 
-def gain_of(code):
-    return GAIN_LOW * (GAIN_HIGH / GAIN_LOW) ** (code / (CODES - 1))
-
-
 def step_ratio():
-    return (GAIN_HIGH / GAIN_LOW) ** (1.0 / (CODES - 1))
+    return (GAIN_HIGH / GAIN_LOW) ** (1.0 / (GAIN_CODES - 1))
 
 
 def half_step():
@@ -81,7 +75,7 @@ def gain_code(sensitivity, code, target=TARGET):
     if sensitivity <= 0 or target <= 0:
         raise ValueError(f"sensitivity {sensitivity} and target {target} must be positive")
     predicted = code + math.log(target / sensitivity) / math.log(step_ratio())
-    return min(max(_round(predicted), 0), CODES - 1)
+    return min(max(_round(predicted), 0), GAIN_CODES - 1)
 
 
 def half_code_worst(s_corner, s_trim, target=TARGET):
@@ -203,7 +197,7 @@ def production_trim(simulate, kcoup, target=TARGET, tolerance=MEASUREMENT_ERROR)
         error = trimmed[code] / target - 1.0
         if abs(error) <= half_step():
             break
-        neighbour = min(max(code + (-1 if error > 0 else 1), 0), CODES - 1)
+        neighbour = min(max(code + (-1 if error > 0 else 1), 0), GAIN_CODES - 1)
         if neighbour == code:
             break
         code = neighbour
