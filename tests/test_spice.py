@@ -89,3 +89,10 @@ def test_stale_output_is_not_taken(tmp_path):
     with pytest.raises(spice.SpiceError, match="no wave.txt"):
         spice.run(stand_in_deck("standin_silent.sp", tmp_path), tmp_path, standalone=False, outputs=("wave.txt",))
     assert not (tmp_path / "wave.txt").exists()
+
+
+def test_print_values_reads_back(capsys):
+    spice.print_values({"gain_code": 27, "sensitivity": 7.9018123456, "offset_mv": -0.2296671})
+    printed = capsys.readouterr().out
+    assert printed.splitlines() == ["gain_code = 27", "sensitivity = 7.90181", "offset_mv = -0.229667"]
+    assert spice.values(printed) == {"gain_code": 27.0, "sensitivity": 7.90181, "offset_mv": -0.229667}

@@ -103,8 +103,7 @@ def main(argv=None):
                "lag_ns": macro.lag_s(code)[0] * 1e9,
                "square_rail_error_pct": error_pct(rail, square),
                **{f"{name}_rail_error_pct": value for name, value in errors.items()}}
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    spice.print_values(figures)
 
     import matplotlib
     matplotlib.use("Agg")

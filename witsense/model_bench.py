@@ -379,8 +379,7 @@ def main(argv=None):
     except (ModelError, ValueError, OSError, spice.SpiceError, trim.TrimError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    spice.print_values(figures)
     return 0
 
 

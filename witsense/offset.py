@@ -115,8 +115,7 @@ def main(argv=None):
     except (KeyError, ValueError, OSError, spice.SpiceError) as error:
         print(f"offset failed: {error}", file=sys.stderr)
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    spice.print_values(results)
     return 0
 
 

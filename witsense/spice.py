@@ -175,6 +175,12 @@ def run(deck, folder, name="run", standalone=True, outputs=()):
     return log
 
 
+def print_values(figures):
+    """One 'name = number' line each, the form that values() reads back."""
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
 def values(log):
     """Every 'name = number' line of a log, the last value of each."""
     return {match[1].lower(): float(match[2]) for match in _VALUE.finditer(log)}
