@@ -16,6 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import rst
 from .spice import ROOT, Corner
 
 CONFIG = "crossings/witsense_crossings.toml"
@@ -287,12 +288,8 @@ def run_job(job, configuration, root=ROOT):
 
 
 def _table(headers, rows):
-    """A reStructuredText simple table."""
-    cells = [[str(cell) if str(cell) else "-" for cell in row] for row in rows]
-    widths = [max(len(text) for text in column) for column in zip(headers, *cells)]
-    rule = "  ".join("=" * width for width in widths)
-    line = lambda row: "  ".join(f"{text:<{width}}" for text, width in zip(row, widths)).rstrip()
-    return [rule, line(headers), rule, *(line(row) for row in cells), rule]
+    """A simple table with an empty cell shown as a dash."""
+    return rst.simple_table(headers, [[str(cell) if str(cell) else "-" for cell in row] for row in rows])
 
 
 def _literal(words):

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post
+from . import measure, model, post, rst
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/witsense.toml")
@@ -525,16 +525,6 @@ def summarise(project, run, config=CONFIG, pending_path=PENDING):
 # text
 # ============================================================================
 
-def rst_table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(cells):
-        return "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, line(header), rule, *(line(cells) for cells in lines), rule]
-
-
 def markdown_table(header, lines):
     text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     return text + ["| " + " | ".join(cells) + " |" for cells in lines]
@@ -570,9 +560,9 @@ def tables_rst(summary, command):
         text = f"The run holds no value for {', '.join(not_run)}, which stand among the open items."
         lines += [*textwrap.wrap(text, WIDTH), ""]
     lines += ["The specification's rows are given in the following table.", ""]
-    lines += rst_table(CHARACTERISTICS, [characteristic(entry) for entry in specified])
+    lines += rst.simple_table(CHARACTERISTICS, [characteristic(entry) for entry in specified])
     lines += ["", "The project's own rows are given in the following table.", ""]
-    lines += rst_table(CHARACTERISTICS, [characteristic(entry) for entry in own])
+    lines += rst.simple_table(CHARACTERISTICS, [characteristic(entry) for entry in own])
     return "\n".join(lines) + "\n"
 
 
@@ -604,11 +594,11 @@ def open_rst(summary, command):
                 number = format_number(entry.worst.value, entry.row.unit)
                 value = f"{number} {entry.row.unit} at {describe_where(entry.worst.where)}"
             cells.append([entry.row.title, entry.row.limit_with_unit(), value, entry.status])
-        lines += rst_table(("Parameter", "Limit", "Value", "Status"), cells)
+        lines += rst.simple_table(("Parameter", "Limit", "Value", "Status"), cells)
     else:
         lines += ["Every row is met in the run."]
     lines += ["", "The open items of the project are the following.", ""]
-    lines += rst_table(("Item", "Reason"), [list(item) for item in summary.pending]) if summary.pending \
+    lines += rst.simple_table(("Item", "Reason"), [list(item) for item in summary.pending]) if summary.pending \
         else ["There is no open item."]
     return "\n".join(lines) + "\n"
 
@@ -642,7 +632,7 @@ def rebuild_rst(summary, command):
                           f"{third * 1e27:.4g}", f"{macro.bandwidth_hz(code) / 1e6:.4g}"])
     lines += ["The coefficients below come from the model's closed loop at each corner, with its",
               f"parameters taken from the block runs of ``{summary.label}``.", ""]
-    lines += rst_table(("Corner", "Gain code", "a1 (ns)", "a2 (ns^2)", "a3 (ns^3)", "Bandwidth (MHz)"), cells)
+    lines += rst.simple_table(("Corner", "Gain code", "a1 (ns)", "a2 (ns^2)", "a3 (ns^3)", "Bandwidth (MHz)"), cells)
     return "\n".join(lines) + "\n"
 
 

@@ -12,7 +12,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import model, model_bench, trim
+from . import model, model_bench, rst, trim
 from .spice import ROOT
 
 CORNERS = ("tt", "slow", "slow_cold", "fast")
@@ -56,11 +56,7 @@ def table(run, results):
         row += [str(results[corner][index][1]) if results[corner][index][1] is not None else "fail" for corner in results]
         row += [f"{results[corner][index][3]:.3f}" if results[corner][index][3] is not None else "fail" for corner in results]
         body.append(row)
-    widths = [max(len(cell) for cell in column) for column in zip(header, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    lines += [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    lines += [rule, ""]
+    lines += [*rst.simple_table(header, body), ""]
     worst = {corner: max(abs(entry[3] / model.TARGET - 1) * 100 for entry in results[corner] if entry[3] is not None)
              for corner in results}
     failures = {corner: sum(entry[3] is None for entry in results[corner]) for corner in results}
