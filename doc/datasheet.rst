@@ -177,8 +177,9 @@ are the fast transistors at 100 C at both supply ends, the slow transistors at 1
 and -20 C, typical transistors at both supply and temperature ends, and two corners
 that set the passives against the transistors. Every row held at every crossing
 except the stretch noise row, which is missed there as at the sign-off corners
-(0.077 to 0.100 mA/ns rms). The lowest figures are given below. Crossing corners,
-sections 3 and 4, gives every figure.
+(0.077 to 0.100 mA/ns rms). The lowest figures are given below, from ``make
+crossings`` with the extracted core (the gain law on the network's schematic).
+Crossing corners, sections 3 and 4, gives every figure.
 
 ===================================  ===========  ======================
 Figure                               Lowest       Crossing
