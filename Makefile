@@ -20,6 +20,9 @@ build/gmid/nmos_l0.5.csv: witsense/gmid.py witsense/spice.py | deps
 circuit/witsense_fbnet.spice: witsense/fbnet_netlist.py
 	$(PYTHON) -m witsense.fbnet_netlist
 
+circuit/witsense_thr_ref.spice: witsense/thr_ref_netlist.py
+	$(PYTHON) -m witsense.thr_ref_netlist
+
 # ---------------------------------------------------------------- Python packages
 # pip runs only for a package that fails to import, so a machine that already has
 # them all is left as it is.

@@ -16,6 +16,7 @@ xiref      iref      avdd       0          witsense_iref
 
 * ---------------------------------------------------------------- trim pins
 xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
+xthrottle  t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten 0 witsense_throttle_codes level={vdd}
 
 * ---------------------------------------------------------------- strap and spiral
 * A 1 A AC current in the strap, so the output over j*2*pi*f is V per A/s.
@@ -25,9 +26,11 @@ iac        load      0          dc 0 ac 1
 xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
 
 * ---------------------------------------------------------------- macro and loads
-xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5
++          t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten throttle ready witsense
 cload_p    outp      0          300f
 cload_n    outn      0          300f
+cthrottle  throttle  0          20f
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
 .options method=gear reltol=1e-4

@@ -16,6 +16,7 @@ xiref      iref      avdd       0          witsense_iref
 
 * ---------------------------------------------------------------- trim pins
 xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
+xthrottle  t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten 0 witsense_throttle_codes level={vdd}
 
 * ---------------------------------------------------------------- spiral terminals
 * Each terminal is driven through half the spiral resistance. The 1 F capacitor opens
@@ -28,9 +29,11 @@ rspiral_p  drive_p   inp        10
 rspiral_n  drive_n   inn        10
 
 * ---------------------------------------------------------------- macro and loads
-xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5
++          t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten throttle ready witsense
 cload_p    outp      0          300f
 cload_n    outn      0          300f
+cthrottle  throttle  0          20f
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
 .options method=gear reltol=1e-4

@@ -16,6 +16,7 @@ xiref      iref      avdd       0          witsense_iref
 
 * ---------------------------------------------------------------- trim pins
 xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
+xthrottle  t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten 0 witsense_throttle_codes level={vdd}
 
 * ---------------------------------------------------------------- strap and spiral
 * di/dt of +-10 mA/ns in 20 ns half periods, with 0.3 ns edges.
@@ -25,9 +26,11 @@ xload      load      0          didt       witsense_load
 xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
 
 * ---------------------------------------------------------------- macro and loads
-xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5
++          t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten throttle ready witsense
 cload_p    outp      0          300f
 cload_n    outn      0          300f
+cthrottle  throttle  0          20f
 
 .options method=gear reltol=1e-4
 

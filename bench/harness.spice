@@ -70,3 +70,35 @@ ro3 so3 o3 1k
 ro4 so4 o4 1k
 ro5 so5 o5 1k
 .ends witsense_codes
+
+* ---------------------------------------------------------------- throttle pins
+* The throttle's codes and enable, driven through 1 kOhm like the trim codes.
+.subckt witsense_throttle_codes t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 en avss
++ thr_code=8 zero_code=128 enable=1 level=1.2
+vt0 st0 avss dc {level*codebit(thr_code, 0)}
+vt1 st1 avss dc {level*codebit(thr_code, 1)}
+vt2 st2 avss dc {level*codebit(thr_code, 2)}
+vt3 st3 avss dc {level*codebit(thr_code, 3)}
+vz0 sz0 avss dc {level*codebit(zero_code, 0)}
+vz1 sz1 avss dc {level*codebit(zero_code, 1)}
+vz2 sz2 avss dc {level*codebit(zero_code, 2)}
+vz3 sz3 avss dc {level*codebit(zero_code, 3)}
+vz4 sz4 avss dc {level*codebit(zero_code, 4)}
+vz5 sz5 avss dc {level*codebit(zero_code, 5)}
+vz6 sz6 avss dc {level*codebit(zero_code, 6)}
+vz7 sz7 avss dc {level*codebit(zero_code, 7)}
+ven sen avss dc {level*enable}
+rt0 st0 t0 1k
+rt1 st1 t1 1k
+rt2 st2 t2 1k
+rt3 st3 t3 1k
+rz0 sz0 z0 1k
+rz1 sz1 z1 1k
+rz2 sz2 z2 1k
+rz3 sz3 z3 1k
+rz4 sz4 z4 1k
+rz5 sz5 z5 1k
+rz6 sz6 z6 1k
+rz7 sz7 z7 1k
+ren sen en 1k
+.ends witsense_throttle_codes

@@ -17,6 +17,7 @@ xiref      iref      avdd       0          witsense_iref
 * ---------------------------------------------------------------- trim pins
 * Codes 0 and 31 are all gain bits low or high, so one level source sets them all.
 xcodes     nc0 nc1 nc2 nc3 nc4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code=0 offset_code={offset_code} level={vdd}
+xthrottle  t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten 0 witsense_throttle_codes level={vdd}
 vgain      gain_level 0       0
 rgain0     gain_level g0      1k
 rgain1     gain_level g1      1k
@@ -30,9 +31,11 @@ xload      load      0          didt       witsense_load
 xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
 
 * ---------------------------------------------------------------- macro and loads
-xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5
++          t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten throttle ready witsense
 cload_p    outp      0          300f
 cload_n    outn      0          300f
+cthrottle  throttle  0          20f
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
 .options method=gear reltol=1e-4

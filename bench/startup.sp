@@ -22,6 +22,7 @@ csrc       iref      0          1p
 
 * ---------------------------------------------------------------- trim pins
 xcodes     g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 0 witsense_codes gain_code={gain_code} offset_code={offset_code} level={vdd}
+xthrottle  t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten 0 witsense_throttle_codes level={vdd}
 
 * ---------------------------------------------------------------- quiet strap and spiral
 vdidt      didt      0          0
@@ -29,9 +30,11 @@ xload      load      0          didt       witsense_load
 xcoupler   vdig      load       inp        inn        0          witsense_coupler kcoup={kcoup}
 
 * ---------------------------------------------------------------- macro and loads
-xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5 witsense
+xdut       avdd 0 iref inp inn outp outn g0 g1 g2 g3 g4 o0 o1 o2 o3 o4 o5
++          t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 ten throttle ready witsense
 cload_p    outp      0          300f
 cload_n    outn      0          300f
+cthrottle  throttle  0          20f
 
 * ---------------------------------------------------------------- output presets
 * The switches hold both outputs at avdd or at avss until the release time. They stay

@@ -1,0 +1,125 @@
+* ============================================================================
+* witsense_comparator.spice  --  throttle filter, comparator, ready and gating
+* ============================================================================
+
+.subckt witsense_comparator sq_sig cm_sig sq_rep cm_rep tap_a tap_b cm vbp
++ throttle_en throttle ready comp en en_b avdd avss
+
+* ---------------------------------------------------------------- enable
+xn_enb     en_b      throttle_en avss    avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_enb     en_b      throttle_en avdd    avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_en      en        en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_en      en        en_b      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_pass    vbp_en    en_b      vbp       avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; gate node only
+xp_off     vbp_en    en        avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---------------------------------------------------------------- squarer loads and filter
+* sq 0.25 V with the rail quiet. Every load is the same 47.5 + 2.5 kOhm pair, so the
+* four match. The cmim across the signal pair gives 2 R C = 200 ns for the
+* difference, and the common mode, which carries no signal, needs no precharge.
+* The replica pair has no capacitor, so a tap change acts within a few ns.
+xr_sig_a   sq_sig    sig_a     avss   rppd w=0.5u l=93.27u b=0          ; 47.5 kOhm
+xr_sig_at  sig_a     avss      avss   rppd w=0.5u l=4.65u b=0           ; 2.5 kOhm
+xr_sig_b   cm_sig    sig_b     avss   rppd w=0.5u l=93.27u b=0
+xr_sig_bt  sig_b     avss      avss   rppd w=0.5u l=4.65u b=0
+xr_rep_a   sq_rep    tap_a     avss   rppd w=0.5u l=93.27u b=0
+xr_rep_at  tap_a     avss      avss   rppd w=0.5u l=4.65u b=0           ; zero trim enters here
+xr_rep_b   cm_rep    tap_b     avss   rppd w=0.5u l=93.27u b=0
+xr_rep_bt  tap_b     avss      avss   rppd w=0.5u l=4.65u b=0
+xc_filter  sq_sig    cm_sig    cap_cmim w=36.6u l=36.6u                 ; 2 pF, 2 x 50 kOhm x 2 pF = 200 ns
+
+* ---------------------------------------------------------------- difference amplifier
+* Two PMOS pairs into one mirror compare (sq_sig - cm_sig) with (sq_rep - cm_rep).
+* A signal above the threshold starves the x side, so y rises. Each pair sits in
+* its own n-well tied to its tail, which keeps it in saturation at 0.25 V inputs.
+xp_tail_s  tail_s    vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; half an iref copy, 5 uA
+xp_tail_r  tail_r    vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp_in_sa   x         sq_sig    tail_s    tail_s sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u   ; 2.5 uA, gm/ID 16, offset trimmed with the pedestal
+xp_in_sb   y         cm_sig    tail_s    tail_s sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
+xp_in_rb   x         cm_rep    tail_r    tail_r sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
+xp_in_ra   y         sq_rep    tail_r    tail_r sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
+xn_mir_x   x         x         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; 5 uA, gm/ID 10
+xn_mir_y   y         x         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- gain stage
+xn_gain    z         y         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; the mirror's density, so the stage balances with the inputs
+xp_gain    z         vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 5 uA
+xn_comp    comp      z         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_comp    comp      z         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- output stage
+* throttle is comp AND ready AND throttle_en. With ready low the NAND's NMOS chain is
+* open and its ready PMOS holds the output high, so throttle sits at avss even while
+* the comparator floats with iref missing.
+xp_nd_c    thr_b     comp      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_nd_r    thr_b     ready     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_nd_e    thr_b     en        avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_nd_c    thr_b     comp      nd_1      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_nd_r    nd_1      ready     nd_2      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_nd_e    nd_2      en        avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_thr     throttle  thr_b     avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; drives 20 fF in well under 1 ns
+xp_thr     throttle  thr_b     avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---------------------------------------------------------------- bias detector
+* A copy of the enabled bias against a long NMOS that is always on: with iref missing
+* or the path off, the copy is gone and bias_ok falls to avss.
+xp_bias_ok bias_ok   vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
+xn_bias_ok bias_ok   avdd      avss      avss   sg13_lv_nmos  w=0.15u  l=20u   ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; well under 1 uA at every corner
+
+* ---------------------------------------------------------------- common-mode window
+* cm is 0.6 of the output common mode. The window edges are 0.6 of avdd/2 +- 50 mV
+* from one rppd string, so they follow avdd and the attenuator's ratio.
+xr_win_a   avdd      win_hi    avss   rppd w=0.5u l=318.74u b=0         ; 162 kOhm
+xr_win_w   win_hi    win_lo    avss   rppd w=0.5u l=23.36u b=0          ; 12 kOhm
+xr_win_b   win_lo    win_sw    avss   rppd w=0.5u l=129.70u b=0         ; 66 kOhm
+xn_win_sw  win_sw    en        avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_wt_hi   wt_hi     vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
+xp_wh_cm   wh_d      cm        wt_hi     wt_hi  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp_wh_ref  wh_o      win_hi    wt_hi     wt_hi  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn_wh_d    wh_d      wh_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_wh_o    wh_o      wh_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_hi_ok   hi_ok     wh_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; high while cm is below win_hi
+xp_hi_ok   hi_ok     wh_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_wt_lo   wt_lo     vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xp_wl_ref  wl_d      win_lo    wt_lo     wt_lo  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp_wl_cm   wl_o      cm        wt_lo     wt_lo  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn_wl_d    wl_d      wl_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_wl_o    wl_o      wl_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_lo_ok   lo_ok     wl_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; high while cm is above win_lo
+xp_lo_ok   lo_ok     wl_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- settling timer
+* About 0.6 us from throttle_en: a trickle from the enabled bias charges 0.2 pF,
+* which en_b holds empty while the path is off.
+xp_timer   timer     vbp_en    avdd      avdd   sg13_lv_pmos  w=0.15u  l=6u    ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about 0.2 uA
+xn_timer   timer     en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc_timer   timer     avss      cap_cmim w=11.6u l=11.6u                 ; 0.2 pF
+xn_tm_b    timer_b   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_tm_b    timer_b   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_settled settled   timer_b   avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_settled settled   timer_b   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ---------------------------------------------------------------- ready
+xp_rd_b    ready_b   bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_rd_h    ready_b   hi_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_rd_l    ready_b   lo_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_rd_s    ready_b   settled   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_rd_b    ready_b   bias_ok   rd_1      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_rd_h    rd_1      hi_ok     rd_2      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_rd_l    rd_2      lo_ok     rd_3      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_rd_s    rd_3      settled   avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_ready   ready     ready_b   avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_ready   ready     ready_b   avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---------------------------------------------------------------- wire load estimate
+cw_x       x         avss   2f
+cw_y       y         avss   2f
+cw_z       z         avss   2f
+cw_sq_sig  sq_sig    avss   5f
+cw_cm_sig  cm_sig    avss   5f
+cw_sq_rep  sq_rep    avss   5f
+cw_cm_rep  cm_rep    avss   5f
+cw_thr     throttle  avss   5f
+cw_ready   ready     avss   5f
+
+.ends witsense_comparator
