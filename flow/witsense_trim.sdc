@@ -18,5 +18,9 @@ set_load 0.020 $drives
 # during trim, so a new code must reach the switches within 5 ns, far inside the
 # 10 us settling of the analog part. Nothing samples the outputs, so the minimum
 # delay is zero, and the hold slack is the fastest path at the fast corner.
+# Without a clock the ports carry no input or output delay, so the flow warns
+# that it finds no clock (FLW-0006, CTS-0082, CTS-0083) and that 11 inputs and
+# 44 outputs lack a delay. The two budgets below still cover every path from a
+# code pin to a drive.
 set_max_delay 5.0 -from $codes -to $drives
 set_min_delay 0.0 -from $codes -to $drives

@@ -17,6 +17,11 @@ from .trim_netlist import RTL, STDCELL, TrimNetlistError, kit_cells, read_design
 
 VECTOR_BENCH = ROOT / "bench/witsense_trim_tb.sv"
 RESET_BENCH  = ROOT / "bench/witsense_trim_reset_tb.sv"
+# Icarus prints "sorry: ifnone with an edge-sensitive path" 68 times in each
+# compile of the gates, once for every ifnone path in the kit's cell models. Those
+# paths belong to cells that the decoder does not use, every path delay in the
+# models is zero, and Icarus skips specify blocks without -gspecify, so the lines
+# change nothing.
 CELL_MODELS  = (STDCELL / "verilog/sg13g2_stdcell.v", STDCELL / "verilog/sg13g2_udp.v")
 FOLDER       = ROOT / "build/logic"
 
