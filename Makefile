@@ -22,7 +22,8 @@ circuit/witsense_fbnet.spice: witsense/fbnet_netlist.py
 
 # ---------------------------------------------------------------- Python packages
 # pip runs only for a package that fails to import, so a machine that already has
-# them all is left as it is.
+# them all is left as it is. The layout script runs under its own interpreter,
+# which must import klayout.db.
 .PHONY: deps
 deps:
 	@missing=""; \
@@ -33,6 +34,10 @@ deps:
 		echo "pip install$$missing"; \
 		$(PYTHON) -m pip install -q --disable-pip-version-check $$missing; \
 	fi
+	@if ! $(KLAYOUT_PYTHON) -c "import klayout.db" 2>/dev/null; then \
+		echo "pip install klayout (for $(KLAYOUT_PYTHON))"; \
+		$(KLAYOUT_PYTHON) -m pip install -q --disable-pip-version-check klayout; \
+	fi
 
 # ---------------------------------------------------------------- layout
 CORE_CIRCUITS := circuit/witsense_ota.spice circuit/witsense_cmfb.spice circuit/witsense_core.spice
@@ -40,7 +45,7 @@ CORE_CIRCUITS := circuit/witsense_ota.spice circuit/witsense_cmfb.spice circuit/
 .PHONY: layout
 layout: build/layout/witsense_core.gds
 
-build/layout/witsense_core.gds: layout/witsense_core.py $(CORE_CIRCUITS)
+build/layout/witsense_core.gds: layout/witsense_core.py $(CORE_CIRCUITS) | deps
 	$(KLAYOUT_PYTHON) layout/witsense_core.py --out $@ --png doc/witsense_core.png
 
 # ---------------------------------------------------------------- main job

@@ -190,6 +190,11 @@ gives each bench's share.
 
 The project uses numpy, matplotlib and pytest from PyPI, and the tools of the chip
 machine image (ngspice 45, Yosys with read_slang, Icarus Verilog, OpenROAD and
-the stock flow under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT). `make deps` runs pip for those of the three packages that do not
-import, and leaves the machine alone when all of them do. `make demo`, `make test`
-and CI run it first.
+the stock flow under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT). The core
+layout also needs the KLayout Python module (package klayout on PyPI), because
+the Makefile runs layout/witsense_core.py through $(KLAYOUT_PYTHON), which is
+$PYTHON_EXE where that is set and python3 otherwise, and the script imports
+klayout.db. `make deps` runs pip for those of the three packages that do not
+import, installs klayout from PyPI through the layout interpreter's pip when
+klayout.db does not import there, and leaves the machine alone when everything
+imports. `make demo`, `make test`, the core layout and CI run it first.
