@@ -123,6 +123,18 @@ def test_summary_of_a_run(project, tmp_path):
     assert summary.entry("offset").worst.where == "tt sample 2"
 
 
+@pytest.mark.parametrize("name, figure, corner", [
+    ("flow_setup_slack", "flow.setup_slack_ns", "slow"),
+    ("flow_hold_slack", "flow.hold_slack_ns", "fast"),
+])
+def test_flow_slack_names_its_own_corner(name, figure, corner):
+    slack = datasheet.Row(name, figure, "ns", "slack", 0.0)
+    entry = datasheet.Entry(slack, [], "met", "3.8", datasheet.Value("tt", 3.8, "ns", "routed layout"),
+                            "routed layout")
+    assert datasheet.characteristic(entry)[4] == corner
+    assert datasheet.shown_where(row(), datasheet.Value("tt", 1.0, "mV", "")) == "tt"
+
+
 def test_pending_row_prints_as_not_run(project, tmp_path):
     summary = summarise(project, make_run(tmp_path / "run"))
     entry = summary.entry("model_agreement")

@@ -72,6 +72,13 @@ FIXED_SOURCES = {
     "model_sweep": "model",
 }
 
+# The flow has no corners in the run, which files its figures under tt. Its timing
+# script reads each slack at one corner of the kit's cell libraries.
+FIXED_CORNERS = {
+    "flow.setup_slack_ns": "slow",
+    "flow.hold_slack_ns":  "fast",
+}
+
 
 class DatasheetError(RuntimeError):
     pass
@@ -272,6 +279,15 @@ def describe_where(where):
         text, unit = PARAMETER_NAMES.get(name, (f"{name} {{}}", ""))
         parts.append(text.format(f"{value:g}") + unit)
     return ", ".join(parts)
+
+
+def shown_where(row, value):
+    """Place of a value as the tables give it, with a fixed corner put in for tt."""
+    corner = FIXED_CORNERS.get(row.figure)
+    if corner is None:
+        return describe_where(value.where)
+    _, _, rest = value.where.partition(" ")
+    return describe_where(f"{corner} {rest}".strip())
 
 
 def check_places(row, values):
@@ -538,7 +554,7 @@ def characteristic(entry):
     if entry.worst is None:
         return [row.title, row.limit(), "-", "-", "-", row.unit, "-", entry.status]
     return [row.title, row.limit(), entry.typical, format_number(entry.worst.value, row.unit),
-            describe_where(entry.worst.where), row.unit, entry.source, entry.status]
+            shown_where(row, entry.worst), row.unit, entry.source, entry.status]
 
 
 def header_line(command):
@@ -554,7 +570,9 @@ def tables_rst(summary, command):
              "nearest to a limit, or furthest past it, over every corner, coupling and mismatch "
              "sample of the row. The source column says whether a figure comes from the extracted "
              "core (witsense_core as its extracted layout, the other blocks as schematics), a "
-             "schematic, the model, the logic or its routed layout. A stretch row gates nothing.")
+             "schematic, the model, the logic or its routed layout. A stretch row gates nothing. "
+             "The trim logic's slacks are read at the flow's own corners, the slow and fast cell "
+             "libraries of the kit.")
     lines = [header_line(command), "", *textwrap.wrap(intro, WIDTH), ""]
     if not_run:
         text = f"The run holds no value for {', '.join(not_run)}, which stand among the open items."
@@ -592,7 +610,7 @@ def open_rst(summary, command):
             value = "-"
             if entry.worst is not None:
                 number = format_number(entry.worst.value, entry.row.unit)
-                value = f"{number} {entry.row.unit} at {describe_where(entry.worst.where)}"
+                value = f"{number} {entry.row.unit} at {shown_where(entry.row, entry.worst)}"
             cells.append([entry.row.title, entry.row.limit_with_unit(), value, entry.status])
         lines += rst.simple_table(("Parameter", "Limit", "Value", "Status"), cells)
     else:
