@@ -17,6 +17,8 @@ CONFIG = Path("signoff/tiny.toml")
 
 SENSITIVITY = {"tt kcoup=0.55": 8.05, "tt kcoup=0.67": 8.01, "tt kcoup=0.8": 7.98,
                "slow kcoup=0.55": 7.81, "slow kcoup=0.67": 7.9, "slow kcoup=0.8": 8.21}
+MEASURED    = {"tt kcoup=0.55": 8.02, "tt kcoup=0.67": 7.99, "tt kcoup=0.8": 8.0,
+               "slow kcoup=0.55": 7.86, "slow kcoup=0.67": 7.93, "slow kcoup=0.8": 8.15}
 BANDWIDTH = {"tt": 180.0, "slow": 123.0}
 OFFSET = {"tt sample 1": 1.5, "tt sample 2": 6.2, "tt sample 3": 2.0}
 STEP = {"tt": 1.67, "slow": 1.68}
@@ -32,8 +34,14 @@ def values_text(rows):
     return "\n".join(lines) + "\n"
 
 
+def trim_log(where, bound):
+    """What the trim bench prints at one place, with the measured figures of MEASURED."""
+    return (f"sensitivity = {bound}\nsensitivity_corner = {MEASURED[where]}\n"
+            f"sensitivity_trim = 8.004\ngain_code = 15\noffset_code = 30\nruns = 5\n")
+
+
 def make_run(folder, rows=None, worst=None, text=None):
-    """A run folder with values.csv, report.json and a cells.spice for every place."""
+    """A run folder with values.csv, report.json, a cells.spice for every place and the trim logs."""
     rows = rows or {"sensitivity": SENSITIVITY, "bandwidth": BANDWIDTH, "offset": OFFSET, "fbnet_step": STEP}
     worst = WORST if worst is None else worst
     spec = folder / "spec"
@@ -46,6 +54,8 @@ def make_run(folder, rows=None, worst=None, text=None):
             run = spec / bench / where.replace(" ", "_").replace("=", "_")
             run.mkdir(parents=True, exist_ok=True)
             shutil.copy(cells, run / "cells.spice")
+            if bench == "trim":
+                (run / "command.log").write_text(trim_log(where, places[where]))
     notes = ["witsense_bias: simulated from the SPICE netlist, with no layout extracted"]
     report = {"verdict": "OPEN", "figures": {f"spec.{name}": value for name, value in worst.items()},
               "checks": {"spec": {"notes": notes}}}
@@ -116,11 +126,55 @@ def test_summary_of_a_run(project, tmp_path):
     assert summary.verdict == "SIGNOFF OPEN"
     sensitivity = summary.entry("sensitivity")
     assert sensitivity.worst.where == "slow kcoup=0.8"
-    assert sensitivity.typical == "8.01 (K 0.67)"
+    assert sensitivity.typical == "7.99 measured, 8.01 bound (K 0.67)"
     assert sensitivity.source == "extracted core"
     assert sensitivity.status == "met"
     assert summary.entry("fbnet_step").source == "schematic, feedback network alone"
     assert summary.entry("offset").worst.where == "tt sample 2"
+
+
+def test_trim_runs_give_measured_and_bound_apart(project, tmp_path):
+    summary = summarise(project, make_run(tmp_path / "run"))
+    assert [(item.where, item.measured, item.bound) for item in summary.trim] == \
+        [(where, MEASURED[where], bound) for where, bound in SENSITIVITY.items()]
+    assert all(item.gain_code == 15 and item.trimmed == 8.004 for item in summary.trim)
+
+    tables = datasheet.tables_rst(summary, "test")
+    assert "judged on its half-code bound" in tables
+    line = next(text for text in tables.splitlines() if text.startswith("slow, K 0.8 "))
+    assert line.split()[-4:] == ["15", "8.004", "8.15", "8.21"]
+    row = next(text for text in datasheet.readme_table(summary, "test").splitlines()
+               if text.startswith("| Sensitivity after trim"))
+    assert "| 7.99 measured, 8.01 bound (K 0.67) | 8.21 | slow, K 0.8 |" in row
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("sensitivity_corner = 7.99\n", ""), "prints no sensitivity_corner"),
+    (lambda text: text.replace("sensitivity = 8.01", "sensitivity = 8.06"), "the run records 8.01"),
+    (lambda text: "trim failed: no corner\n", "prints no gain_code"),
+])
+def test_broken_trim_log_fails(project, tmp_path, change, message):
+    run = make_run(tmp_path / "run")
+    log = run / "spec" / "trim" / "tt_kcoup_0.67" / "command.log"
+    log.write_text(change(log.read_text()))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        summarise(project, run)
+
+
+def test_trim_log_of_a_bench_run_is_read(tmp_path):
+    folder = tmp_path / "spec" / "trim" / "tt_kcoup_0.67"
+    folder.mkdir(parents=True)
+    shutil.copy(CASE / "trim_command.log", folder / "command.log")
+    sensitivity = datasheet.Row("sensitivity", "trim.sensitivity", "mV/(mA/ns)", "trim", 7.76, 8.24)
+    found = datasheet.trim_runs(tmp_path, sensitivity, [datasheet.Value("tt kcoup=0.67", 8.06571, "", "")])
+    assert found == [datasheet.TrimRun("tt kcoup=0.67", 15, 7.99468, 7.99468, 8.06571)]
+
+
+def test_missing_trim_log_fails(project, tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "trim" / "slow_kcoup_0.55" / "command.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no trim log"):
+        summarise(project, run)
 
 
 @pytest.mark.parametrize("name, figure, corner", [
