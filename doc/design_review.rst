@@ -37,9 +37,13 @@ DR-3  blocking  The OTA input node and a weak second stage    Input node in the 
                 leave 40 to 49 degrees at code 0.             2.5 mS, 60 fF lead capacitors.               real switches, ac at code 31.    58.7 degrees at fast, 55.9
                                                                                                                                             degrees at the crossings.
 DR-4  serious   Only the averaging resistors were bypassed,   Capacitors across all three divider          loop_cm at codes 0 and 31 at     Closed. Common-mode margin 53.1
-                so the sense ratio rises above 100 MHz.       resistors.                                   every corner; cm_step, a 50 mV   degrees at fast; the step overshoots
-                                                                                                           step on the outputs (row         by 31.0 % at worst (fast), against
-                                                                                                           cm_step_overshoot).              40 %.
+                so the sense ratio rises above 100 MHz.       resistors.                                   every corner; cm_step, equal     degrees at fast; the step overshoots
+                                                                                                           7.5 uA current steps injected    by 31.0 % at worst (fast), against
+                                                                                                           into both folding nodes, which   40 %.
+                                                                                                           move the output common mode by
+                                                                                                           about 50 mV, read at the output
+                                                                                                           common mode (row
+                                                                                                           cm_step_overshoot).
 DR-5  serious   A DAC unit that is a fixed share of the tail  Unit current from a replica of the input     offset on 20 samples, trim at    Closed. Plain runs: worst 3.13 mV.
                 drifts 21 % against 1/gm over temperature.    pair unbalanced by iref times rppd.          27 C, checks at -20 and 100 C    With 3.5 mV in series on all 20
                                                                                                            and both supplies, again with    samples the code moves by 14 to
