@@ -164,6 +164,31 @@ Burst over 10 ns                            15 mA/ns     47.7        1.91 %
 Burst over 6 ns                             20 mA/ns     38.2        4.93 %
 ==========================================  ===========  ==========  ==========
 
+The error is not a fixed share of the peak. Away from the edges of di/dt (more than
+2.5 ns after each) the rebuilt current of the square di/dt stays within 0.49 mA of
+the strap current. Each abrupt change of di/dt, and each step of its slope at either
+end of a burst, leaves a spike that dies out within about 2 ns. Its height follows
+the size of that change and not the current's peak. Each error of the table above is
+therefore the largest spike divided by the waveform's own peak, except for the 20 ns
+burst, whose largest error (0.31 mA) lies between its edges. A square di/dt held
+longer reaches a higher peak with the same 3.06 mA spike at each reversal, so its
+error as a share of the peak falls, and a shorter or weaker waveform shows a larger
+share.
+
+The spikes of the same run are given in the following table. ``make demo`` prints
+them as square_start_spike_ma, square_reversal_spike_ma and one edge spike for each
+burst.
+
+=============================  ================================  ==========
+Edge                           Change at the edge                Spike (mA)
+=============================  ================================  ==========
+Square di/dt, start from rest  di/dt 0 to 10 mA/ns in 0.3 ns     1.70
+Square di/dt, each reversal    di/dt 10 to -10 mA/ns in 0.3 ns   3.06
+Burst over 20 ns, either end   slope step of 3.1 mA/ns^2         0.27
+Burst over 10 ns, either end   slope step of 9.4 mA/ns^2         0.91
+Burst over 6 ns, either end    slope step of 20.9 mA/ns^2        1.88
+=============================  ================================  ==========
+
 The rebuilt current holds within 2 % of its peak for bursts of 10 ns and longer.
 The di/dt of the 6 ns burst is one period of a 167 MHz sine, above the 100 MHz band
 of section 4, and that burst is listed in section 8.

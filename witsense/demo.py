@@ -24,6 +24,12 @@ BURSTS = (("burst_20ns", (9.0, 38.0), True),
           ("burst_10ns", (38.0, 58.0), True),
           ("burst_6ns", (58.0, 76.0), False))
 
+# The rebuild leaves a short spike after each abrupt change of di/dt, and after the
+# step of its slope at either end of a burst (bench/burst.sp), so each is read over
+# SPIKE_NS from its edge (ns).
+SPIKE_NS = 2.5
+BURST_EDGES = {"burst_20ns": (10.0, 30.0), "burst_10ns": (40.0, 50.0), "burst_6ns": (60.0, 66.0)}
+
 
 def netlist(folder):
     """Every cell of the macro as schematics, with the decoder on kit cells."""
@@ -69,6 +75,37 @@ def burst_errors(time, rail, estimate):
     return errors
 
 
+def square_edges():
+    """Start of the square di/dt from rest, and its reversals (ns)."""
+    starts = [start for start, _, _ in trim.Stimulus().steps]
+    return starts[:1], starts[1:]
+
+
+def largest_error(time, rail, estimate, edges, span=None):
+    """Largest error in mA within SPIKE_NS after any edge, or, given a span, inside it away from the edges."""
+    ns = time * 1e9
+    near = np.zeros(ns.shape, dtype=bool)
+    for edge in edges:
+        near |= (ns >= edge) & (ns < edge + SPIKE_NS)
+    chosen = near if span is None else (ns >= span[0]) & (ns < span[1]) & ~near
+    if np.count_nonzero(chosen) < 10:
+        raise ValueError(f"the record holds too few points near edges {edges}")
+    return float(np.max(np.abs(estimate - rail)[chosen]))
+
+
+def spikes(time, rail, square, burst_time, burst_rail, burst):
+    """Spike heights of the rebuild in mA, and the square's error between its edges."""
+    start, reversals = square_edges()
+    steps = trim.Stimulus().steps
+    span = (steps[0][0], steps[-1][1])
+    figures = {"square_start_spike_ma": largest_error(time, rail, square, start),
+               "square_reversal_spike_ma": largest_error(time, rail, square, reversals),
+               "square_between_error_ma": largest_error(time, rail, square, start + reversals, span)}
+    for name, edges in BURST_EDGES.items():
+        figures[f"{name}_edge_spike_ma"] = largest_error(burst_time, burst_rail, burst, edges)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m witsense.demo")
     parser.add_argument("--corner", default="tt", choices=spice.CORNERS)
@@ -102,7 +139,8 @@ def main(argv=None):
                "sensitivity": sensitivity, "model_sensitivity": macro.sensitivity(code),
                "lag_ns": macro.lag_s(code)[0] * 1e9,
                "square_rail_error_pct": error_pct(rail, square),
-               **{f"{name}_rail_error_pct": value for name, value in errors.items()}}
+               **{f"{name}_rail_error_pct": value for name, value in errors.items()},
+               **spikes(time, rail, square, burst_time, burst_rail, burst)}
     spice.print_values(figures)
 
     import matplotlib
