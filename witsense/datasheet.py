@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model, post, rst
+from . import measure, model, post, rst, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/witsense.toml")
@@ -71,6 +71,19 @@ FIXED_SOURCES = {
     "flow":        "routed layout",
     "model_sweep": "model",
 }
+
+# The flow has no corners in the run, which files its figures under tt. Its timing
+# script reads each slack at one corner of the kit's cell libraries.
+FIXED_CORNERS = {
+    "flow.setup_slack_ns": "slow",
+    "flow.hold_slack_ns":  "fast",
+}
+
+# The sensitivity row judges the half-code bound that the trim bench prints. The
+# bench also prints the sensitivity it measured at the corner with its chosen code.
+TRIM_ROW      = "sensitivity"
+TRIM_MEASURED = "sensitivity_corner"
+TRIM_FIGURES  = ("gain_code", "sensitivity_trim", TRIM_MEASURED, "sensitivity")
 
 
 class DatasheetError(RuntimeError):
@@ -274,6 +287,15 @@ def describe_where(where):
     return ", ".join(parts)
 
 
+def shown_where(row, value):
+    """Place of a value as the tables give it, with a fixed corner put in for tt."""
+    corner = FIXED_CORNERS.get(row.figure)
+    if corner is None:
+        return describe_where(value.where)
+    _, _, rest = value.where.partition(" ")
+    return describe_where(f"{corner} {rest}".strip())
+
+
 def check_places(row, values):
     """Every corner, K and sample that the row asks for must have a value."""
     places = [parse_where(value.where) for value in values]
@@ -427,6 +449,43 @@ def bench_source(run, bench, report):
 
 
 # ============================================================================
+# trim runs
+# ============================================================================
+
+@dataclass(frozen=True)
+class TrimRun:
+    where:     str
+    gain_code: int
+    trimmed:   float
+    measured:  float
+    bound:     float
+
+
+def run_folder(run, bench, where):
+    """Folder of one run of a bench, as signoff names it after the place."""
+    return Path(run) / "spec" / bench / where.replace(" ", "_").replace("=", "_")
+
+
+def trim_runs(run, row, values):
+    """Code, measured sensitivities and half-code bound of every trim run, from its log."""
+    runs = []
+    for value in values:
+        log = run_folder(run, row.bench, value.where) / "command.log"
+        if not log.is_file():
+            raise DatasheetError(f"no trim log at {log}")
+        printed = spice.values(log.read_text())
+        missing = [name for name in TRIM_FIGURES if name not in printed]
+        if missing:
+            raise DatasheetError(f"{log} prints no {', '.join(missing)}")
+        if not math.isclose(printed["sensitivity"], value.value, rel_tol=1e-5):
+            raise DatasheetError(f"{log} prints sensitivity {printed['sensitivity']:g}, "
+                                 f"the run records {value.value:g} at {value.where}")
+        runs.append(TrimRun(value.where, int(printed["gain_code"]), printed["sensitivity_trim"],
+                            printed[TRIM_MEASURED], printed["sensitivity"]))
+    return runs
+
+
+# ============================================================================
 # summary
 # ============================================================================
 
@@ -441,6 +500,7 @@ class Summary:
     pending: list
     report:  dict
     sources: dict = field(default_factory=dict)
+    trim:    list = field(default_factory=list)
 
     def source(self, bench):
         if bench not in self.sources:
@@ -483,7 +543,7 @@ def summarise(project, run, config=CONFIG, pending_path=PENDING):
     if unknown:
         raise DatasheetError(f"the run holds rows that {config} does not define: {', '.join(unknown)}")
 
-    entries, missing, sources = [], [], {}
+    entries, missing, sources, trim = [], [], {}, []
     for row in rows:
         found = values.get(row.name, [])
         if not found:
@@ -508,6 +568,11 @@ def summarise(project, run, config=CONFIG, pending_path=PENDING):
                                  f"the report records {recorded}")
         typical, note = pick_typical(row, found)
         typical_text = "-" if typical is None else format_number(typical, row.unit)
+        if row.name == TRIM_ROW:
+            trim = trim_runs(run, row, found)
+            measured, _ = pick_typical(row, [Value(item.where, item.measured, row.unit, "") for item in trim])
+            if measured is not None:
+                typical_text = f"{format_number(measured, row.unit)} measured, {typical_text} bound"
         if note:
             typical_text += f" ({note})"
         if row.bench not in sources:
@@ -518,7 +583,8 @@ def summarise(project, run, config=CONFIG, pending_path=PENDING):
     if missing:
         raise DatasheetError(f"rows with no value in {run} and not in {pending_path}: {', '.join(missing)}")
     label = f"signoff run {config.as_posix()}"
-    return Summary(name, run, label, f"SIGNOFF {report['verdict']}", corners, entries, pending, report, sources)
+    return Summary(name, run, label, f"SIGNOFF {report['verdict']}", corners, entries, pending, report, sources,
+                   trim)
 
 
 # ============================================================================
@@ -538,7 +604,15 @@ def characteristic(entry):
     if entry.worst is None:
         return [row.title, row.limit(), "-", "-", "-", row.unit, "-", entry.status]
     return [row.title, row.limit(), entry.typical, format_number(entry.worst.value, row.unit),
-            describe_where(entry.worst.where), row.unit, entry.source, entry.status]
+            shown_where(row, entry.worst), row.unit, entry.source, entry.status]
+
+
+TRIM_COLUMNS = ("Place", "Gain code", "At trim", "Measured at corner", "Half-code bound")
+
+
+def trim_cells(item):
+    return [describe_where(item.where), str(item.gain_code),
+            *(format_number(number) for number in (item.trimmed, item.measured, item.bound))]
 
 
 def header_line(command):
@@ -554,13 +628,25 @@ def tables_rst(summary, command):
              "nearest to a limit, or furthest past it, over every corner, coupling and mismatch "
              "sample of the row. The source column says whether a figure comes from the extracted "
              "core (witsense_core as its extracted layout, the other blocks as schematics), a "
-             "schematic, the model, the logic or its routed layout. A stretch row gates nothing.")
+             "schematic, the model, the logic or its routed layout. A stretch row gates nothing. "
+             "The trim logic's slacks are read at the flow's own corners, the slow and fast cell "
+             "libraries of the kit.")
     lines = [header_line(command), "", *textwrap.wrap(intro, WIDTH), ""]
+    if summary.trim:
+        text = ("The sensitivity after trim is judged on its half-code bound, which applies the drift "
+                f"from trim to corner to a trim that missed {model.TARGET:g} by half a code of either sign. Its "
+                "typical cell gives the sensitivity measured at tt with the trimmed code beside that "
+                "bound, and every trim run is given after the specification's rows.")
+        lines += [*textwrap.wrap(text, WIDTH), ""]
     if not_run:
         text = f"The run holds no value for {', '.join(not_run)}, which stand among the open items."
         lines += [*textwrap.wrap(text, WIDTH), ""]
     lines += ["The specification's rows are given in the following table.", ""]
     lines += rst.simple_table(CHARACTERISTICS, [characteristic(entry) for entry in specified])
+    if summary.trim:
+        text = "The trim runs of the sensitivity row are given in the following table, in mV/(mA/ns)."
+        lines += ["", *textwrap.wrap(text, WIDTH), ""]
+        lines += rst.simple_table(TRIM_COLUMNS, [trim_cells(item) for item in summary.trim])
     lines += ["", "The project's own rows are given in the following table.", ""]
     lines += rst.simple_table(CHARACTERISTICS, [characteristic(entry) for entry in own])
     return "\n".join(lines) + "\n"
@@ -592,7 +678,7 @@ def open_rst(summary, command):
             value = "-"
             if entry.worst is not None:
                 number = format_number(entry.worst.value, entry.row.unit)
-                value = f"{number} {entry.row.unit} at {describe_where(entry.worst.where)}"
+                value = f"{number} {entry.row.unit} at {shown_where(entry.row, entry.worst)}"
             cells.append([entry.row.title, entry.row.limit_with_unit(), value, entry.status])
         lines += rst.simple_table(("Parameter", "Limit", "Value", "Status"), cells)
     else:
