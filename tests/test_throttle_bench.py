@@ -222,3 +222,63 @@ def test_setting_alone_writes_the_corner_header(monkeypatch, tmp_path):
     assert standalone and folder == tmp_path.resolve()
     assert "mos_ss" in header.read_text() and ".temp 100" in header.read_text()
     assert "witsense_comparator.spice" in netlist.read_text()
+
+
+# ---------------------------------------------------------------- loop
+# The filter rises out of quiet towards 8.66 mV with tau 203 ns from 5 ns, and
+# throttle rises at 300 ns, falls at 650 ns and rises again at 900 ns.
+def loop_record(edges=((300e-9, 1), (650e-9, -1), (900e-9, 1))):
+    time = np.linspace(0, 1.1e-6, 4401)
+    level = 8.66e-3 * (1 - np.exp(-np.clip(time - 5e-9, 0, None) / 203e-9))
+    throttle = np.zeros(time.size)
+    for at, sign in edges:
+        throttle += sign * VDD * np.clip((time - at) / 0.25e-9 + 0.5, 0, 1)
+    return time, level, throttle, np.full(time.size, VDD)
+
+
+def test_loop_result_of_a_known_record():
+    result = tb.loop_result(*loop_record(), VDD, 203e-9)
+    assert result.period == pytest.approx(600e-9, abs=1e-12)
+    assert result.duty == pytest.approx(350 / 600, rel=1e-6)
+    assert result.full_level == pytest.approx(8.66e-3, rel=1e-6)
+
+
+def test_full_level_with_a_start_above_zero():
+    time = np.linspace(0, 400e-9, 401)
+    level = 1e-3 * np.exp(-time / 200e-9) + 6e-3 * (1 - np.exp(-time / 200e-9))
+    assert tb.full_level(time, level, 200e-9, (0.0, 400e-9)) == pytest.approx(6e-3, rel=1e-9)
+    with pytest.raises(tb.ThrottleError):
+        tb.full_level(time, level, 200e-9, (0.0, 10e-9))
+
+
+@pytest.mark.parametrize("edges", [((300e-9, 1), (650e-9, -1)), ((300e-9, -1), (650e-9, 1), (900e-9, -1)), ()])
+def test_loop_result_needs_rise_fall_rise(edges):
+    time, level, throttle, ready = loop_record(edges)
+    if edges and edges[0][1] < 0:
+        throttle += VDD
+    with pytest.raises(tb.ThrottleError):
+        tb.loop_result(time, level, throttle, ready, VDD, 203e-9)
+
+
+def test_loop_result_needs_ready():
+    time, level, throttle, ready = loop_record()
+    with pytest.raises(tb.ThrottleError, match="ready"):
+        tb.loop_result(time, level, throttle, np.where(time > 500e-9, 0.3, ready), VDD, 203e-9)
+
+
+def test_loop_errors_are_magnitudes_in_both_orders():
+    measured = tb.LoopResult(period=600e-9, duty=0.6, full_level=8e-3)
+    low = tm.Loop(period=570e-9, duty=0.66, high=0, low=0, peak=0, valley=0)
+    high = tm.Loop(period=630e-9, duty=0.54, high=0, low=0, peak=0, valley=0)
+    for model in (low, high):
+        figures = tb.loop_figures(measured, model, model)
+        assert figures["period_error_pct"] == pytest.approx(5.0)
+        assert figures["duty_error_pct"] == pytest.approx(10.0)
+        assert figures["duty_pct"] == pytest.approx(60.0)
+
+
+def test_loop_stimulus_parameters():
+    params = tb.LoopStimulus().params(12.96, 1.084e-6)
+    assert params["slew"] == "12.96" and params["stop"] == "1.084e-06"
+    assert params["half_period"] == "5e-08" and params["logic_cap"] == "1e-12"
+    assert tb.LoopStimulus().logic_delay == pytest.approx(1e-9)

@@ -1,7 +1,7 @@
 # ============================================================================
-# throttle_bench.py  --  throttle model from block runs
+# throttle_bench.py  --  throttle model from block runs, and its loop bench
 # ============================================================================
-"""Run as: python3 -m witsense.throttle_bench blocks [--corner CORNER] [--folder FOLDER]
+"""Run as: python3 -m witsense.throttle_bench {blocks,loop} [--corner CORNER] [--folder FOLDER]
 
 Under sign-off the header and cells come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 and the runs go to $SIGNOFF_DIR. Otherwise the kit's header of the corner and the
@@ -24,8 +24,12 @@ from .spice import ROOT
 
 LAW_DECK  = ROOT / "bench" / "throttle_law.sp"
 STEP_DECK = ROOT / "bench" / "throttle_step.sp"
+LOOP_DECK = ROOT / "bench" / "throttle_loop.sp"
 
-PATH_CELLS = ("witsense_bias", "witsense_thr_ref", "witsense_squarer", "witsense_comparator")
+PATH_CELLS  = ("witsense_bias", "witsense_thr_ref", "witsense_squarer", "witsense_comparator")
+MACRO_CELLS = ("witsense_bias", "witsense_ota", "witsense_cmfb", "witsense_core", "witsense_fbnet",
+               "witsense_offset_dac", "witsense_thr_ref", "witsense_squarer", "witsense_comparator")
+STDCELLS    = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 LOOP_CODE    = 8              # the harness's code, and the loop bench's
 LAW_SPAN     = 0.3            # V of output difference the law must cover
@@ -362,6 +366,112 @@ def block_figures(blocks, code=LOOP_CODE):
 
 
 # ============================================================================
+# loop
+# ============================================================================
+
+@dataclass(frozen=True)
+class LoopStimulus:
+    """The whole-circuit loop of bench/throttle_loop.sp; times in s."""
+
+    start:       float = 5e-9
+    half_period: float = 50e-9
+    edge:        float = 0.3e-9
+    logic_res:   float = 1e3
+    logic_cap:   float = 1e-12
+    max_step:    float = 0.25e-9
+    margin:      float = 1.25       # run length over the model's first assert and period
+    fit_gap:     float = 20e-9      # left out of the full level's fit after the start and before a trip
+
+    @property
+    def logic_delay(self):
+        return self.logic_res * self.logic_cap
+
+    def params(self, slew, stop, ratio=throttle_model.HALF_ACTIVITY):
+        values = {"slew": slew, "ratio": ratio, "stop": stop, "start": self.start, "half_period": self.half_period,
+                  "edge": self.edge, "logic_res": self.logic_res, "logic_cap": self.logic_cap,
+                  "max_step": self.max_step}
+        return {name: f"{value:.6g}" for name, value in values.items()}
+
+
+@dataclass(frozen=True)
+class LoopResult:
+    period:     float           # s
+    duty:       float           # share of the period with throttle high
+    full_level: float           # V at the comparator, full activity, fitted before the first trip
+
+
+def full_level(time, level, tau, window):
+    """Level the filter heads for over window, from its rise out of quiet.
+
+    The record is fitted as start e + full (1 - e), with e = exp(-(t - t0)/tau).
+    """
+    time, level = np.asarray(time, dtype=float), np.asarray(level, dtype=float)
+    keep = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(keep) < 20:
+        raise ThrottleError(f"too few points from {window[0]:g} to {window[1]:g} s for the full level")
+    decay = np.exp(-(time[keep] - window[0]) / tau)
+    columns = np.array([decay, 1 - decay]).T
+    (_, full), *_ = np.linalg.lstsq(columns, level[keep], rcond=None)
+    return float(full)
+
+
+def loop_result(time, level, throttle, ready, vdd, tau, stimulus=LoopStimulus()):
+    """Period, duty and full level of a throttle_loop record."""
+    time = np.asarray(time, dtype=float)
+    if np.min(np.asarray(ready)[time >= stimulus.start]) < LOGIC_HIGH * vdd:
+        raise ThrottleError("ready fell during the loop run")
+    edges = crossings(time, throttle, vdd / 2)
+    if len(edges) < 3 or [sign for _, sign in edges[:3]] != [1, -1, 1]:
+        found = ", ".join(f"{'rise' if sign > 0 else 'fall'} at {at * 1e9:.1f} ns" for at, sign in edges)
+        raise ThrottleError(f"throttle should rise, fall and rise again, but shows: {found or 'no edge'}")
+    (first, _), (release, _), (second, _) = edges[:3]
+    window = (stimulus.start + stimulus.fit_gap, first - stimulus.fit_gap)
+    return LoopResult(period=second - first, duty=(release - first) / (second - first),
+                      full_level=full_level(time, level, tau, window))
+
+
+def loop_figures(result, model, ideal):
+    """Measured and modelled loop, the model's errors as magnitudes in %."""
+    return {"period_ns": result.period * 1e9,
+            "duty_pct": result.duty * 100,
+            "model_period_ns": model.period * 1e9,
+            "model_duty_pct": model.duty * 100,
+            "period_error_pct": abs(model.period / result.period - 1) * 100,
+            "duty_error_pct": abs(model.duty / result.duty - 1) * 100,
+            "stimulus_period_ns": ideal.period * 1e9,
+            "stimulus_duty_pct": ideal.duty * 100}
+
+
+def loop_bench(runs, code=LOOP_CODE, stimulus=LoopStimulus()):
+    """Blocks, then the whole circuit toggling at the full activity they choose."""
+    _, vdd = spice.header_conditions(Path(runs.header).read_text())
+    blocks = characterise(runs, vdd, code)
+    throttle = blocks.throttle
+    ideal = throttle.loop(code, blocks.full_ma, logic_delay=stimulus.logic_delay)
+    first = throttle.assert_delay(code, blocks.full_ma)
+    stop = stimulus.start + stimulus.margin * (first + ideal.period)
+
+    params = {"vdd": f"{vdd:g}", "vdig": f"{vdd:g}", "thr_code": code, **stimulus.params(blocks.full_ma, stop)}
+    folder, _ = runs(LOOP_DECK, "loop", params, outputs=("loop.txt",))
+    time, level, throttle_pin, ready = measure.read_wrdata(folder / "loop.txt", 3)
+    result = loop_result(time, level, throttle_pin, ready, vdd, throttle.tau, stimulus)
+
+    # The squared output loses part of an ideal square's level at each reversal of
+    # di/dt, through the sensor's and the attenuator's lag, so the model takes the
+    # full level that the filter was seen heading for before the first trip.
+    model = throttle.loop(code, blocks.full_ma, logic_delay=stimulus.logic_delay, full_level=result.full_level)
+    stimulus_level = throttle.level(blocks.full_ma)
+    figures = loop_figures(result, model, ideal)
+    figures.update({"full_ma": blocks.full_ma,
+                    "full_level_mv": result.full_level * 1e3,
+                    "stimulus_level_mv": stimulus_level * 1e3,
+                    "reversal_loss_pct": (1 - result.full_level / stimulus_level) * 100,
+                    "run_ns": stop * 1e9})
+    figures.update(block_figures(blocks, code))
+    return figures
+
+
+# ============================================================================
 # command
 # ============================================================================
 
@@ -389,6 +499,14 @@ def setting(corner, folder, cells):
     return header, cells(folder), folder, True
 
 
+def macro_netlist(folder):
+    """Every cell of the macro as schematics, with the decoder on the kit's cells."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    path = cells_netlist(folder, MACRO_CELLS)
+    path.write_text(f".include {kit}\n.include {ROOT / 'build' / 'witsense_trim.spice'}\n" + path.read_text())
+    return path
+
+
 def blocks_command(corner, folder):
     header, netlist, folder, standalone = setting(corner, folder, lambda path: cells_netlist(path, PATH_CELLS))
     _, vdd = spice.header_conditions(header.read_text())
@@ -397,14 +515,20 @@ def blocks_command(corner, folder):
     return block_figures(blocks)
 
 
+def loop_command(corner, folder):
+    header, netlist, folder, standalone = setting(corner, folder, macro_netlist)
+    return loop_bench(BlockRuns(header, netlist, folder, standalone))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m witsense.throttle_bench")
-    parser.add_argument("bench", choices=("blocks",))
+    parser.add_argument("bench", choices=("blocks", "loop"))
     parser.add_argument("--corner", default="tt", choices=spice.CORNERS)
-    parser.add_argument("--folder", default="build/throttle_blocks")
+    parser.add_argument("--folder", default="build/throttle")
     options = parser.parse_args(argv)
+    command = blocks_command if options.bench == "blocks" else loop_command
     try:
-        figures = blocks_command(options.corner, Path(options.folder) / options.corner)
+        figures = command(options.corner, Path(options.folder) / options.bench / options.corner)
     except (ThrottleError, ValueError, OSError, spice.SpiceError) as error:
         print(f"throttle bench failed: {error}", file=sys.stderr)
         return 1
