@@ -82,6 +82,14 @@ trim-sweep: deps all
 	signoff sim $(CONFIG) model_sweep --corner tt,slow,slow_cold,fast -j 4 --out build/trim_sweep
 	$(PYTHON) -m witsense.trim_sweep build/trim_sweep
 
+# ---------------------------------------------------------------- throttle sweep
+# Outside CI. The throttle loop on the model over the codes and the activity ratio,
+# from block runs of the throttle path at tt.
+.PHONY: throttle-sweep
+throttle-sweep: deps
+	$(PYTHON) -m witsense.throttle_bench blocks --corner tt --folder build/throttle_sweep
+	$(PYTHON) -m witsense.throttle_sweep build/throttle_sweep/blocks/tt
+
 # ---------------------------------------------------------------- datasheet
 # Outside CI. Tables, plots and the README's results table from the last whole
 # sign-off run, which must hold every row or list it in signoff/pending.
