@@ -45,6 +45,10 @@ cload_n    outn      0          300f
 cthrottle  throttle  0          20f
 
 .options method=gear reltol=1e-4
+
+* The output settles within a few ns of each 0.3 ns reversal of di/dt and the loop
+* moves with the 200 ns filter, so a 0.25 ns ceiling is enough: 0.1 ns moved the
+* period by 0.01 % and the duty by 0.1 % (schematic, tt).
 .tran {max_step/2} {stop} 0 {max_step}
 
 .control
