@@ -46,6 +46,8 @@ xcomp      sq_sig cm_sig sq_rep cm_rep rep_tap_a rep_tap_b cm_att vbp ten thrott
 +          thr_en thr_en_b avdd 0 witsense_comparator
 cthrottle  throttle  0          20f
 
-.options method=gear reltol=1e-4
+* rshunt keeps the runs through the comparator's edges, where ngspice otherwise stopped
+* with a time step too small at the slow corner.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .end

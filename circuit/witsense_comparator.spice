@@ -14,18 +14,18 @@ xp_pass    vbp_en    en_b      vbp       avdd   sg13_lv_pmos  w=0.5u   l=0.13u n
 xp_off     vbp_en    en        avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------------------------------------------------------- squarer loads and filter
-* sq 0.25 V with the rail quiet. Every load is the same 47.5 + 2.5 kOhm pair, so the
+* sq 0.25 V with the rail quiet. Every load is the same 48.75 + 1.25 kOhm pair, so the
 * four match. The cmim across the signal pair gives 2 R C = 200 ns for the
 * difference, and the common mode, which carries no signal, needs no precharge.
 * The replica pair has no capacitor, so a tap change acts within a few ns.
-xr_sig_a   sq_sig    sig_a     avss   rppd w=0.5u l=93.27u b=0          ; 47.5 kOhm
-xr_sig_at  sig_a     avss      avss   rppd w=0.5u l=4.65u b=0           ; 2.5 kOhm
-xr_sig_b   cm_sig    sig_b     avss   rppd w=0.5u l=93.27u b=0
-xr_sig_bt  sig_b     avss      avss   rppd w=0.5u l=4.65u b=0
-xr_rep_a   sq_rep    tap_a     avss   rppd w=0.5u l=93.27u b=0
-xr_rep_at  tap_a     avss      avss   rppd w=0.5u l=4.65u b=0           ; zero trim enters here
-xr_rep_b   cm_rep    tap_b     avss   rppd w=0.5u l=93.27u b=0
-xr_rep_bt  tap_b     avss      avss   rppd w=0.5u l=4.65u b=0
+xr_sig_a   sq_sig    sig_a     avss   rppd w=0.5u l=95.73u b=0          ; 48.75 kOhm
+xr_sig_at  sig_a     avss      avss   rppd w=0.5u l=2.19u b=0           ; 1.25 kOhm
+xr_sig_b   cm_sig    sig_b     avss   rppd w=0.5u l=95.73u b=0
+xr_sig_bt  sig_b     avss      avss   rppd w=0.5u l=2.19u b=0
+xr_rep_a   sq_rep    tap_a     avss   rppd w=0.5u l=95.73u b=0
+xr_rep_at  tap_a     avss      avss   rppd w=0.5u l=2.19u b=0           ; zero trim enters here
+xr_rep_b   cm_rep    tap_b     avss   rppd w=0.5u l=95.73u b=0
+xr_rep_bt  tap_b     avss      avss   rppd w=0.5u l=2.19u b=0
 xc_filter  sq_sig    cm_sig    cap_cmim w=36.6u l=36.6u                 ; 2 pF, 2 x 50 kOhm x 2 pF = 200 ns
 
 * ---------------------------------------------------------------- difference amplifier

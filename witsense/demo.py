@@ -13,7 +13,8 @@ import numpy as np
 from . import measure, model, model_bench, spice, trim
 
 ROOT = spice.ROOT
-CELLS = ("witsense_bias", "witsense_ota", "witsense_cmfb", "witsense_core", "witsense_fbnet", "witsense_offset_dac")
+CELLS = ("witsense_bias", "witsense_ota", "witsense_cmfb", "witsense_core", "witsense_fbnet", "witsense_offset_dac",
+         "witsense_thr_ref", "witsense_squarer", "witsense_comparator")
 RAIL_LIMIT_PCT = 2.0
 QUIET_NS = 9.0
 

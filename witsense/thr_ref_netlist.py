@@ -34,7 +34,7 @@ COMMON_MODE_RATIO = R2_OHM / (R1_OHM + R2_OHM)
 ATTENUATION = (1 / (1 / R2_OHM + 1 / R4_OHM)) / (R1_OHM + 1 / (1 / R2_OHM + 1 / R4_OHM))
 
 # ---------------------------------------------------------------- ladder
-UNIT_NA          = 250.0           # ladder current unit, 0.15/0.5 um against vbp's 6/0.5 um
+UNIT_NA          = 290.0           # ladder current unit at tt: 1/20 of a 5 uA finger, 16 % up with 0.9 V on the units
 RELEASE_UNITS    = 7
 ASSERT_UNITS     = 10              # 10/7 is three tap steps, 1.429 against 1.431
 MID_TARGET_V     = 0.25            # ladder midpoint at the assert current
@@ -44,7 +44,7 @@ ZERO_BITS        = 8
 ZERO_UNIT_W_UM   = 0.3
 ZERO_UNIT_L_UM   = 5.0
 LOAD_OHM         = 50e3            # each squarer load in the comparator
-LOAD_TAP_OHM     = 2.5e3           # the zero trim enters 1/20 of the replica load
+LOAD_TAP_OHM     = 1.25e3          # the zero trim enters 1/40 of the replica load
 
 # ---------------------------------------------------------------- rppd
 # Measured at tt on w 0.5 um: 140 Ohm of heads and 507.8 Ohm per um of body.
@@ -121,12 +121,22 @@ def ladder_lines():
              "* One series string from a PMOS source to avss, so every section carries the same",
              "* current and the taps sit symmetric about mid, which is the replica's own common",
              "* mode. 10 units flow while throttle is low, 7 while it is high, so the tap of a",
-             f"* code sits at its release level or {ASSERT_UNITS}/{RELEASE_UNITS} above it, three tap steps.",
-             pmos("xp_lad", "lad_top", "vbp_en", "avdd", 0.15 * RELEASE_UNITS, 0.5, RELEASE_UNITS,
-                  f"{RELEASE_UNITS} units of {UNIT_NA:g} nA at the master's length"),
-             pmos("xp_hys", "hys", "vbp_en", "avdd", 0.15 * (ASSERT_UNITS - RELEASE_UNITS), 0.5,
+             f"* code sits at its release level or {ASSERT_UNITS}/{RELEASE_UNITS} above it, three tap steps. The",
+             "* other 3 units then pass straight into the bottom resistor, which holds mid",
+             "* within about 20 mV of its place, so the replica's own pedestal barely moves.",
+             "* The ladder's units are narrow fingers, whose threshold moves with the corner",
+             "* unlike the 3 um fingers of vbp's master. A local master of the same fingers,",
+             "* fed by one copy of vbp's finger, keeps the unit at 1/20 of it at every corner.",
+             pmos("xp_lfeed", "lad_feed", "vbp_en", "avdd", 3.0, 0.5, 1, "one finger of vbp's master, 5 uA"),
+             nmos("xn_ldio", "lad_feed", "lad_feed", "avss", 2.0, 1.0, "2.5 uA/um as the bias's NMOS master"),
+             nmos("xn_lcopy", "vbl", "lad_feed", "avss", 2.0, 1.0),
+             pmos("xp_lmas", "vbl", "vbl", "avdd", 0.15 * 20, 0.5, 20, f"20 fingers of 0.15/0.5 um, {UNIT_NA:g} nA each"),
+             pmos("xp_lad", "lad_top", "vbl", "avdd", 0.15 * RELEASE_UNITS, 0.5, RELEASE_UNITS,
+                  f"{RELEASE_UNITS} units of {UNIT_NA:g} nA"),
+             pmos("xp_hys", "hys", "vbl", "avdd", 0.15 * (ASSERT_UNITS - RELEASE_UNITS), 0.5,
                   ASSERT_UNITS - RELEASE_UNITS, f"{ASSERT_UNITS - RELEASE_UNITS} more units while the comparator is low"),
-             pmos("xp_hsw", "lad_top", "comp", "hys", 0.5, 0.13, 1, "open while throttle is asserted")]
+             pmos("xp_hsw", "lad_top", "comp", "hys", 0.5, 0.13, 1, "into the ladder while the comparator is low"),
+             nmos("xn_hsw", "lad_bot", "comp", "hys", 0.5, 0.13, "past it while high, so mid moves less")]
     sections = segments()
     top = [f"up_{code}" for code in range(CODES)]
     bottom = [f"dn_{code}" for code in range(CODES)]
@@ -138,7 +148,8 @@ def ladder_lines():
     lines.append(resistor("xr_dn0", "mid", bottom[0], sections[0]))
     for code in range(1, CODES):
         lines.append(resistor(f"xr_dn{code}", bottom[code - 1], bottom[code], sections[code]))
-    lines.append(resistor("xr_bot", bottom[-1], "avss", bottom_ohm() + 1e3,
+    lines.append(resistor("xr_dn_end", bottom[-1], "lad_bot", 1e3))
+    lines.append(resistor("xr_bot", "lad_bot", "avss", bottom_ohm(),
                           f"sets mid near {MID_TARGET_V} V at the assert current"))
     return lines
 
@@ -174,8 +185,9 @@ def zero_lines():
     lines = [rule("zero trim"),
              f"* Binary-weighted sources of about {unit_na:.0f} nA a unit into the tap of one replica",
              f"* load, against {2 ** (ZERO_BITS - 1)} units into the other, so code {2 ** (ZERO_BITS - 1)} adds nothing.",
-             f"* The tap is 1/20 of the load, so a step is about {step_uv:.0f} uV at the comparator, an eighth",
-             "* of the lowest assert level, while the range covers the squarers' pedestals."]
+             f"* The tap is 1/40 of the load, so a step is about {step_uv:.0f} uV at the comparator, near a ninth",
+             "* of the lowest assert level, while the range covers the squarers' pedestals and the",
+             "* comparator's offset."]
     for bit in range(ZERO_BITS):
         units = 2 ** bit
         lines.append(pmos(f"xp_z{bit}", f"zsrc_{bit}", "vbp_en", "avdd", ZERO_UNIT_W_UM * units, ZERO_UNIT_L_UM,

@@ -68,6 +68,7 @@ def zero_trim(flip_code):
     high_code = HIGH_CODE
     flips[high_code] = flip_code(high_code)
     if flips[high_code] is None:
+        del flips[high_code]
         high_code = FALLBACK_HIGH_CODE
         flips[high_code] = flip_code(high_code)
         if flips[high_code] is None:

@@ -1,0 +1,247 @@
+# ============================================================================
+# throttle_trip.py  --  zero trim, then assert and release thresholds
+# ============================================================================
+"""Sign-off command bench: python3 -m witsense.throttle_trip [--corner tt].
+
+The throttle path runs alone (bench/throttle_path.sp). The zero trim is set at
+27 C and 1.20 V with the rail quiet and checked with the +-10 mA/ns square, then
+slow ramps up and down at codes 0, 8 and 15 find the thresholds at the corner.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, spice, throttle_bench, throttle_trim, trim
+from . import thr_ref_netlist as ladder
+from .spice import ROOT
+
+TEMPLATE   = ROOT / "bench" / "throttle_path.sp"
+CELLS      = throttle_bench.PATH_CELLS
+CODES      = (0, 8, 15)
+RATIO      = ladder.STEP_RATIO ** ladder.HYSTERESIS_STEPS
+
+# ---------------------------------------------------------------- stimulus
+SETTLE_S   = 1.5e-6         # ready rises about 0.6 us after the path is enabled
+CODE_S     = 40e-9          # each zero code of the sweep, many comparator delays
+QUIET_S    = 3e-6           # quiet rail before the ramp, after SETTLE_S
+RAMP_S     = 24e-6          # a 200 ns filter lags the ramp by about 1 %
+RAMP_TOP   = 1.6            # ramp top over the code's nominal assert level
+SQUARE_S   = 50e-9          # half period of the +-10 mA/ns check
+SQUARE_RUN = 2e-6
+EDGE_S     = 1e-9
+MAX_STEP   = {"sweep": "10n", "ramp": "10n", "square": "1n"}
+
+
+class ThrottleTripError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Ramp:
+    code:          int
+    assert_mv:     float
+    release_mv:    float
+    quiet_asserts: int
+
+
+# ============================================================================
+# waveforms
+# ============================================================================
+
+def rises(time, value, level):
+    """Times at which value crosses level upwards."""
+    above = value > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return [float(np.interp(level, value[i:i + 2], time[i:i + 2])) for i in index]
+
+
+def falls(time, value, level):
+    return rises(time, -value, -level)
+
+
+def ready_time(time, ready, vdd):
+    """First time ready is high; the operating point may already have it high."""
+    high = np.nonzero(ready > vdd / 2)[0]
+    if not len(high):
+        raise ThrottleTripError("ready never rises")
+    return float(time[high[0]])
+
+
+def zero_pins(code_at):
+    """PWL sources of the eight zero-trim pins through 1 kOhm, code_at as [(t, code)]."""
+    lines = []
+    for bit in range(ladder.ZERO_BITS):
+        points, level = [], None
+        for start, code in code_at:
+            new = (code >> bit) & 1
+            if level is None:
+                points.append((0.0, new))
+            elif new != level:
+                points += [(start, level), (start + EDGE_S, new)]
+            level = new
+        text = " ".join(f"{time:.6g} {{vdd*{value}}}" for time, value in points)
+        lines += [f"vzz{bit} szz{bit} 0 pwl({text})", f"rzz{bit} szz{bit} zz{bit} 1k"]
+    return lines
+
+
+def sweep_code(time, throttle, vdd, start=SETTLE_S, step=CODE_S, top=throttle_trim.ZERO_CODES - 1):
+    """The zero code at which throttle first rises in a falling sweep, None if never."""
+    level = vdd / 2
+    early = [at for at in rises(time, throttle, level) if at < start]
+    if early or throttle[np.searchsorted(time, start) - 1] > level:
+        raise ThrottleTripError(f"throttle is high at zero code {top}, the top of the sweep, "
+                                f"so the pedestal lies beyond the high end of the zero trim")
+    later = [at for at in rises(time, throttle, level) if at >= start]
+    if not later:
+        return None
+    return top - int((later[0] - start) // step)
+
+
+def ramp_levels(time, diff, throttle, vdd, quiet_end):
+    """(assert mV, release mV, asserts during the quiet rail) of one ramp up and down."""
+    level = vdd / 2
+    up = [at for at in rises(time, throttle, level)]
+    quiet = sum(1 for at in up if at < quiet_end)
+    up = [at for at in up if at >= quiet_end]
+    if not up:
+        return None, None, quiet
+    down = [at for at in falls(time, throttle, level) if at > up[0]]
+    assert_mv = 1e3 * float(np.interp(up[0], time, diff))
+    release_mv = 1e3 * float(np.interp(down[0], time, diff)) if down else None
+    return assert_mv, release_mv, quiet
+
+
+# ============================================================================
+# runs
+# ============================================================================
+
+class PathRuns:
+    """The throttle path alone, one ngspice run folder per call."""
+
+    def __init__(self, header, netlist, folder, standalone):
+        text = spice.absolute_includes(Path(header).read_text(), Path(header).parent)
+        self.corner_header = text
+        self.trim_header = spice.move_header(text, trim.TRIM_TEMP, trim.TRIM_VDD)
+        _, self.vdd = spice.header_conditions(text)
+        self.netlist, self.folder, self.standalone = Path(netlist), Path(folder), standalone
+        self.count = 0
+
+    def run(self, name, at, params, stimulus, stop):
+        self.count += 1
+        folder = self.folder / f"run{self.count:02d}_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(self.trim_header if at == "trim" else self.corner_header)
+        vdd = trim.TRIM_VDD if at == "trim" else self.vdd
+        deck = spice.build_deck(TEMPLATE, header, self.netlist, {"vdd": f"{vdd:g}", **params})
+        control = [".control", "set num_threads=1", "save v(vd) v(throttle) v(ready)",
+                   f"tran {MAX_STEP[name.split('_')[0]]} {stop:.6g}",
+                   "wrdata wave.txt v(vd) v(throttle) v(ready)", ".endc"]
+        lines = deck.splitlines()
+        deck = "\n".join(lines[:-1] + stimulus + control + lines[-1:]) + "\n"
+        spice.run(deck, folder, standalone=self.standalone, outputs=("wave.txt",))
+        time, diff, throttle, ready = measure.read_wrdata(folder / "wave.txt", 3)
+        return time, diff, throttle, ready, vdd
+
+    def flip_code(self, thr_code):
+        top = throttle_trim.ZERO_CODES - 1
+        schedule = [(0.0, top)] + [(SETTLE_S + index * CODE_S, top - index) for index in range(1, top + 1)]
+        stop = SETTLE_S + (top + 1) * CODE_S
+        stimulus = ["vdiff vd 0 0", *zero_pins(schedule)]
+        time, _, throttle, ready, vdd = self.run(f"sweep_code{thr_code}", "trim", {"thr_code": thr_code},
+                                                 stimulus, stop)
+        if ready_time(time, ready, vdd) > SETTLE_S:
+            raise ThrottleTripError(f"ready rises after the sweep starts at {SETTLE_S * 1e6:g} us")
+        return sweep_code(time, throttle, vdd)
+
+    def asserts(self, thr_code, didt, zero):
+        swing = didt * trim.TARGET * 1e-3
+        points = ["0 0", f"{SETTLE_S - EDGE_S:.6g} 0", f"{SETTLE_S:.6g} {-swing:g}"]
+        for index in range(1, int(SQUARE_RUN / SQUARE_S) + 1):
+            start = SETTLE_S + index * SQUARE_S
+            sign = 1 if index % 2 else -1
+            points += [f"{start:.6g} {-sign * swing:g}", f"{start + EDGE_S:.6g} {sign * swing:g}"]
+        stimulus = [f"vdiff vd 0 pwl({' '.join(points)})", *zero_pins([(0.0, zero)])]
+        time, _, throttle, ready, vdd = self.run(f"square_code{thr_code}", "trim", {"thr_code": thr_code},
+                                                 stimulus, SETTLE_S + SQUARE_RUN)
+        if ready_time(time, ready, vdd) > SETTLE_S:
+            raise ThrottleTripError(f"ready rises after {SETTLE_S * 1e6:g} us")
+        if any(at < SETTLE_S for at in rises(time, throttle, vdd / 2)) or throttle[0] > vdd / 2:
+            raise ThrottleTripError(f"throttle is high on the quiet rail before the square at thr_code {thr_code}")
+        return bool(rises(time, throttle, vdd / 2))
+
+    def ramp(self, thr_code, zero):
+        top = RAMP_TOP * ladder.assert_mv(thr_code) * 1e-3
+        quiet_end = SETTLE_S + QUIET_S
+        stimulus = [f"vdiff vd 0 pwl(0 0 {quiet_end:.6g} 0 {quiet_end + RAMP_S:.6g} {top:.6g} "
+                    f"{quiet_end + 2 * RAMP_S:.6g} 0)", *zero_pins([(0.0, zero)])]
+        time, diff, throttle, ready, vdd = self.run(f"ramp_code{thr_code}", "corner", {"thr_code": thr_code},
+                                                    stimulus, quiet_end + 2 * RAMP_S)
+        if ready_time(time, ready, vdd) > SETTLE_S:
+            raise ThrottleTripError(f"ready rises after {SETTLE_S * 1e6:g} us")
+        assert_mv, release_mv, quiet = ramp_levels(time, diff, throttle, vdd, quiet_end)
+        return Ramp(thr_code, assert_mv, release_mv, quiet), top * 1e3
+
+
+# ============================================================================
+# figures
+# ============================================================================
+
+def error_pct(measured, nominal):
+    return 100 * abs(measured / nominal - 1)
+
+
+def figures(zero, ramps):
+    """Thresholds in mA/ns rms at 8.0 mV per mA/ns, and the worst errors.
+
+    A ramp that never asserts counts its top as the assert level, and one that
+    never releases counts 0, so both read as misses, never as passes.
+    """
+    values = {"zero_code": zero.code, "zero_tap_codes": zero.tap_codes}
+    values.update({f"zero_flip_code{code}": flip for code, flip in zero.flips.items()})
+    assert_errors, release_errors, quiet = [], [], 0
+    for ramp, top in ramps:
+        nominal = ladder.assert_mv(ramp.code)
+        asserted = ramp.assert_mv if ramp.assert_mv is not None else top
+        released = ramp.release_mv if ramp.release_mv is not None else 0.0
+        values[f"assert_code{ramp.code}_ma_per_ns"] = asserted / trim.TARGET
+        values[f"release_code{ramp.code}_ma_per_ns"] = released / trim.TARGET
+        assert_errors.append(error_pct(asserted, nominal))
+        release_errors.append(error_pct(released, asserted / RATIO))
+        quiet += ramp.quiet_asserts
+    values["assert_error_pct"] = max(assert_errors)
+    values["release_error_pct"] = max(release_errors)
+    values["quiet_asserts"] = quiet
+    return values
+
+
+def trip_bench(runs):
+    zero = throttle_trim.zero_trim(runs.flip_code)
+    throttle_trim.threshold_check(lambda code, didt: runs.asserts(code, didt, zero.code))
+    return figures(zero, [runs.ramp(code, zero.code) for code in CODES])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m witsense.throttle_trip")
+    parser.add_argument("--corner", default="tt", choices=spice.CORNERS)
+    parser.add_argument("--folder", default="build/throttle/trip")
+    options = parser.parse_args(argv)
+    try:
+        header, netlist, folder, standalone = throttle_bench.setting(
+            options.corner, Path(options.folder) / options.corner,
+            lambda path: throttle_bench.cells_netlist(path, CELLS))
+        values = trip_bench(PathRuns(header, netlist, folder, standalone))
+    except (ThrottleTripError, throttle_trim.ZeroTrimError, throttle_bench.ThrottleError,
+            ValueError, OSError, spice.SpiceError) as error:
+        print(f"throttle_trip failed: {error}", file=sys.stderr)
+        return 1
+    spice.print_values(values)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
