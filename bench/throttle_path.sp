@@ -46,8 +46,8 @@ xcomp      sq_sig cm_sig sq_rep cm_rep rep_tap_a rep_tap_b cm_att vbp ten thrott
 +          thr_en thr_en_b avdd 0 witsense_comparator
 cthrottle  throttle  0          20f
 
-* rshunt keeps the runs through the comparator's edges, where ngspice otherwise stopped
+* rshunt and gmin keep the runs through the comparator's edges, where ngspice otherwise stopped
 * with a time step too small at the slow corner.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 gmin=1e-11
 
 .end
