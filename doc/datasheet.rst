@@ -66,6 +66,11 @@ inp, inn          input      analog   DC near 0.2 V, set inside   spiral termina
 outp, outn        output     analog   common mode avdd/2          differential output
 gain_code[4:0]    input      avdd     CMOS, static                gain 3.5 at code 0 to 5.8 at 31
 offset_code[5:0]  input      avdd     CMOS, static                offset trim, offset binary
+thr_code[3:0]     input      avdd     CMOS, static                throttle assert level, section 10
+thr_zero_code     input      avdd     CMOS, static, 8 bits        throttle zero trim, offset binary
+throttle_en       input      avdd     CMOS                        enables the throttle path
+throttle          output     avdd     CMOS, 20 fF                 high asks for half activity
+ready             output     avdd     CMOS, 5 fF                  sensor and throttle path valid
 ================  =========  =======  ==========================  ==================================
 
 3. Operating conditions
@@ -231,3 +236,78 @@ stands among the open items until a run measures it.
 ----------
 
 .. include:: datasheet_figures.rst
+
+10. Throttle
+------------
+
+The throttle squares the differential output, averages it over 200 ns and compares
+the mean square with a programmed level. While the mean square of di/dt lies above
+the assert level of thr_code, throttle is high and the switch chip's logic should run
+at half activity; it falls again when the mean square drops below the release level,
+which is three ladder steps (1.43 times in rms) lower. The levels are set in rms
+di/dt at the nominal 8.0 mV per mA/ns, so they follow the trimmed sensor. Each
+level is iref times an rppd ratio, so it moves one for one with the reference
+current and with the ladder's rppd sheet (+-10 % over the kit's corners).
+
+The codes give the levels below (design values of the ladder).
+
+====  ==========  ===========  ==========
+Code  Assert      Release      Assert
+      (mA/ns)     (mA/ns)      (mV rms)
+====  ==========  ===========  ==========
+0           4.01         2.80        32.0
+1           4.51         3.15        36.1
+2           5.09         3.55        40.7
+3           5.73         4.01        45.8
+4           6.46         4.51        51.7
+5           7.28         5.09        58.2
+6           8.20         5.73        65.6
+7           9.24         6.46        73.9
+8          10.41         7.28        83.3
+9          11.73         8.20        93.8
+10         13.21         9.24       105.7
+11         14.89        10.41       119.1
+12         16.78        11.73       134.2
+13         18.90        13.21       151.2
+14         21.30        14.89       170.4
+15         24.00        16.78       192.0
+====  ==========  ===========  ==========
+
+Before use, the production procedure sets thr_zero_code with the rail quiet. It
+sweeps the code down from 255 at thr_code 0 and 8, notes where throttle first
+rises, and extrapolates from the two flips to the code at which the comparison
+balances at a zero tap. It then applies the +-10 mA/ns square, which must assert at
+thr_code 5 and must not at thr_code 11, and fails with a message naming the code
+when either check or the zero lies outside 0 to 255. The trim is made at 27 C and
+1.20 V and held at the corner.
+
+The nominal part gave the thresholds below after its zero trim (``python3 -m
+witsense.throttle_trip`` at each corner, throttle path alone on its schematics; the
+release is judged against the measured assert level over 1.43).
+
+======  ====  =================  ==================  ==================
+Corner  Zero  Worst assert (%)   Worst release (%)   Quiet-rail asserts
+======  ====  =================  ==================  ==================
+tt      133   1.95               2.94                0
+slow    130   1.68               4.15                0
+fast    135   3.74               2.31                0
+======  ====  =================  ==================  ==================
+
+From quiet to twice the code 8 level (a +-20.9 mA/ns square), throttle asserted
+83.6 ns after the step at tt (``signoff sim`` of throttle_response, whole circuit,
+extracted core). With throttle_en high from power-up and di/dt at that level from
+the start, throttle followed ready within 0.23 ns at tt, and ready rose at 4.9 us,
+when the output common mode entered its window. With iref missing, throttle and
+ready stayed at avss. The path took 0.097 mW enabled and 4.9 nA disabled at tt
+(``signoff sim`` of throttle_power, schematics). With the logic halving its
+activity while throttle is high, the loop's period and duty at code 8 are given by
+the throttle model and checked against one whole-circuit cycle by the throttle_loop
+bench; ``make throttle-sweep`` records them over the codes in the throttle sweep
+record.
+
+ready is high while the bias runs, the output common mode lies within about 50 mV
+of avdd/2, and 0.6 us have passed since throttle_en rose. throttle is held low while
+ready or throttle_en is low. With the throttle connected the differential margin at
+fast read 58.58 degrees against 58.72 without it (``signoff sim`` of loop_dm, extracted
+core), so at about 30 fF a degree the throttle loads each output with well under
+20 fF.

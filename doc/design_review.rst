@@ -161,3 +161,73 @@ loop_dm, schematic). The input resistors, strings and switches alone now give ab
 0.069 mA/ns rms, so the row cannot be met by the OTA alone: the network's impedance
 would have to fall with gm1, which costs power and margin. The row stays missed and
 stands in signoff/pending.
+
+5. Review of the throttle plan
+------------------------------
+
+The throttle's plan was reviewed before its circuit by one reading of the
+specification, the plan and the reference paper on autonomous di/dt control. The
+table gives each case, its fix and the run that covers it. Figures come from
+``signoff sim`` runs of single benches on the schematics of the throttle's blocks
+(the core extracted where the whole circuit runs), before the last whole sign-off
+run.
+
+===== ========= ============================================= ============================================ ================================ ==========================================
+No.   Severity  Failing case                                  Fix                                          Test or run                      Status
+===== ========= ============================================= ============================================ ================================ ==========================================
+DR-11 blocking  A common-mode difference between signal and   Each squarer subtracts its own common-mode   throttle_trip at codes 0, 8 and  Met at tt, slow and fast: assert at
+                replica reads as 8 Vov of mean square per     term, I(Vp) + I(Vn) - 2 I(Vcm), on a fixed   15 at every corner, quiet rail   most 3.7 % off, release at most 4.2 %,
+                volt, so a quiet rail could throttle.         tail. The signal's Vcm is an averaging pair  first (own rows on assert,       no assert on a quiet rail.
+                                                              with no DC current; the replica's is the     release and a quiet rail).
+                                                              ladder's own midpoint.
+DR-12 blocking  The squarers' pedestal mismatch exceeds the   thr_zero_code[7:0], a current into 1/40 of   throttle_trip on 20 samples at   See the last whole sign-off run.
+                lowest tap, so codes 0 to 8 miss +-20 %.      a replica load. With the rail quiet the      tt, each trimmed at 27 C         The nominal parts trim to codes 130
+                                                              trim finds where codes 0 and 8 flip and      (throttle_assert_mismatch,       to 135 with code 0's tap 7.5 to
+                                                              extrapolates to a zero tap, then checks the  throttle_release_mismatch).      10.3 steps wide.
+                                                              +-10 mA/ns square at codes 5 and 11.
+DR-13 serious   A whole-circuit step costs about 18 ms, so    Thresholds on the throttle path alone, the   CPU time of each bench in the    Trip bench about 75 s a run, loop
+                long closed-loop runs do not fit in CI.       loop judged on the model with one whole-     whole run.                       bench 140 s, response bench about
+                                                              circuit cycle, records as a make target.                                      100 s a corner.
+DR-14 serious   With the path's currents off the filter       The filter is a differential capacitor       throttle_startup: throttle_en    Met at tt: throttle 0.23 ns after
+                discharges and a large pedestal delays the    across the signal pair, so it starts at the  high and di/dt at twice the      ready (ready at 4.9 us, when the
+                first assert.                                 zero-signal level; ready waits for a         code 8 level from the start      output common mode enters its window).
+                                                              0.6 us timer after enable.                   (row throttle_startup).
+DR-15 serious   With iref missing the comparator floats and   throttle is comp AND ready AND throttle_en   throttle_startup with iref       Met at tt: throttle and ready stay
+                throttle may sit mid-rail or high.            in a NAND whose ready PMOS holds it; ready   missing (own rows on throttle    below 0.1 uV.
+                                                              falls with a bias detector whose pull-down   and ready).
+                                                              always conducts.
+===== ========= ============================================= ============================================ ================================ ==========================================
+
+6. Review of the signed-off macro
+---------------------------------
+
+The macro that signed off was reviewed by reading its netlists, the layout script
+and its extraction, operating points on the extracted core, trims outside the
+signed-off conditions, and the README and datasheet read as their users would. RV-8
+to RV-10 concern the drawn core and stay open until the blocks are drawn.
+
+===== ========= ============================================= ============================================ ================================ ==========================================
+No.   Severity  Failing case                                  Fix                                          Test or run                      Status
+===== ========= ============================================= ============================================ ================================ ==========================================
+RV-8  serious   The drawn core's two sides differ in wiring   Mirrored routing about the core's axis,      Side-to-side capacitance from    Open, for the drawing of the blocks.
+                capacitance (sum 15 %, Miller nodes 30 %),    avss between outp and outn.                  the extraction; psrr within 1 dB
+                and nominal psrr falls 9 dB.                                                               of the schematic.
+RV-9  serious   Folding sinks in rows ABA over BAB, split     ABBA/BAAB sinks, an even split count, end    Centroids from the GDS within    Open, for the drawing of the blocks.
+                sinks 1.1 um apart, no dummies.               dummies.                                     0.1 um.
+RV-10 serious   The layout script is a generator with its     Explicit placement table and hand-drawn      A reading of the script.         Open, for the drawing of the blocks.
+                own parser and router.                        mirrored routing.
+RV-11 moderate  The stretch psrr row named no mechanism.      The open item names it: the CMFB drives the  AC runs of psrr at tt, sample 2, Closed: the open items give the split
+                                                              split sinks' gates with 279 mV per V of      nulling one group's mismatch at  pair's 5.4 % gm mismatch as 57.4 dB of
+                                                              avdd at 10 MHz, and their gm mismatch turns  a time.                          the 45.4 dB.
+                                                              it into a differential current.
+RV-12 serious   A series offset beyond the DAC's range trims  The offset trim measures what it leaves and  Trim tests at both polarities.   See the trim's tests.
+                to an end code and exits 0.                   fails naming the code and the residual.
+RV-13 serious   The rebuild divided by the model's nominal    The rebuild divides by the part's own        make demo with parts trimmed     See the README's rebuild figures.
+                sensitivity, 14 % off at another K.           trimmed sensitivity.                         near both ends of the K range.
+RV-14 moderate  The typical trimmed sensitivity was the       Measured value and bound apart; the          Datasheet tables and text.       Closed: 7.995 measured against the
+                half-code bound; the rebuild's spike at       rebuild's spike stated as it scales.                                          8.066 bound (trim, tt, K 0.67); the
+                reversals was not stated.                                                                                                   spike follows the size of the change.
+RV-15 minor     KLayout not named, Icarus and flow warnings   README and make deps name and install the    make logic, make flow, a fresh   Closed: each remaining warning is
+                unexplained, slack rows placed at tt.         module; warnings removed or explained;       clone with an empty HOME.        explained where it arises.
+                                                              slack rows at slow and fast.
+===== ========= ============================================= ============================================ ================================ ==========================================

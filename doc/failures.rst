@@ -275,3 +275,69 @@ series cut after s^2 the 10 ns burst still read 2.13 %, and a least squares fit 
 a1 and a2 to the transistor record itself read 2.05 %. The model's s^3 term brought
 it to 1.41 %, and the rebuild now uses three terms. A fourth term made it worse
 (5.5 %), as the series then follows the loop's unmodelled behaviour above 1 GHz.
+
+25. Squarer common mode taken from the attenuator's own midpoint
+----------------------------------------------------------------
+
+The first attenuator ran outp, R1, sig_p, R2, cm, R2, sig_n, R1, outn with cm to
+avss, and the signal squarer took cm as its common mode. The common-mode current
+through R2 put sig_p and sig_n 0.14 V above cm at tt, so the squarer's quad sat far
+off balance with the rail quiet (sq 0.05 V against 0.40 V on its loads, operating
+point at tt, schematic). Each side now has its own divider to avss, and cm is the
+midpoint of a 300 kOhm averaging pair that carries no DC current.
+
+26. Ladder current off by half at the fast corner
+-------------------------------------------------
+
+The ladder's units were 0.15/0.5 um fingers copied from vbp, whose master has 3 um
+fingers. The narrow fingers moved with the corner, and code 8's release tap read
++6.6 % at tt, -11.7 % at slow and +52 % at fast against its design value (block runs
+of the throttle path, schematic), which took the fast thresholds 44 to 49 % high. A
+local master of 20 such fingers now takes one 5 uA finger's copy of vbp, so the
+units hold 1/20 of it at every corner. The measured unit is 290 nA at tt, 16 % above
+1/20 because of the units' higher drain voltage, and the ladder's sections are
+computed for it.
+
+27. Zero-trim step too coarse for code 0's release
+---------------------------------------------------
+
+With the zero trim entering 1/20 of the replica load, code 0's assert level was 4.3
+trim steps wide at tt, and half a step of rounding moved its release threshold by
+up to 12 % of mean square. The tap is now 1/40 of the load, which gives 7.5 to 10.3
+steps at the four corners (throttle_trip, nominal part, schematic).
+
+28. Release threshold moved by the hysteresis step
+--------------------------------------------------
+
+With the three hysteresis units switched off entirely, the ladder's midpoint, and
+with it the replica's common mode, fell by about 90 mV while throttle was high. The
+replica's pedestal then differed from the one that the zero trim had cancelled with
+throttle low, and code 0's release read 12.6 % (slow_cold) and 13.7 % (slow) above
+its assert level over 1.43 (throttle_trip, nominal part). The three units now pass
+straight into the bottom resistor while throttle is high, which holds the midpoint
+within about 20 mV. The same runs then read 4.2 % at slow, 2.9 % at tt and 2.3 %
+at fast.
+
+29. Time step too small in the throttle path's ramps
+----------------------------------------------------
+
+The slow ramps of throttle_trip stopped at slow and slow_cold with a time step too
+small at the comparator's edges (node iref). A shunt of 1 TOhm on every node and a
+gmin of 1e-11 S let the same decks finish; each was tried on the failing runs alone
+before it went into the deck.
+
+30. Zero trim of the throttle on mismatch samples
+-------------------------------------------------
+
+The nominal part trims well, but mismatch samples at tt do not. With the zero trim
+entering 1/40 of a replica load, two of the first ten samples had a pedestal beyond
+the low end of the 8-bit trim, one read 30 % at code 0 after a zero set from a flip
+at code 8 near the bottom of the range, and three read 11.5 to 17.2 % (``signoff
+sim`` of throttle_trip, schematics). Three attempts were made. At 1/20 the range was
+wide enough but code 0's release moved by up to 12 % of mean square with half a
+step of rounding. At 1/40 the rounding fell below 6 % but the range lost two
+samples. Comparator pairs of 16 um2 a device, to shrink the comparator's share of
+the spread, made the nominal part worse (10.5 % at tt, from its slower sweep
+crossings) and were undone. The next step is a ninth trim bit at the 1/40 step, and
+a replica squarer of larger devices than the signal squarer, whose gates are not
+limited by the outputs' load. The mismatch rows stand in signoff/pending until then.

@@ -315,9 +315,10 @@ class Blocks:
 
 
 def characterise(runs, vdd, code=LOOP_CODE, ratio=throttle_model.HALF_ACTIVITY,
-                 sensitivity=throttle_model.TARGET, times=StepTimes()):
-    """The throttle model at one corner, from the law and step decks."""
-    folder, log = runs(LAW_DECK, "law", {"vdd": f"{vdd:g}", "thr_code": code}, outputs=("law.txt",))
+                 sensitivity=throttle_model.TARGET, times=StepTimes(), zero=128):
+    """The throttle model at one corner, from the law and step decks, at zero code zero."""
+    folder, log = runs(LAW_DECK, "law", {"vdd": f"{vdd:g}", "thr_code": code, "zero_code": zero},
+                       outputs=("law.txt",))
     output, squarer_input, level, _ = measure.read_wrdata(folder / "law.txt", 3)
     law, pedestal = fit_law(output, squarer_input, level)
     deviation = square_deviation_pct(output, level, law, pedestal)
@@ -326,7 +327,8 @@ def characterise(runs, vdd, code=LOOP_CODE, ratio=throttle_model.HALF_ACTIVITY,
     full_ma = toggle_window(law, replica_assert[code], replica_release[code], sensitivity, ratio)
     full = full_ma * sensitivity * 1e-3
     top = TOP_MARGIN * law.output(replica_assert[code])
-    params = {"vdd": f"{vdd:g}", "thr_code": code, "full": f"{full:.6g}", "half": f"{full / ratio:.6g}",
+    params = {"vdd": f"{vdd:g}", "thr_code": code, "zero_code": zero,
+              "full": f"{full:.6g}", "half": f"{full / ratio:.6g}",
               "top": f"{top:.6g}", **times.params()}
     folder, _ = runs(STEP_DECK, "step", params, outputs=("step.txt",))
     time, level, throttle, ready = measure.read_wrdata(folder / "step.txt", 3)
@@ -442,16 +444,17 @@ def loop_figures(result, model, ideal):
             "stimulus_duty_pct": ideal.duty * 100}
 
 
-def loop_bench(runs, code=LOOP_CODE, stimulus=LoopStimulus()):
+def loop_bench(runs, code=LOOP_CODE, stimulus=LoopStimulus(), zero=128):
     """Blocks, then the whole circuit toggling at the full activity they choose."""
     _, vdd = spice.header_conditions(Path(runs.header).read_text())
-    blocks = characterise(runs, vdd, code)
+    blocks = characterise(runs, vdd, code, zero=zero)
     throttle = blocks.throttle
     ideal = throttle.loop(code, blocks.full_ma, logic_delay=stimulus.logic_delay)
     first = throttle.assert_delay(code, blocks.full_ma)
     stop = stimulus.start + stimulus.margin * (first + ideal.period)
 
-    params = {"vdd": f"{vdd:g}", "vdig": f"{vdd:g}", "thr_code": code, **stimulus.params(blocks.full_ma, stop)}
+    params = {"vdd": f"{vdd:g}", "vdig": f"{vdd:g}", "thr_code": code, "zero_code": zero,
+              **stimulus.params(blocks.full_ma, stop)}
     folder, _ = runs(LOOP_DECK, "loop", params, outputs=("loop.txt",))
     time, level, throttle_pin, ready = measure.read_wrdata(folder / "loop.txt", 3)
     result = loop_result(time, level, throttle_pin, ready, vdd, throttle.tau, stimulus)
@@ -507,17 +510,29 @@ def macro_netlist(folder):
     return path
 
 
+def zero_trim(header, netlist, folder, standalone):
+    """The production zero trim of the part, on the throttle path alone."""
+    from . import throttle_trip, throttle_trim
+    path = throttle_trip.PathRuns(header, netlist, Path(folder) / "zero_trim", standalone)
+    try:
+        return throttle_trim.zero_trim(path.flip_code).code
+    except (throttle_trip.ThrottleTripError, throttle_trim.ZeroTrimError) as error:
+        raise ThrottleError(f"zero trim: {error}") from None
+
+
 def blocks_command(corner, folder):
     header, netlist, folder, standalone = setting(corner, folder, lambda path: cells_netlist(path, PATH_CELLS))
     _, vdd = spice.header_conditions(header.read_text())
-    blocks = characterise(BlockRuns(header, netlist, folder, standalone), vdd)
+    zero = zero_trim(header, netlist, folder, standalone)
+    blocks = characterise(BlockRuns(header, netlist, folder, standalone), vdd, zero=zero)
     (folder / "throttle.json").write_text(json.dumps(throttle_model.to_record(blocks.throttle), indent=1) + "\n")
     return block_figures(blocks)
 
 
 def loop_command(corner, folder):
     header, netlist, folder, standalone = setting(corner, folder, macro_netlist)
-    return loop_bench(BlockRuns(header, netlist, folder, standalone))
+    zero = zero_trim(header, netlist, folder, standalone)
+    return {**loop_bench(BlockRuns(header, netlist, folder, standalone), zero=zero), "zero_code": zero}
 
 
 def main(argv=None):

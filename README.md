@@ -128,6 +128,16 @@ loop at least 57.8 degrees of margin at the four corners, SIGNOFF PASS).
 
 ![witsense_core layout](doc/witsense_core.png)
 
+The throttle (section 10 of the datasheet) squares the output, averages it over
+200 ns and asks the logic for half activity while the mean square of di/dt lies
+above thr_code's level. Its rows are the project's own, in signoff/witsense.toml.
+Single bench runs before the whole run gave the following: after the zero trim the
+nominal part's thresholds lay within 3.7 % of their codes and the releases within
+4.2 % of the assert level over 1.43 at tt, slow and fast (`python3 -m
+witsense.throttle_trip`, throttle path alone, schematics); throttle asserted 83.6 ns
+after a step to twice the code 8 level at tt, and took 0.097 mW (`signoff sim` of
+throttle_response, whole circuit with the extracted core, and of throttle_power).
+
 ![Function bench at tt](doc/function_tt.png)
 
 The plot above is the whole circuit at tt on the schematic (made by `make demo`),
