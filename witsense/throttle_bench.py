@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, spice, throttle_model
+from . import measure, spice, throttle_model, throttle_trim
 from .model_bench import BlockRuns, printed
 from .spice import ROOT
 
@@ -315,7 +315,7 @@ class Blocks:
 
 
 def characterise(runs, vdd, code=LOOP_CODE, ratio=throttle_model.HALF_ACTIVITY,
-                 sensitivity=throttle_model.TARGET, times=StepTimes(), zero=128):
+                 sensitivity=throttle_model.TARGET, times=StepTimes(), zero=throttle_trim.ZERO_MIDDLE):
     """The throttle model at one corner, from the law and step decks, at zero code zero."""
     folder, log = runs(LAW_DECK, "law", {"vdd": f"{vdd:g}", "thr_code": code, "zero_code": zero},
                        outputs=("law.txt",))
@@ -444,7 +444,7 @@ def loop_figures(result, model, ideal):
             "stimulus_duty_pct": ideal.duty * 100}
 
 
-def loop_bench(runs, code=LOOP_CODE, stimulus=LoopStimulus(), zero=128):
+def loop_bench(runs, code=LOOP_CODE, stimulus=LoopStimulus(), zero=throttle_trim.ZERO_MIDDLE):
     """Blocks, then the whole circuit toggling at the full activity they choose."""
     _, vdd = spice.header_conditions(Path(runs.header).read_text())
     blocks = characterise(runs, vdd, code, zero=zero)
@@ -512,7 +512,7 @@ def macro_netlist(folder):
 
 def zero_trim(header, netlist, folder, standalone):
     """The production zero trim of the part, on the throttle path alone."""
-    from . import throttle_trip, throttle_trim
+    from . import throttle_trip   # throttle_trip reads this module's cells and settings
     path = throttle_trip.PathRuns(header, netlist, Path(folder) / "zero_trim", standalone)
     try:
         return throttle_trim.zero_trim(path.flip_code).code

@@ -54,13 +54,11 @@ class Ramp:
 
 def rises(time, value, level):
     """Times at which value crosses level upwards."""
-    above = value > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return [float(np.interp(level, value[i:i + 2], time[i:i + 2])) for i in index]
+    return [at for at, sense in throttle_bench.crossings(time, value, level) if sense > 0]
 
 
 def falls(time, value, level):
-    return rises(time, -value, -level)
+    return [at for at, sense in throttle_bench.crossings(time, value, level) if sense < 0]
 
 
 def ready_time(time, ready, vdd):
@@ -91,11 +89,11 @@ def zero_pins(code_at):
 def sweep_code(time, throttle, vdd, start=SETTLE_S, step=CODE_S, top=throttle_trim.ZERO_CODES - 1):
     """The zero code at which throttle first rises in a falling sweep, None if never."""
     level = vdd / 2
-    early = [at for at in rises(time, throttle, level) if at < start]
-    if early or throttle[np.searchsorted(time, start) - 1] > level:
+    up = rises(time, throttle, level)
+    if any(at < start for at in up) or throttle[np.searchsorted(time, start) - 1] > level:
         raise ThrottleTripError(f"throttle is high at zero code {top}, the top of the sweep, "
                                 f"so the pedestal lies beyond the high end of the zero trim")
-    later = [at for at in rises(time, throttle, level) if at >= start]
+    later = [at for at in up if at >= start]
     if not later:
         return None
     return top - int((later[0] - start) // step)
@@ -104,7 +102,7 @@ def sweep_code(time, throttle, vdd, start=SETTLE_S, step=CODE_S, top=throttle_tr
 def ramp_levels(time, diff, throttle, vdd, quiet_end):
     """(assert mV, release mV, asserts during the quiet rail) of one ramp up and down."""
     level = vdd / 2
-    up = [at for at in rises(time, throttle, level)]
+    up = rises(time, throttle, level)
     quiet = sum(1 for at in up if at < quiet_end)
     up = [at for at in up if at >= quiet_end]
     if not up:
