@@ -65,7 +65,9 @@ rstep_p    fold_p    0          1meg
 rstep_n    fold_n    0          1meg
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(sum_p)=0.25 v(sum_n)=0.25
-.options method=gear reltol=1e-4
+* rshunt (1 TOhm from each node, 1 pA at most) lets the operating point settle where
+* the throttle's comparator sits near its trip point, as on some mismatch samples.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -31,7 +31,12 @@ cload_n    outn      0          300f
 cthrottle  throttle  0          20f
 
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.sum_p)=0.25 v(xdut.sum_n)=0.25
-.options method=gear reltol=1e-4
+* rshunt (1 TOhm from each node, 1 pA at most) lets the operating point settle where
+* the throttle's comparator sits near its trip point, as on some mismatch samples.
+* itl2 gives the sweep's points enough iterations to cross the comparator's trip;
+* a point that fails falls back to a transient operating point, which leaves the
+* coupled spiral with a DC voltage for the rest of the sweep.
+.options method=gear reltol=1e-4 rshunt=1e12 itl2=200
 
 * The sweep spans a little more than +-300 mV at the output, and the fit is taken
 * over the points inside +-300 mV.

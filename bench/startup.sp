@@ -47,7 +47,9 @@ slow_p     outp      0          hold_l     0          sw_hold
 slow_n     outn      0          hold_l     0          sw_hold
 .model sw_hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-.options method=gear reltol=1e-4
+* rshunt (1 TOhm from each node, 1 pA at most) lets the operating point settle where
+* the throttle's comparator sits near its trip point, as on some mismatch samples.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

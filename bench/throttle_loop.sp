@@ -44,7 +44,9 @@ cload_p    outp      0          300f
 cload_n    outn      0          300f
 cthrottle  throttle  0          20f
 
-.options method=gear reltol=1e-4
+* rshunt (1 TOhm from each node, 1 pA at most) lets the operating point settle where
+* the throttle's comparator sits near its trip point, as on some mismatch samples.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 * The output settles within a few ns of each 0.3 ns reversal of di/dt and the loop
 * moves with the 200 ns filter, so a 0.25 ns ceiling is enough: 0.1 ns moved the

@@ -39,7 +39,9 @@ cload_p    outp      0          300f
 cload_n    outn      0          300f
 cthrottle  throttle  0          20f
 
-.options method=gear reltol=1e-4
+* rshunt (1 TOhm from each node, 1 pA at most) lets the operating point settle where
+* the throttle's comparator sits near its trip point, as on some mismatch samples.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

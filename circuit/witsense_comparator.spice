@@ -67,11 +67,13 @@ xp_bias_ok bias_ok   vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  n
 xn_bias_ok bias_ok   avdd      avss      avss   sg13_lv_nmos  w=0.15u  l=20u   ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; well under 1 uA at every corner
 
 * ---------------------------------------------------------------- common-mode window
-* cm is 0.6 of the output common mode. The window edges are 0.6 of avdd/2 +- 50 mV
-* from one rppd string, so they follow avdd and the attenuator's ratio.
-xr_win_a   avdd      win_hi    avss   rppd w=0.5u l=318.74u b=0         ; 162 kOhm
-xr_win_w   win_hi    win_lo    avss   rppd w=0.5u l=23.36u b=0          ; 12 kOhm
-xr_win_b   win_lo    win_sw    avss   rppd w=0.5u l=129.70u b=0         ; 66 kOhm
+* cm is 0.6 of the output common mode. The window edges are 0.6 of avdd/2 +- 125 mV
+* from one rppd string, so they follow avdd and the attenuator's ratio. Mismatch alone
+* moves the output common mode by 34 mV rms (20 samples at tt, 68 mV at most), so the
+* window is 3.6 sigma wide; a dead bias or CMFB leaves the outputs far outside it.
+xr_win_a   avdd      win_hi    avss   rppd w=0.5u l=301.03u b=0         ; 153 kOhm
+xr_win_w   win_hi    win_lo    avss   rppd w=0.5u l=58.81u b=0          ; 30 kOhm
+xr_win_b   win_lo    win_sw    avss   rppd w=0.5u l=111.98u b=0         ; 57 kOhm
 xn_win_sw  win_sw    en        avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_wt_hi   wt_hi     vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
 xp_wh_cm   wh_d      cm        wt_hi     wt_hi  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -128,7 +128,9 @@ class PathRuns:
         self.netlist, self.folder, self.standalone = Path(netlist), Path(folder), standalone
         self.count = 0
 
-    def run(self, name, at, params, stimulus, stop):
+    def run(self, name, at, params, stimulus, stop, pauses=()):
+        """One run to stop seconds; each pause is an ngspice stop condition that
+        ends the run early once met, in turn after the one before it."""
         self.count += 1
         folder = self.folder / f"run{self.count:02d}_{name}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -136,9 +138,14 @@ class PathRuns:
         header.write_text(self.trim_header if at == "trim" else self.corner_header)
         vdd = trim.TRIM_VDD if at == "trim" else self.vdd
         deck = spice.build_deck(TEMPLATE, header, self.netlist, {"vdd": f"{vdd:g}", **params})
-        control = [".control", "set num_threads=1", "save v(vd) v(throttle) v(ready)",
-                   f"tran {MAX_STEP[name.split('_')[0]]} {stop:.6g}",
-                   "wrdata wave.txt v(vd) v(throttle) v(ready)", ".endc"]
+        control = [".control", "set num_threads=1", "save v(vd) v(throttle) v(ready)"]
+        if pauses:
+            control += [f"stop when {pauses[0]}"]
+        control += [f"tran {MAX_STEP[name.split('_')[0]]} {stop:.6g}"]
+        for pause in pauses[1:]:
+            control += ["delete all", f"stop when {pause}",
+                        f"if time[length(time)-1] < {stop * (1 - 1e-6):.9g}", "  resume", "end"]
+        control += ["wrdata wave.txt v(vd) v(throttle) v(ready)", ".endc"]
         lines = deck.splitlines()
         deck = "\n".join(lines[:-1] + stimulus + control + lines[-1:]) + "\n"
         spice.run(deck, folder, standalone=self.standalone, outputs=("wave.txt",))
@@ -173,12 +180,17 @@ class PathRuns:
         return bool(rises(time, throttle, vdd / 2))
 
     def ramp(self, thr_code, zero):
+        """The run ends at the first release after the first assert past the quiet
+        rail: the figures need no more, and a path that toggles there (a hysteresis
+        of the wrong sense) is not simulated through every edge of the ramp."""
         top = RAMP_TOP * ladder.assert_mv(thr_code) * 1e-3
         quiet_end = SETTLE_S + QUIET_S
         stimulus = [f"vdiff vd 0 pwl(0 0 {quiet_end:.6g} 0 {quiet_end + RAMP_S:.6g} {top:.6g} "
                     f"{quiet_end + 2 * RAMP_S:.6g} 0)", *zero_pins([(0.0, zero)])]
+        level = f"{self.vdd / 2:.6g}"
+        pauses = (f"time > {quiet_end:.6g}", f"v(throttle) > {level}", f"v(throttle) < {level}")
         time, diff, throttle, ready, vdd = self.run(f"ramp_code{thr_code}", "corner", {"thr_code": thr_code},
-                                                    stimulus, quiet_end + 2 * RAMP_S)
+                                                    stimulus, quiet_end + 2 * RAMP_S, pauses)
         if ready_time(time, ready, vdd) > SETTLE_S:
             raise ThrottleTripError(f"ready rises after {SETTLE_S * 1e6:g} us")
         assert_mv, release_mv, quiet = ramp_levels(time, diff, throttle, vdd, quiet_end)
