@@ -72,9 +72,13 @@ ro5 so5 o5 1k
 .ends witsense_codes
 
 * ---------------------------------------------------------------- throttle pins
-* The throttle's codes and enable, driven through 1 kOhm like the trim codes.
+* The throttle's codes and enable, driven through 1 kOhm like the trim codes. The
+* sensor's own benches keep the throttle enabled at its top code with the zero
+* untrimmed. At code 8 some mismatch samples then assert on a quiet rail, and the
+* comparator's hysteresis makes that operating point a latch which ngspice reaches
+* only through a transient of several minutes. The throttle's benches set both codes.
 .subckt witsense_throttle_codes t0 t1 t2 t3 z0 z1 z2 z3 z4 z5 z6 z7 en avss
-+ thr_code=8 zero_code=128 enable=1 level=1.2
++ thr_code=15 zero_code=128 enable=1 level=1.2
 vt0 st0 avss dc {level*codebit(thr_code, 0)}
 vt1 st1 avss dc {level*codebit(thr_code, 1)}
 vt2 st2 avss dc {level*codebit(thr_code, 2)}
