@@ -193,6 +193,32 @@ def test_trim_lands_on_the_nearest_code():
     assert result.gain_code == best
     residual = macro.offset_mv(result.gain_code, result.offset_code)
     assert abs(residual) <= abs(macro.dac_step_mv(result.gain_code))
+    assert result.offset_residual == pytest.approx(macro.offset_mv(trim.START_GAIN_CODE, result.offset_code))
+    assert abs(result.offset_residual) <= 0.5 * abs(macro.dac_step_mv(trim.START_GAIN_CODE)) + 1e-9
+    assert result.offset_limit == pytest.approx(abs(macro.dac_step_mv(trim.START_GAIN_CODE)))
+
+
+def series_trim(corner, series_mv):
+    at_trim, at_corner = records(corner)
+    bench = model_bench.ModelTrim(model_bench.with_coupling(at_trim, 0.67),
+                                  model_bench.with_coupling(at_corner, 0.67), series_mv)
+    return trim.production_trim(bench, 0.67, tolerance=0.0)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("series_mv, polarity, end", [(7.0, "positive", "beyond code 63"),
+                                                      (-7.0, "negative", "below code 0")])
+def test_series_offset_beyond_the_dac_fails(corner, series_mv, polarity, end):
+    # 7 mV through a gain near 4.45 is about 31 mV, beyond the DAC's 25 to 30 mV either side at the trim condition.
+    with pytest.raises(trim.TrimError, match=rf"at {polarity} polarity: .* {end}; the part cannot be trimmed"):
+        series_trim(corner, series_mv)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("series_mv", [3.5, -3.5])
+def test_series_offset_within_the_dac_trims(corner, series_mv):
+    result = series_trim(corner, series_mv)
+    assert abs(result.offset_residual) <= 0.5 * result.offset_limit + 1e-9
 
 
 # ---------------------------------------------------------------- readers and fits

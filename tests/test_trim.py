@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from witsense import model, trim
@@ -105,13 +106,23 @@ def test_half_code_worst_values():
 # ============================================================================
 
 class FakeSensor:
-    """Offset linear in code (zero at 29.6), sensitivity off by a fixed factor."""
+    """Offset linear in code (zero at 29.6, 0.25 mV per code), sensitivity off by a fixed factor.
 
-    def __init__(self, factor=0.955, step=None, corner_drift=1.004):
+    left is an offset that the gain runs read on top of the line, as a DAC whose
+    code lands off its straight line would leave.
+    """
+
+    def __init__(self, factor=0.955, step=None, corner_drift=1.004, zero=29.6, slope=0.25, left=0.0):
         self.factor = factor
         self.step = step
         self.corner_drift = corner_drift
+        self.zero = zero
+        self.slope = slope
+        self.left = left
         self.calls = []
+
+    def offset(self, code):
+        return self.slope * (code - self.zero)
 
     def sensitivity(self, gain):
         if self.step is None:
@@ -123,9 +134,9 @@ class FakeSensor:
     def __call__(self, kind, gain, offset, at):
         self.calls.append((kind, gain, offset, at))
         if kind == "offset":
-            return 0.25 * (offset - 29.6)
+            return self.offset(offset)
         value = self.sensitivity(gain)
-        return value * self.corner_drift if at == "corner" else value
+        return (value * self.corner_drift if at == "corner" else value), self.offset(offset) + self.left
 
 
 def test_trim_finds_codes():
@@ -144,6 +155,9 @@ def test_trim_finds_codes():
     assert result.sensitivity_corner == pytest.approx(trimmed * 1.004)
     assert result.sensitivity_worst == pytest.approx(8.0 * (1 + trim.half_step()) * 1.004)
     assert result.kcoup == 0.67
+    assert result.offset_residual == pytest.approx(0.1)
+    assert result.offset_limit == pytest.approx(0.25)
+    assert [run.offset_mv for run in result.runs] == [None, None] + [pytest.approx(0.1)] * 3
 
 
 def test_trim_extra_runs_are_capped():
@@ -189,7 +203,80 @@ def test_trim_failures_propagate():
     with pytest.raises(ValueError):
         trim.production_trim(lambda *arguments: math.nan, 0.67)
     with pytest.raises(ValueError):
-        trim.production_trim(lambda kind, gain, offset, at: -8.0 if kind == "gain" else offset - 30.0, 0.67)
+        trim.production_trim(lambda kind, gain, offset, at: (-8.0, 0.0) if kind == "gain" else offset - 30.0, 0.67)
+
+
+@pytest.mark.parametrize("reading", [7.64, (7.64,), (7.64, 0.1, 0.0), (7.64, math.nan), (math.inf, 0.1)])
+def test_trim_refuses_a_gain_run_without_both_figures(reading):
+    def simulate(kind, gain, offset, at):
+        return 0.25 * (offset - 29.6) if kind == "offset" else reading
+
+    with pytest.raises(ValueError):
+        trim.production_trim(simulate, 0.67)
+
+
+# ============================================================================
+# offset beyond the DAC's range and the offset left
+# ============================================================================
+
+@pytest.mark.parametrize("zero, slope, polarity, probes, end", [
+    (80.0,  0.25,  "negative", r"-16.00 mV at offset code 16 and -8.25 mV at offset code 47", "beyond code 63"),
+    (-20.0, 0.25,  "positive", r"\+9.00 mV at offset code 16 and \+16.75 mV at offset code 47", "below code 0"),
+    (-20.0, -0.25, "negative", r"-9.00 mV at offset code 16 and -16.75 mV at offset code 47", "below code 0"),
+    (80.0,  -0.25, "positive", r"\+16.00 mV at offset code 16 and \+8.25 mV at offset code 47", "beyond code 63"),
+])
+def test_offset_beyond_the_dac_range_fails(zero, slope, polarity, probes, end):
+    sensor = FakeSensor(zero=zero, slope=slope)
+    message = (rf"offset out of the DAC's range at {polarity} polarity: {probes} put the zero at code "
+               rf"{zero:.1f}, {end}; the part cannot be trimmed, reject it")
+    with pytest.raises(trim.TrimError, match=message):
+        trim.production_trim(sensor, 0.67)
+    assert [call[0] for call in sensor.calls] == ["offset", "offset"]
+
+
+def test_offset_beyond_the_dac_range_with_probes_of_a_run():
+    # tt sample 1 of the offset bench with 3.5 mV in series (signoff sim of offset, schematics):
+    # 39.23 mV at code 16 and 14.62 mV at code 47, whose line crosses zero at code 65.4.
+    probes = {16: 39.23, 47: 14.62}
+    with pytest.raises(trim.TrimError, match=r"at positive polarity: \+39.23 mV .* \+14.62 mV .* "
+                                             r"zero at code 65.4, beyond code 63; the part cannot be trimmed"):
+        trim.production_trim(lambda kind, gain, offset, at: probes[offset], 0.67)
+
+
+@pytest.mark.parametrize("zero, code", [(63.4, 63), (-0.4, 0)])
+def test_offset_zero_half_a_code_outside_still_trims(zero, code):
+    result = trim.production_trim(FakeSensor(zero=zero), 0.67)
+    assert result.offset_code == code
+    assert abs(result.offset_residual) <= 0.5 * 0.25 + 1e-12
+
+
+@pytest.mark.parametrize("zero", [63.6, -0.6])
+def test_offset_zero_more_than_half_a_code_outside_fails(zero):
+    with pytest.raises(trim.TrimError, match="out of the DAC's range"):
+        trim.production_trim(FakeSensor(zero=zero), 0.67)
+
+
+def test_offset_left_beyond_one_step_fails():
+    # The line says 0.10 mV at code 30; the gain run reads 0.30 mV more, against one step of 0.25 mV.
+    sensor = FakeSensor(left=0.3)
+    with pytest.raises(trim.TrimError, match=r"offset not trimmed: \+0.40 mV left at offset code 30, more than "
+                                             r"1 DAC step \(0.25 mV\) from -3.40 mV at offset code 16 and "
+                                             r"\+4.35 mV at offset code 47; the part cannot be trimmed, reject it"):
+        trim.production_trim(sensor, 0.67)
+    assert sensor.calls[-1] == ("gain", 15, 30, "trim")
+
+
+def test_offset_left_within_one_step_trims():
+    for left in (0.1, -0.3):
+        result = trim.production_trim(FakeSensor(left=left), 0.67)
+        assert result.offset_residual == pytest.approx(0.1 + left)
+        assert (result.offset_code, result.gain_code) == (30, 18)
+
+
+def test_offset_zero_and_step():
+    assert trim.offset_zero({16: 39.23, 47: 14.62}) == pytest.approx(65.42, abs=0.01)
+    assert trim.offset_code({16: 39.23, 47: 14.62}) == 63
+    assert trim.offset_step({47: 14.62, 16: 39.23}) == pytest.approx(-0.7939, abs=1e-4)
 
 
 def test_stimulus_windows():
@@ -197,6 +284,25 @@ def test_stimulus_windows():
     assert stimulus.swing == 20.0
     with pytest.raises(ValueError):
         trim.Stimulus(high=((40.0, 50.0),))
+    for cycle in (((30.0, 60.0),), ((20.0, 60.0),), ((60.0, 100.0),)):
+        with pytest.raises(ValueError, match="not a whole period"):
+            trim.Stimulus(cycle=cycle)
+    assert trim.Stimulus(cycle=((30.0, 70.0), (50.0, 90.0))).cycle[1] == (50.0, 90.0)
+
+
+def test_cycle_offset_of_a_lagging_output():
+    # 8 mV per mA/ns behind a 1.5 ns lag, on 0.7 mV of offset: the quiet window reads the
+    # lag as offset, whole periods do not.
+    time = np.linspace(0.0, 90.0, 90001)
+    didt = np.interp(time, [0, 10, 10.3, 30, 30.3, 50, 50.3, 70, 70.3, 90],
+                     [0, 0, 10, 10, -10, -10, 10, 10, -10, -10])
+    output = np.zeros_like(time)
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        output[index] = output[index - 1] + step / 1.5 * (8.0 * didt[index] - output[index - 1])
+    stimulus = trim.Stimulus()
+    assert stimulus.cycle_offset(time, output + 0.7) == pytest.approx(0.7, abs=0.01)
+    assert stimulus.offset(time, output + 0.7) == pytest.approx(0.7 + 1.5 + 0.15, abs=0.03)
 
 
 # ============================================================================
@@ -224,8 +330,10 @@ def test_spice_bench_values(tmp_path):
                             tmp_path, 0.80)
     assert bench("offset", 15, 16, "trim") == pytest.approx(-3.4, abs=1e-4)
     assert bench("offset", 15, 47, "corner") == pytest.approx(4.35, abs=1e-4)
-    assert bench("gain", 15, 30, "trim") == pytest.approx(stand_in(15, 0.80, 27, 1.2), rel=1e-4)
-    assert bench("gain", 9, 30, "corner") == pytest.approx(stand_in(9, 0.80, 100, 1.08), rel=1e-4)
+    assert bench("gain", 15, 30, "trim") == (pytest.approx(stand_in(15, 0.80, 27, 1.2), rel=1e-4),
+                                             pytest.approx(0.1, abs=1e-4))
+    assert bench("gain", 9, 30, "corner") == (pytest.approx(stand_in(9, 0.80, 100, 1.08), rel=1e-4),
+                                              pytest.approx(0.1, abs=1e-4))
     assert bench.count == 4
     with pytest.raises(ValueError):
         bench("noise", 15, 30, "trim")
@@ -243,6 +351,7 @@ def test_command_bench(tmp_path):
     assert found["offset_code"] == 30
     assert found["gain_code"] == 18
     assert found["runs"] == 5
+    assert found["offset_residual_mv"] == pytest.approx(0.1, abs=1e-4)
     assert found["sensitivity_trim"] == pytest.approx(s_trim, rel=1e-4)
     assert found["sensitivity_corner"] == pytest.approx(s_corner, rel=1e-4)
     assert found["sensitivity"] == pytest.approx(trim.half_code_worst(s_corner, s_trim), rel=1e-4)
@@ -275,3 +384,16 @@ def test_command_bench_needs_environment(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     monkeypatch.delenv("SIGNOFF_NETLIST")
     assert trim.main(["--template", str(CASES / "standin_run.sp")]) != 0
+
+
+def test_command_bench_offset_out_of_range(tmp_path, monkeypatch, capsys):
+    # The stand-in's offset crosses zero at code 80, beyond the DAC's last code.
+    for name, value in bench_environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+    assert trim.main(["--template", str(CASES / "standin_offset_range.sp")]) == 1
+    error = capsys.readouterr().err
+    assert ("trim failed: offset out of the DAC's range at negative polarity: -16.00 mV at offset code 16 and "
+            "-8.25 mV at offset code 47 put the zero at code 80.0, beyond code 63; "
+            "the part cannot be trimmed, reject it") in error
+    assert len(list(tmp_path.glob("run*"))) == 2
+

@@ -253,7 +253,7 @@ class ModelTrim:
         if kind == "offset":
             return macro.offset_mv(gain, offset, self.series_mv)
         if kind == "gain":
-            return macro.sensitivity(gain)
+            return macro.sensitivity(gain), macro.offset_mv(gain, offset, self.series_mv)
         raise ValueError(f"unknown run {kind!r}")
 
 
@@ -346,7 +346,7 @@ def agreement(header, netlist, folder):
 
     # transistors at the model's codes, both conditions
     bench = trim.SpiceBench(FUNCTION_DECK, header, netlist, folder / "transistors", AGREEMENT_K)
-    measured = {at: bench("gain", result.gain_code, result.offset_code, at) for at in ("trim", "corner")}
+    measured = {at: bench("gain", result.gain_code, result.offset_code, at)[0] for at in ("trim", "corner")}
     predicted = {"trim": result.sensitivity_trim, "corner": result.sensitivity_corner}
     errors = {at: abs(predicted[at] / measured[at] - 1) * 100 for at in measured}
 

@@ -32,6 +32,12 @@ TRIM_VDD         = 1.2
 HALF_STEP_LIMIT      = 0.0085
 MEASUREMENT_ERROR    = 0.0015
 
+# The offset left at the chosen code may be at most one DAC step, the step being the
+# slope between the two probe codes: rounding to the nearest code leaves half a step,
+# and the offset DAC's dac_dnl row allows half a step of differential nonlinearity.
+# The model's records at the four corners give 0.79 to 0.95 mV per code at gain code 15.
+RESIDUAL_STEPS       = 1.0
+
 
 def step_ratio():
     return (GAIN_HIGH / GAIN_LOW) ** (1.0 / (GAIN_CODES - 1))
@@ -53,8 +59,8 @@ def _finite(value, name):
     return value
 
 
-def offset_code(measured):
-    """Code where the offset line through two measured codes crosses zero.
+def offset_zero(measured):
+    """Code, not rounded nor held in range, where the offset line through two measured codes crosses zero.
 
     measured maps two offset codes to the output offset (mV) at each.
     """
@@ -65,8 +71,18 @@ def offset_code(measured):
     offset_a, offset_b = _finite(offset_a, "offset"), _finite(offset_b, "offset")
     if offset_a == offset_b:
         raise ValueError(f"equal offsets at codes {code_a:g} and {code_b:g}, no slope to trim on")
-    zero = code_a - offset_a * (code_b - code_a) / (offset_b - offset_a)
-    return min(max(_round(zero), 0), OFFSET_CODES - 1)
+    return code_a - offset_a * (code_b - code_a) / (offset_b - offset_a)
+
+
+def offset_code(measured):
+    """The nearest code to offset_zero(measured), held within 0 to 63."""
+    return min(max(_round(offset_zero(measured)), 0), OFFSET_CODES - 1)
+
+
+def offset_step(measured):
+    """Output offset per offset code (mV, signed) between the two measured codes."""
+    (code_a, offset_a), (code_b, offset_b) = sorted(measured.items())
+    return (offset_b - offset_a) / (code_b - code_a)
 
 
 def gain_code(sensitivity, code, target=TARGET):
@@ -110,6 +126,7 @@ class Stimulus:
     high:  tuple = ((20.0, 30.0), (60.0, 70.0))
     low:   tuple = ((40.0, 50.0), (80.0, 90.0))
     quiet: tuple = ((10.0, 90.0),)
+    cycle: tuple = ((40.0, 80.0),)
 
     def __post_init__(self):
         for windows, sign in ((self.high, +1), (self.low, -1)):
@@ -117,6 +134,15 @@ class Stimulus:
                 if not any(step_sign == sign and begin <= start < stop <= end
                            for begin, end, step_sign in self.steps):
                     raise ValueError(f"window [{start}, {stop}] ns is not inside one step of sign {sign:+d}")
+        # The output lags di/dt (1.3 to 1.7 ns at gain code 15 in the model's records at the
+        # four corners), so only whole periods of it, taken after the first step has settled,
+        # average the square away. On those records the quiet window would read a gain run's
+        # offset 1.4 to 1.8 mV high, and the cycle window reads it within 0.01 mV.
+        first_stop = min(end for _, end, _ in self.steps)
+        for start, stop in self.cycle:
+            signed = sum(sign * max(0.0, min(stop, end) - max(start, begin)) for begin, end, sign in self.steps)
+            if start < first_stop or stop > max(end for _, end, _ in self.steps) or abs(signed) > 1e-9:
+                raise ValueError(f"cycle window [{start}, {stop}] ns is not a whole period after the first step")
 
     @property
     def swing(self):
@@ -127,7 +153,12 @@ class Stimulus:
         return measure.plateau_difference(time_ns, output_mv, self.high, self.low) / self.swing
 
     def offset(self, time_ns, output_mv):
+        """Mean output in the quiet window, for a run with the rail quiet."""
         return measure.window_mean(time_ns, output_mv, self.quiet)
+
+    def cycle_offset(self, time_ns, output_mv):
+        """Mean output over whole periods of the square, the offset of a gain run."""
+        return measure.window_mean(time_ns, output_mv, self.cycle)
 
 
 # ============================================================================
@@ -144,7 +175,8 @@ class Run:
     gain_code:   int
     offset_code: int
     at:          str
-    value:       float
+    value:       float          # offset (mV) of an offset run, sensitivity of a gain run
+    offset_mv:   float = None   # offset read over whole periods of a gain run
 
 
 @dataclass
@@ -155,6 +187,8 @@ class TrimResult:
     sensitivity_trim:   float
     sensitivity_corner: float
     sensitivity_worst:  float
+    offset_residual:    float = math.nan    # mV at the chosen offset code, gain code 15, 27 C
+    offset_limit:       float = math.nan    # mV, RESIDUAL_STEPS DAC steps
     runs:               list = field(default_factory=list)
 
     @property
@@ -166,29 +200,56 @@ class TrimResult:
         return {run.gain_code: run.value for run in self.runs if run.kind == "gain" and run.at == "trim"}
 
 
+def _probes(measured):
+    return " and ".join(f"{value:+.2f} mV at offset code {code}" for code, value in sorted(measured.items()))
+
+
 def production_trim(simulate, kcoup, target=TARGET, tolerance=MEASUREMENT_ERROR):
     """Offset code with the rail quiet, gain code from code 15 and a check, then the corner.
 
-    simulate(kind, gain_code, offset_code, at) returns the offset in mV
-    (kind "offset") or the sensitivity in mV/(mA/ns) (kind "gain"), with at
-    either "trim" (27 C, 1.20 V) or "corner". A code already simulated at the
-    trim condition is not run again, so a trim takes 4 to 7 runs. A K outside
-    the ladder's reach raises TrimError rather than returning an end code.
+    simulate(kind, gain_code, offset_code, at), with at either "trim" (27 C,
+    1.20 V) or "corner", returns for kind "offset" the output offset in mV with
+    the rail quiet, and for kind "gain" a pair (sensitivity in mV/(mA/ns),
+    output offset in mV over whole periods of the square). A code already
+    simulated at the trim condition is not run again, so a trim takes 4 to 7
+    runs. A K outside the ladder's reach, an offset whose zero lies beyond the
+    DAC's codes, and an offset left at the chosen code of more than one DAC step
+    raise TrimError rather than returning an end code.
     """
     kcoup = _finite(kcoup, "kcoup")
     runs = []
 
     def run(kind, gain, offset, at):
-        value = _finite(simulate(kind, gain, offset, at), f"{kind} at {at}, codes {gain}/{offset}")
-        runs.append(Run(kind, gain, offset, at, value))
+        name = f"{kind} at {at}, codes {gain}/{offset}"
+        if kind == "offset":
+            value = _finite(simulate(kind, gain, offset, at), name)
+            runs.append(Run(kind, gain, offset, at, value))
+            return value
+        reading = simulate(kind, gain, offset, at)
+        if not isinstance(reading, tuple) or len(reading) != 2:
+            raise ValueError(f"{name} gave {reading!r}, not a pair (sensitivity, offset)")
+        value, output_offset = _finite(reading[0], name), _finite(reading[1], f"offset of {name}")
+        runs.append(Run(kind, gain, offset, at, value, output_offset))
         return value
 
     # offset with the rail quiet
     measured = {code: run("offset", START_GAIN_CODE, code, "trim") for code in OFFSET_PROBES}
-    offset = offset_code(measured)
+    zero = offset_zero(measured)
+    if not 0 <= _round(zero) <= OFFSET_CODES - 1:
+        polarity = "positive" if measured[OFFSET_PROBES[0]] > 0 else "negative"
+        end = "below code 0" if zero < 0 else f"beyond code {OFFSET_CODES - 1}"
+        raise TrimError(f"offset out of the DAC's range at {polarity} polarity: {_probes(measured)} "
+                        f"put the zero at code {zero:.1f}, {end}; the part cannot be trimmed, reject it")
+    offset = _round(zero)
 
-    # gain prediction and check
+    # gain prediction and check; the first gain run also reads the offset that the code leaves
     trimmed = {START_GAIN_CODE: run("gain", START_GAIN_CODE, offset, "trim")}
+    residual = runs[-1].offset_mv
+    limit = RESIDUAL_STEPS * abs(offset_step(measured))
+    if abs(residual) > limit:
+        raise TrimError(f"offset not trimmed: {residual:+.2f} mV left at offset code {offset}, more than "
+                        f"{RESIDUAL_STEPS:g} DAC step ({limit:.2f} mV) from {_probes(measured)}; "
+                        f"the part cannot be trimmed, reject it")
     code = gain_code(trimmed[START_GAIN_CODE], START_GAIN_CODE, target)
     if code not in trimmed:
         trimmed[code] = run("gain", code, offset, "trim")
@@ -216,7 +277,7 @@ def production_trim(simulate, kcoup, target=TARGET, tolerance=MEASUREMENT_ERROR)
     return TrimResult(kcoup=kcoup, offset_code=offset, gain_code=code,
                       sensitivity_trim=trimmed[code], sensitivity_corner=corner,
                       sensitivity_worst=half_code_worst(corner, trimmed[code], target),
-                      runs=runs)
+                      offset_residual=residual, offset_limit=limit, runs=runs)
 
 
 # ============================================================================
@@ -262,7 +323,7 @@ class SpiceBench:
         time_ns, output_mv = time * 1e9, output * 1e3
         if kind == "offset":
             return self.stimulus.offset(time_ns, output_mv)
-        return self.stimulus.sensitivity(time_ns, output_mv)
+        return self.stimulus.sensitivity(time_ns, output_mv), self.stimulus.cycle_offset(time_ns, output_mv)
 
 
 # ============================================================================
@@ -307,6 +368,7 @@ def main(argv=None):
     print(f"sensitivity_trim = {result.sensitivity_trim:.6g}")
     print(f"gain_code = {result.gain_code}")
     print(f"offset_code = {result.offset_code}")
+    print(f"offset_residual_mv = {result.offset_residual:.6g}")
     print(f"runs = {len(result.runs)}")
     return 0
 
