@@ -27,6 +27,13 @@ def test_move_header():
         spice.move_header(".temp 100\n.param avdd=1.08\n", 27.0, 1.2)
 
 
+def test_header_parameter():
+    text = ".temp 27\n.param vdd=1.2\n.param vdig=1.2 kcoup=0.55\n* .param kcoup=0.9\n.param KCOUP = {0.67} xkcoup=3\n"
+    assert spice.header_parameter(text, "kcoup") == ["0.55", "{0.67}"]
+    assert spice.header_parameter(text, "vdig") == ["1.2"]
+    assert spice.header_parameter(".temp 27\n.param vdd=1.2\n", "kcoup") == []
+
+
 def test_absolute_includes():
     text = spice.absolute_includes(HEADER + ".lib typical\n.include /abs/cells.sp\n", CASES)
     assert f".lib {CASES / 'standin_models.lib'} typical" in text.splitlines()

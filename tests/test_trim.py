@@ -315,9 +315,9 @@ def stand_in(gain, kcoup, temp, vdd):
     return 7.64 * model.nominal_gain(gain) / model.nominal_gain(15) * kcoup / 0.67 * (1 + 0.02 * (vdd - 1.2)) * divider
 
 
-def bench_environment(folder, temp="100", vdd="1.08"):
-    return {"SIGNOFF_HEADER": str(CASES / "standin_header.spice"), "SIGNOFF_NETLIST": str(CASES / "standin_cells.sp"),
-            "SIGNOFF_DIR": str(folder), "SIGNOFF_KCOUP": "0.67", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd}
+def bench_environment(folder, temp="100", vdd="1.08", header="standin_header.spice", kcoup="0.67"):
+    return {"SIGNOFF_HEADER": str(CASES / header), "SIGNOFF_NETLIST": str(CASES / "standin_cells.sp"),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_KCOUP": kcoup, "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": vdd}
 
 
 def figures(text):
@@ -397,3 +397,45 @@ def test_command_bench_offset_out_of_range(tmp_path, monkeypatch, capsys):
             "the part cannot be trimmed, reject it") in error
     assert len(list(tmp_path.glob("run*"))) == 2
 
+
+# ============================================================================
+# coupling in the header
+# ============================================================================
+
+@pytest.mark.parametrize("text", [
+    ".temp 27\n.param vdd=1.2\n",
+    ".temp 27\n.param vdd=1.2\n.param kcoup=0.67\n",
+    ".temp 27\n.param vdd=1.2 kcoup={0.67}\n",
+    ".temp 27\n.param vdd=1.2\n.param kcoup=0.6700000005\n",
+    ".temp 27\n.param vdd=1.2\n* .param kcoup=0.55\n",
+])
+def test_header_coupling_agrees(text):
+    trim.check_coupling(text, 0.67)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".param vdd=1.2\n.param kcoup=0.55\n", "header gives kcoup 0.55, SIGNOFF_KCOUP 0.67"),
+    (".param vdd=1.2\n.param kcoup=0.67\n.param kcoup=0.8\n", "header gives kcoup 0.8"),
+    (".param vdd=1.2\n.param kcoup=0.670000002\n", "header gives kcoup 0.670000002"),
+    (".param vdd=1.2 KCOUP=0.55\n", "header gives kcoup 0.55"),
+    (".param kcoup=0.67k\n", "not a number"),
+    (".param kcoup=nan\n", "header gives kcoup nan"),
+])
+def test_header_coupling_differs(text, message):
+    with pytest.raises(ValueError, match=message):
+        trim.check_coupling(text, 0.67)
+
+
+def test_command_bench_header_coupling(tmp_path, monkeypatch, capsys):
+    # standin_header_kcoup.spice carries .param kcoup=0.67, as a sign-off header does.
+    for name, value in bench_environment(tmp_path / "agree", header="standin_header_kcoup.spice").items():
+        monkeypatch.setenv(name, value)
+    assert trim.main(["--template", str(CASES / "standin_run.sp")]) == 0
+    assert len(list((tmp_path / "agree").glob("run*"))) == 5
+
+    for name, value in bench_environment(tmp_path / "differ", header="standin_header_kcoup.spice",
+                                         kcoup="0.55").items():
+        monkeypatch.setenv(name, value)
+    assert trim.main(["--template", str(CASES / "standin_run.sp")]) == 1
+    assert "header gives kcoup 0.67, SIGNOFF_KCOUP 0.55" in capsys.readouterr().err
+    assert not list((tmp_path / "differ").glob("run*"))

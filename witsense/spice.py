@@ -99,6 +99,13 @@ def header_conditions(text):
     return float(temps[0]), float(vdds[0])
 
 
+def header_parameter(text, name):
+    """Every value that the .param lines of a header give name, as written, in order."""
+    pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|[^\s{{}}]+)", re.IGNORECASE)
+    return [match[1] for line in text.splitlines() if _PARAM_LINE.match(line)
+            for match in pattern.finditer(line)]
+
+
 def move_header(text, temp, vdd):
     """The corner header with its .temp and vdd replaced."""
     header_conditions(text)

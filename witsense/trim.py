@@ -330,11 +330,25 @@ class SpiceBench:
 # command bench
 # ============================================================================
 
+COUPLING_TOLERANCE = 1e-9
+
+
 def _environment(name):
     value = os.environ.get(name, "").strip()
     if not value:
         raise ValueError(f"{name} is not set")
     return value
+
+
+def check_coupling(text, kcoup):
+    """Refuse a header whose .param kcoup differs from kcoup; a header without one passes."""
+    for written in spice.header_parameter(text, "kcoup"):
+        try:
+            value = float(written.strip("{} "))
+        except ValueError:
+            raise ValueError(f"header gives kcoup {written!r}, which is not a number") from None
+        if not abs(value - kcoup) <= COUPLING_TOLERANCE:
+            raise ValueError(f"header gives kcoup {written}, SIGNOFF_KCOUP {kcoup:g}")
 
 
 def main(argv=None):
@@ -352,10 +366,12 @@ def main(argv=None):
         vdd = float(_environment("SIGNOFF_VDD"))
 
         # The corner runs take the header as it is, so it must agree with the corner.
-        header_temp, header_vdd = spice.header_conditions(header.read_text())
+        text = header.read_text()
+        header_temp, header_vdd = spice.header_conditions(text)
         if not (math.isclose(header_temp, temp, abs_tol=1e-6) and math.isclose(header_vdd, vdd, abs_tol=1e-6)):
             raise ValueError(f"header gives {header_temp:g} C and {header_vdd:g} V, "
                              f"the corner {temp:g} C and {vdd:g} V")
+        check_coupling(text, kcoup)
 
         bench = SpiceBench(options.template, header, netlist, folder, kcoup)
         result = production_trim(bench, kcoup)
