@@ -1,11 +1,13 @@
 # ============================================================================
-# test_demo.py  --  spike figures of the rail rebuild
+# test_demo.py  --  spike figures and sensitivity of the rail rebuild
 # ============================================================================
+
+import json
 
 import numpy as np
 import pytest
 
-from witsense import demo
+from witsense import demo, model, model_bench
 
 TIME = np.arange(0, 100e-9, 20e-12)
 
@@ -46,3 +48,54 @@ def test_a_record_without_the_edge_fails():
     rail, estimate = with_spikes({})
     with pytest.raises(ValueError, match="too few points"):
         demo.largest_error(TIME, rail, estimate, [120.0])
+
+
+# ---------------------------------------------------------------- sensitivity of the rebuild
+CASES = demo.ROOT / "tests" / "cases"
+
+
+def tt_models():
+    data = json.loads((CASES / "model_tt.json").read_text())
+    return model.from_record(data["trim"]), model.from_record(data["corner"])
+
+
+def burst_record(sensitivity):
+    """A raised-cosine di/dt burst from 10 to 30 ns peaking at 10 mA/ns, and the output in V
+    of a part with the given sensitivity and no lag."""
+    ns = TIME * 1e9
+    didt = np.where((ns >= 10) & (ns < 30), 5.0 * (1 - np.cos(2 * np.pi * (ns - 10) / 20)), 0.0)
+    rail = np.concatenate([[0.0], np.cumsum(np.diff(ns) * (didt[1:] + didt[:-1]) / 2)])
+    return rail, sensitivity * didt * 1e-3
+
+
+def test_rebuilt_divides_by_the_sensitivity_it_is_given():
+    rail, output = burst_record(9.0)
+    lag = (1.5e-9, 1.0e-18, 2.0e-28)
+    once = demo.rebuilt(TIME, output, 9.0, lag)
+    assert demo.rebuilt(TIME, output, 4.5, lag) == pytest.approx(2 * once)
+    assert demo.rebuilt(TIME, output, 9.0, (0.0, 0.0, 0.0)) == pytest.approx(rail, abs=1e-9)
+
+
+@pytest.mark.parametrize("kcoup", [0.55, 0.67, 0.80])
+def test_a_part_is_rebuilt_with_its_own_trimmed_sensitivity(kcoup):
+    at_trim, at_corner = tt_models()
+    result = model_bench.trim_model(at_trim, at_corner, kcoup)
+    macro = model_bench.with_coupling(at_corner, kcoup)
+    sensitivity, lag = demo.firmware_terms(result, macro)
+    assert sensitivity == result.sensitivity_trim
+    assert lag == macro.lag_s(result.gain_code)
+
+    # a part whose sensitivity is the trimmed one is rebuilt to its own rail current,
+    # and the model's sensitivity at the nominal K at the same code is K/0.67 off
+    rail, output = burst_record(macro.sensitivity(result.gain_code))
+    estimate = demo.rebuilt(TIME, output, sensitivity, (0.0, 0.0, 0.0))
+    assert demo.error_pct(rail, estimate) < 0.01
+    nominal = model_bench.with_coupling(at_corner, model.K_NOMINAL).sensitivity(result.gain_code)
+    assert nominal / sensitivity == pytest.approx(model.K_NOMINAL / kcoup)
+
+
+def test_the_lag_holds_no_k_at_a_code():
+    _, at_corner = tt_models()
+    for code in (4, 15, 27):
+        assert model_bench.with_coupling(at_corner, 0.55).lag_s(code) == \
+            model_bench.with_coupling(at_corner, 0.80).lag_s(code)

@@ -1,7 +1,10 @@
 # ============================================================================
 # demo.py  --  whole-circuit transients with rail reconstruction
 # ============================================================================
-"""Run as: python3 -m witsense.demo [--png doc/function_tt.png] [--corner tt]."""
+"""Run as: python3 -m witsense.demo [--png doc/function_tt.png] [--corner tt] [--kcoup 0.67].
+
+--png '' leaves the figure out.
+"""
 
 import argparse
 import os
@@ -53,12 +56,29 @@ def transient(template, header, cells, folder, params):
     return time, output, rail
 
 
-def rebuilt(time, output, macro, code):
-    """Rail current from the output, with the quiet-rail offset taken off first."""
+def firmware_terms(result, macro):
+    """(sensitivity, lag) that the firmware rebuilds the rail current with.
+
+    The firmware has the production trim's record of the part: the codes and the
+    sensitivity measured at the chosen gain code at the trim condition (27 C, 1.20 V),
+    TrimResult.sensitivity_trim, which belongs to the part's own K. It does not have
+    the sensitivity that a square di/dt on the strap measures in the field, as that
+    needs a known di/dt. The lag terms come from the model at the chosen code; the
+    closed loop from the spiral's terminals to the output holds no K, so they follow
+    K only through that code.
+    """
+    return result.sensitivity_trim, macro.lag_s(result.gain_code)
+
+
+def rebuilt(time, output, sensitivity, lag):
+    """Rail current from the output, with the quiet-rail offset taken off first.
+
+    sensitivity (mV per mA/ns) and lag (a1, a2, a3 in s) are those of firmware_terms.
+    """
     quiet = time < QUIET_NS * 1e-9
     baseline = np.interp(QUIET_NS * 1e-9, time, output)
     signal = np.where(quiet, baseline, output) - baseline
-    return model.rebuild_rail(time, signal, macro.sensitivity(code), macro.lag_s(code))
+    return model.rebuild_rail(time, signal, sensitivity, lag)
 
 
 def error_pct(rail, estimate):
@@ -107,50 +127,15 @@ def spikes(time, rail, square, burst_time, burst_rail, burst):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m witsense.demo")
-    parser.add_argument("--corner", default="tt", choices=spice.CORNERS)
-    parser.add_argument("--png", default="doc/function_tt.png")
-    parser.add_argument("--folder", default="build/demo")
-    options = parser.parse_args(argv)
-    corner = spice.CORNERS[options.corner]
-    folder = Path(options.folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(spice.header(corner))
-    cells = netlist(folder)
-
-    # model and its trim
-    at_trim, at_corner = model_bench.build(header, cells, folder / "model", standalone=True)
-    result = model_bench.trim_model(at_trim, at_corner, model.K_NOMINAL)
-    macro = model_bench.with_coupling(at_corner, model.K_NOMINAL)
-    code = result.gain_code
-    params = {"gain_code": code, "offset_code": result.offset_code, "kcoup": model.K_NOMINAL,
-              "vdd": f"{corner.vdd:g}", "vdig": f"{corner.vdd:g}"}
-
-    # square di/dt and bursts
-    time, output, rail = transient(ROOT / "bench/function.sp", header, cells, folder / "function", params)
-    sensitivity = trim.Stimulus().sensitivity(time * 1e9, output * 1e3)
-    square = rebuilt(time, output, macro, code)
-    burst_time, burst_output, burst_rail = transient(ROOT / "bench/burst.sp", header, cells, folder / "burst", params)
-    burst = rebuilt(burst_time, burst_output, macro, code)
-    errors = burst_errors(burst_time, burst_rail, burst)
-
-    figures = {"gain_code": code, "offset_code": result.offset_code,
-               "sensitivity": sensitivity, "model_sensitivity": macro.sensitivity(code),
-               "lag_ns": macro.lag_s(code)[0] * 1e9,
-               "square_rail_error_pct": error_pct(rail, square),
-               **{f"{name}_rail_error_pct": value for name, value in errors.items()},
-               **spikes(time, rail, square, burst_time, burst_rail, burst)}
-    spice.print_values(figures)
-
+def plot(png, corner, kcoup, code, sensitivity, square, burst):
+    """Output and rebuilt rail current of the square di/dt and of the bursts, as a PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(2, 2, sharex="col", figsize=(9, 5))
-    for column, (t, out, current, estimate, title) in enumerate((
-            (time, output, rail, square, f"square di/dt, {sensitivity:.3f} mV per mA/ns"),
-            (burst_time, burst_output, burst_rail, burst, "bursts of 20, 10 and 6 ns"))):
+    for column, ((t, out, current, estimate), title) in enumerate((
+            (square, f"square di/dt, {sensitivity:.3f} mV per mA/ns"),
+            (burst, "bursts of 20, 10 and 6 ns"))):
         axes[0, column].plot(t * 1e9, out * 1e3, color="tab:blue")
         axes[0, column].set_title(title, fontsize=9)
         axes[1, column].plot(t * 1e9, current, color="tab:gray", label="strap current")
@@ -159,10 +144,66 @@ def main(argv=None):
     axes[0, 0].set_ylabel("outp - outn (mV)")
     axes[1, 0].set_ylabel("rail current change (mA)")
     axes[1, 1].legend(loc="upper right", fontsize=8)
-    figure.suptitle(f"Witsense whole circuit, schematic, {corner.name}, gain code {code}", fontsize=10)
+    figure.suptitle(f"Witsense whole circuit, schematic, {corner.name}, K {kcoup:g}, gain code {code}", fontsize=10)
     figure.tight_layout()
-    Path(options.png).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(options.png, dpi=80)
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m witsense.demo")
+    parser.add_argument("--corner", default="tt", choices=spice.CORNERS)
+    parser.add_argument("--png", default="doc/function_tt.png")
+    parser.add_argument("--folder", default="build/demo")
+    parser.add_argument("--kcoup", type=float, default=model.K_NOMINAL,
+                        help="coupling K of the part, which is trimmed at it (default %(default)g)")
+    options = parser.parse_args(argv)
+    corner = spice.CORNERS[options.corner]
+    folder = Path(options.folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(spice.header(corner))
+    cells = netlist(folder)
+
+    # model and its trim at the part's K
+    kcoup = options.kcoup
+    at_trim, at_corner = model_bench.build(header, cells, folder / "model", standalone=True)
+    try:
+        result = model_bench.trim_model(at_trim, at_corner, kcoup)
+    except trim.TrimError as error:
+        print(f"demo failed: {error}", file=sys.stderr)
+        return 1
+    macro = model_bench.with_coupling(at_corner, kcoup)
+    code = result.gain_code
+    trimmed, lag = firmware_terms(result, macro)
+    params = {"gain_code": code, "offset_code": result.offset_code, "kcoup": f"{kcoup:g}",
+              "vdd": f"{corner.vdd:g}", "vdig": f"{corner.vdd:g}"}
+
+    # square di/dt and bursts
+    time, output, rail = transient(ROOT / "bench/function.sp", header, cells, folder / "function", params)
+    sensitivity = trim.Stimulus().sensitivity(time * 1e9, output * 1e3)
+    square = rebuilt(time, output, trimmed, lag)
+    burst_time, burst_output, burst_rail = transient(ROOT / "bench/burst.sp", header, cells, folder / "burst", params)
+    burst = rebuilt(burst_time, burst_output, trimmed, lag)
+    errors = burst_errors(burst_time, burst_rail, burst)
+
+    # the same square divided by the model's sensitivity at the nominal K instead
+    nominal = model_bench.with_coupling(at_corner, model.K_NOMINAL).sensitivity(code)
+    square_nominal_k = rebuilt(time, output, nominal, lag)
+
+    figures = {"kcoup": kcoup, "gain_code": code, "offset_code": result.offset_code,
+               "sensitivity": sensitivity, "trim_sensitivity": trimmed,
+               "model_sensitivity": macro.sensitivity(code), "nominal_k_sensitivity": nominal,
+               "lag_ns": lag[0] * 1e9,
+               "square_rail_error_pct": error_pct(rail, square),
+               "square_rail_error_nominal_k_pct": error_pct(rail, square_nominal_k),
+               **{f"{name}_rail_error_pct": value for name, value in errors.items()},
+               **spikes(time, rail, square, burst_time, burst_rail, burst)}
+    spice.print_values(figures)
+
+    if options.png:
+        plot(options.png, corner, kcoup, code, sensitivity, (time, output, rail, square),
+             (burst_time, burst_output, burst_rail, burst))
 
     missed = [name for name, _, held in BURSTS if held and errors[name] > RAIL_LIMIT_PCT]
     for name, _, held in BURSTS:
