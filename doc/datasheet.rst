@@ -114,7 +114,12 @@ Step  Gain code   Offset code  Rail                        Result
 
 The offset is the mean output from 10 to 90 ns with the rail quiet. The offset
 code is where the straight line through the two offsets of step 1 crosses zero,
-rounded to the nearest code and held within 0 to 63. The di/dt pattern holds
+rounded to the nearest code. If that zero lies beyond codes 0 to 63, the trim stops
+with an error that names the polarity, the two offsets and the zero, and the part
+must be rejected. The offset that the code leaves is read from step 2 as the mean
+output over one whole period of the square (40 to 80 ns), and a part left more than
+one DAC step (the slope between the two codes of step 1, 0.8 to 0.95 mV) from zero
+is rejected the same way. The di/dt pattern holds
 +10 mA/ns from 10 to 30 ns and from 50 to 70 ns, and -10 mA/ns from 30 to 50 ns and
 from 70 to 90 ns. The sensitivity is the mean output over the last 10 ns of each
 positive half less that over the last 10 ns of each negative half, divided by
@@ -146,8 +151,9 @@ corrected as
     i(t) = ( integral of vout dt + a1 vout + a2 dvout/dt + a3 d2vout/dt2 ) / S,
 
 where vout is the output in mV after the offset read with the rail quiet is
-subtracted, t is in ns, S is the trimmed sensitivity in mV per mA/ns and i is the
-change of strap current in mA. The coefficients a1 to a3 are the first terms of
+subtracted, t is in ns, S is the part's own trimmed sensitivity in mV per mA/ns
+(the value that the trim measured at the chosen gain code, kept with the codes) and
+i is the change of strap current in mA. The coefficients a1 to a3 are the first terms of
 H(0)/H(s) = 1 + a1 s + a2 s^2 + a3 s^3 + ... of the macro's closed loop at the
 trimmed code, taken from the model's poles. Further terms make the estimate worse,
 because the series then follows the loop above 1 GHz, where the model is a fit.
@@ -168,6 +174,23 @@ Burst over 20 ns                            10 mA/ns     63.7        0.49 %
 Burst over 10 ns                            15 mA/ns     47.7        1.91 %
 Burst over 6 ns                             20 mA/ns     38.2        4.93 %
 ==========================================  ===========  ==========  ==========
+
+Parts trimmed at the ends of the K range were rebuilt the same way (``python3 -m
+witsense.demo --kcoup K``, schematic, tt, each with its own trimmed sensitivity).
+The table gives their errors beside the nominal part's run of the same command.
+
+=====  =========  ===========  ==========  ==========  ==========
+K      Gain code  Square       Burst 20    Burst 10    Burst 6
+=====  =========  ===========  ==========  ==========  ==========
+0.55   27         1.47 %       0.60 %      1.18 %      2.98 %
+0.67   15         1.52 %       0.56 %      1.85 %      4.85 %
+0.80   4          1.55 %       1.61 %      3.08 %      7.29 %
+=====  =========  ===========  ==========  ==========  ==========
+
+Dividing by the nominal part's sensitivity instead would leave the square 17.8 %
+(K 0.55) and 21.0 % (K 0.80) off. At gain code 4 the 10 ns burst misses the 2 %
+limit whatever K is, because the model's first lag term is 9 % short at that code;
+this is listed among the open items.
 
 The error is not a fixed share of the peak. Away from the edges of di/dt (more than
 2.5 ns after each) the rebuilt current of the square di/dt stays within 0.49 mA of
@@ -305,9 +328,12 @@ the throttle model and checked against one whole-circuit cycle by the throttle_l
 bench; ``make throttle-sweep`` records them over the codes in the throttle sweep
 record.
 
-ready is high while the bias runs, the output common mode lies within about 50 mV
-of avdd/2, and 0.6 us have passed since throttle_en rose. throttle is held low while
-ready or throttle_en is low. With the throttle connected the differential margin at
+ready is high while the bias runs, the output common mode lies within 125 mV of
+avdd/2, and 0.6 us have passed since throttle_en rose. Mismatch alone moves the
+output common mode by 34 mV rms (20 samples at tt, operating points of the whole
+circuit, 68 mV at most), so the window is 3.6 sigma wide. throttle is held low while
+ready or throttle_en is low, and the hysteresis follows throttle, so the threshold
+stays at its assert level until ready rises. With the throttle connected the differential margin at
 fast read 58.58 degrees against 58.72 without it (``signoff sim`` of loop_dm, extracted
 core), so at about 30 fF a degree the throttle loads each output with well under
 20 fF.

@@ -220,10 +220,15 @@ RV-11 moderate  The stretch psrr row named no mechanism.      The open item name
                                                               split sinks' gates with 279 mV per V of      nulling one group's mismatch at  pair's 5.4 % gm mismatch as 57.4 dB of
                                                               avdd at 10 MHz, and their gm mismatch turns  a time.                          the 45.4 dB.
                                                               it into a differential current.
-RV-12 serious   A series offset beyond the DAC's range trims  The offset trim measures what it leaves and  Trim tests at both polarities.   See the trim's tests.
-                to an end code and exits 0.                   fails naming the code and the residual.
-RV-13 serious   The rebuild divided by the model's nominal    The rebuild divides by the part's own        make demo with parts trimmed     See the README's rebuild figures.
-                sensitivity, 14 % off at another K.           trimmed sensitivity.                         near both ends of the K range.
+RV-12 serious   A series offset beyond the DAC's range trims  The offset trim measures what it leaves and  Trim tests at both polarities.   Closed: the trim stops when the zero lies
+                to an end code and exits 0.                   fails naming the code and the residual.                                       beyond codes 0 to 63 or leaves more than
+                                                                                                                                            one DAC step, read from the first square
+                                                                                                                                            (tests/test_trim.py, model records).
+RV-13 serious   The rebuild divided by the model's nominal    The rebuild divides by the part's own        make demo with parts trimmed     Closed for the square: 1.47, 1.52 and
+                sensitivity, 14 % off at another K.           trimmed sensitivity.                         near both ends of the K range.   1.55 % at K 0.55, 0.67 and 0.80 (demo,
+                                                                                                                                            schematic, tt), against 17.8 and 21.0 %
+                                                                                                                                            before. The 10 ns burst at K 0.80 reads
+                                                                                                                                            3.08 %, open in signoff/pending.
 RV-14 moderate  The typical trimmed sensitivity was the       Measured value and bound apart; the          Datasheet tables and text.       Closed: 7.995 measured against the
                 half-code bound; the rebuild's spike at       rebuild's spike stated as it scales.                                          8.066 bound (trim, tt, K 0.67); the
                 reversals was not stated.                                                                                                   spike follows the size of the change.

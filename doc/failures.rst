@@ -341,3 +341,45 @@ the spread, made the nominal part worse (10.5 % at tt, from its slower sweep
 crossings) and were undone. The next step is a ninth trim bit at the 1/40 step, and
 a replica squarer of larger devices than the signal squarer, whose gates are not
 limited by the outputs' load. The mismatch rows stand in signoff/pending until then.
+
+31. Linearity sweep through the throttle's trip
+-----------------------------------------------
+
+With the throttle connected, the linearity row read 1.09 % at tt, -20 C and 1.08 V
+in a whole sign-off run, where it had read 0.0012 %. The output stepped by 6 mV at
+one point of the DC sweep and kept that offset to the end. At that point the
+comparator trips, Newton's method did not reach the other branch of the hysteresis
+within the sweep's iteration limit, gmin and source stepping failed, and ngspice
+fell back to a transient operating point. That transient left 2.2 mV across the
+coupled spiral, which a DC sweep then kept as if it were a source. Operating points
+at the same two inputs showed no step. The deck now sweeps a coupler written
+without its inductors, which are shorts at DC, and gives each point 200 iterations.
+A shunt of 1 TOhm on every node, tried first, made the fallback happen again. The
+four corners then read 0.0012 % (``signoff sim`` of linearity, schematics).
+
+32. Operating points on mismatch samples with the throttle enabled
+------------------------------------------------------------------
+
+In a whole sign-off run the cmrr run of tt sample 11 had not found its operating
+point after 30 minutes, and five offset samples lost runs to a time step too small
+at the initial point. Each failed gmin and source stepping and fell back to a
+transient of several minutes. Operating points of sample 11 converged at once with
+the hysteresis switches held in one state, so the comparator's latch was the
+cause: gmin and source stepping carry the comparator's input through its
+hysteresis band, where the solution folds. The switches now follow the gated output
+(throttle AND ready AND throttle_en) from an inverter of their own, so the threshold
+stays at its assert level while ready is low, and the same twelve cmrr samples then
+converged at once (``signoff sim`` of cmrr, tt, 12 samples). The same runs showed
+ready low on sample 11. Mismatch moves the output common mode by 34 mV rms and
+68 mV at most over the 20 samples, beyond the window of 50 mV, which is now 125 mV.
+
+33. The hysteresis fault stopped the trip bench
+-----------------------------------------------
+
+With the planted fault of the hysteresis sense, the comparator relaxes at about
+70 ns a cycle between the two levels of the ramp, and the ramp at slow_cold stopped
+with a time step too small after some hundred edges, so the fault counted as not
+caught. Each ramp of throttle_trip now ends at the first release after the first
+assert past the quiet rail, which is all its figures need. The faulted path then
+read 32 % at slow_cold (``signoff sim`` of throttle_trip), and the nominal part's
+figures at tt did not change (1.96 % and 2.95 %).
