@@ -44,27 +44,21 @@ xn_mir_y   y         x         avss      avss   sg13_lv_nmos  w=1u     l=1u    n
 * ---------------------------------------------------------------- gain stage
 xn_gain    z         y         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; the mirror's density, so the stage balances with the inputs
 xp_gain    z         vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 5 uA
-xn_comp    decide    z         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_comp    decide    z         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_comp    comp      z         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_comp    comp      z         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- output stage
-* throttle is decide AND ready AND throttle_en. With ready low the NAND's NMOS chain
-* is open and its ready PMOS holds the output high, so throttle sits at avss even while
+* throttle is comp AND ready AND throttle_en. With ready low the NAND's NMOS chain is
+* open and its ready PMOS holds the output high, so throttle sits at avss even while
 * the comparator floats with iref missing.
-xp_nd_c    thr_b     decide    avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_nd_c    thr_b     comp      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_nd_r    thr_b     ready     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_nd_e    thr_b     en        avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_nd_c    thr_b     decide    nd_1      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_nd_c    thr_b     comp      nd_1      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_nd_r    nd_1      ready     nd_2      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_nd_e    nd_2      en        avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_thr     throttle  thr_b     avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; drives 20 fF in well under 1 ns
 xp_thr     throttle  thr_b     avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* The ladder's hysteresis switches follow throttle, from a copy of the output inverter
-* that keeps the pin's load off them. While ready or throttle_en is low the threshold
-* stays at its assert level, and an operating point with ready low holds no latch.
-xn_hys     comp      thr_b     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_hys     comp      thr_b     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- bias detector
 * A copy of the enabled bias against a long NMOS that is always on: with iref missing
@@ -123,7 +117,6 @@ xp_ready   ready     ready_b   avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u n
 cw_x       x         avss   2f
 cw_y       y         avss   2f
 cw_z       z         avss   2f
-cw_decide  decide    avss   2f
 cw_sq_sig  sq_sig    avss   5f
 cw_cm_sig  cm_sig    avss   5f
 cw_sq_rep  sq_rep    avss   5f

@@ -332,8 +332,7 @@ ready is high while the bias runs, the output common mode lies within 125 mV of
 avdd/2, and 0.6 us have passed since throttle_en rose. Mismatch alone moves the
 output common mode by 34 mV rms (20 samples at tt, operating points of the whole
 circuit, 68 mV at most), so the window is 3.6 sigma wide. throttle is held low while
-ready or throttle_en is low, and the hysteresis follows throttle, so the threshold
-stays at its assert level until ready rises. With the throttle connected the differential margin at
+ready or throttle_en is low. With the throttle connected the differential margin at
 fast read 58.58 degrees against 58.72 without it (``signoff sim`` of loop_dm, extracted
 core), so at about 30 fF a degree the throttle loads each output with well under
 20 fF.
