@@ -332,7 +332,8 @@ ready is high while the bias runs, the output common mode lies within 125 mV of
 avdd/2, and 0.6 us have passed since throttle_en rose. Mismatch alone moves the
 output common mode by 34 mV rms (20 samples at tt, operating points of the whole
 circuit, 68 mV at most), so the window is 3.6 sigma wide. throttle is held low while
-ready or throttle_en is low. With the throttle connected the differential margin at
-fast read 58.58 degrees against 58.72 without it (``signoff sim`` of loop_dm, extracted
-core), so at about 30 fF a degree the throttle loads each output with well under
-20 fF.
+ready or throttle_en is low. The throttle path loads each output by 13.7 to 15.9 fF at 100 MHz with the outputs
+driven apart, and 14.1 to 15.9 fF driven together, against its budget of 20 fF
+(``signoff sim`` of throttle_load at the four corners, schematics). With the
+throttle connected the differential margin at fast read 58.58 degrees against 58.72
+without it (``signoff sim`` of loop_dm, extracted core).
