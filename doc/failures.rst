@@ -364,22 +364,27 @@ In a whole sign-off run the cmrr run of tt sample 11 had not found its operating
 point after 30 minutes, and five offset samples lost runs to a time step too small
 at the initial point. Each failed gmin and source stepping and fell back to a
 transient operating point. Operating points of samples 8 and 11 converged at once
-with the hysteresis switches held in one state, so the comparator's latch is the
+with the hysteresis switches held in one state, so the comparator's latch was the
 cause: gmin and source stepping carry the comparison through its hysteresis band,
-where the solution folds. Two repairs are in the decks. A shunt of 1 TOhm on every
-node lets the transient fallback finish in about 1.5 minutes (samples 2, 8 and 11
-of cmrr, operating points alone), and the sensor's benches run the throttle at its
-top code, where fewer samples assert on a quiet rail with the zero untrimmed. At
-that code 3 of 12 cmrr samples at tt still fell back. Nodesets of 184 throttle nodes at the nominal part's values did not help.
-Two circuit changes were tried and undone. Switches driven from the gated output
-(throttle AND ready AND throttle_en) made 11 of 12 samples converge at once, but the
-first assert of a slow ramp then chattered: the switches' own charge lifts the
-ladder's midpoint for about 1 ns, against the hysteresis, and with the extra gate
-delay throttle fell back (code 0 released at its assert level, tt). Gating the
-comparator's inverter with ready kept the delay short, but the ramps at slow and
-slow_cold stopped with a time step too small at the same edge. The same runs showed
-ready low on sample 11: mismatch moves the output common mode by 34 mV rms and
-68 mV at most over the 20 samples, beyond the window of 50 mV, which is now 125 mV.
+where the solution folds. A shunt of 1 TOhm on every node let the transient
+fallback finish in about 1.5 minutes, but in a whole run 8 of 19 cmrr samples still
+fell back, and nodesets of 184 throttle nodes at the nominal part's values did not
+help. The three hysteresis units now reach their steering switches through a
+transmission gate of the narrowest devices that ready closes, so an operating point
+with ready low holds no latch. Twelve cmrr samples at tt then converged at once, and
+the nominal part's thresholds stayed within 3.7 % at tt, slow and fast
+(``signoff sim`` of cmrr and throttle_trip, schematics). Four other forms were tried
+and undone. Switches driven from the gated output, or a comparator inverter gated by
+ready, made the first assert of a slow ramp chatter or stop with a time step too
+small. A plain NMOS pass in the units' drain, of 2 um or 0.15 um, lost the
+hysteresis at slow and slow_cold, where it barely conducts at the ladder's top. A
+PMOS switch at the units' sources left the operating points as they were. The
+sensor's own benches also run the throttle at its top code, where fewer samples
+assert on a quiet rail with the zero untrimmed. At slow_cold the code 15 ramp then
+stopped at its release with a time step too small, and a shunt of 0.1 fF on every
+node of the path's deck let it finish. The same runs showed ready low on sample 11:
+mismatch moves the output common mode by 34 mV rms and 68 mV at most over the 20
+samples, beyond the window of 50 mV, which is now 125 mV.
 
 33. The hysteresis fault stopped the trip bench
 -----------------------------------------------
