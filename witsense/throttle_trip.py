@@ -34,6 +34,8 @@ SQUARE_S   = 50e-9          # half period of the +-10 mA/ns check
 SQUARE_RUN = 2e-6
 EDGE_S     = 1e-9
 MAX_STEP   = {"sweep": "10n", "ramp": "10n", "square": "1n"}
+DECK_GMIN  = "gmin=1e-11"
+RETRY_GMIN = "gmin=1e-10"
 
 
 class ThrottleTripError(RuntimeError):
@@ -148,7 +150,18 @@ class PathRuns:
         control += ["wrdata wave.txt v(vd) v(throttle) v(ready)", ".endc"]
         lines = deck.splitlines()
         deck = "\n".join(lines[:-1] + stimulus + control + lines[-1:]) + "\n"
-        spice.run(deck, folder, standalone=self.standalone, outputs=("wave.txt",))
+        try:
+            spice.run(deck, folder, standalone=self.standalone, outputs=("wave.txt",))
+        except spice.SpiceError as error:
+            # A path that chatters at its trip (a hysteresis of the wrong sense) can stop
+            # ngspice with a time step too small; the run is made once more with a gmin
+            # ten times larger, 0.1 nA at 1 V, and the log says so.
+            if "Timestep too small" not in str(error) or RETRY_GMIN in deck:
+                raise
+            print(f"{folder.name}: time step too small, run again with {RETRY_GMIN}", file=sys.stderr)
+            folder = folder.with_name(folder.name + "_retry")
+            folder.mkdir(parents=True, exist_ok=True)
+            spice.run(deck.replace(DECK_GMIN, RETRY_GMIN), folder, standalone=self.standalone, outputs=("wave.txt",))
         time, diff, throttle, ready = measure.read_wrdata(folder / "wave.txt", 3)
         return time, diff, throttle, ready, vdd
 
