@@ -304,17 +304,18 @@ thr_code 5 and must not at thr_code 11, and fails with a message naming the code
 when either check or the zero lies outside 0 to 255. The trim is made at 27 C and
 1.20 V and held at the corner.
 
-The nominal part gave the thresholds below after its zero trim (``python3 -m
-witsense.throttle_trip`` at each corner, throttle path alone on its schematics; the
-release is judged against the measured assert level over 1.43).
+The nominal part gave the thresholds below after its zero trim (throttle_trip in a
+whole sign-off run of ``.ci/run`` on a clean clone, throttle path alone on its
+schematics; the release is judged against the measured assert level over 1.43).
 
-======  ====  =================  ==================  ==================
-Corner  Zero  Worst assert (%)   Worst release (%)   Quiet-rail asserts
-======  ====  =================  ==================  ==================
-tt      133   1.95               2.94                0
-slow    130   1.68               4.15                0
-fast    135   3.74               2.31                0
-======  ====  =================  ==================  ==================
+==========  ====  =================  ==================  ==================
+Corner      Zero  Worst assert (%)   Worst release (%)   Quiet-rail asserts
+==========  ====  =================  ==================  ==================
+tt          133   2.09               2.82                0
+slow        130   1.87               4.24                0
+slow_cold   130   5.88               6.04                0
+fast        135   3.62               2.20                0
+==========  ====  =================  ==================  ==================
 
 From quiet to twice the code 8 level (a +-20.9 mA/ns square), throttle asserted
 83.6 ns after the step at tt (``signoff sim`` of throttle_response, whole circuit,

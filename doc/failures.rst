@@ -395,4 +395,9 @@ with a time step too small after some hundred edges, so the fault counted as not
 caught. Each ramp of throttle_trip now ends at the first release after the first
 assert past the quiet rail, which is all its figures need. The faulted path then
 read 32 % at slow_cold (``signoff sim`` of throttle_trip), and the nominal part's
-figures at tt did not change (1.96 % and 2.95 %).
+figures at tt did not change (1.96 % and 2.95 %). After the transmission gate of
+note 32 the faulted ramp stopped again at slow_cold, before its first assert, in a
+whole sign-off run. A ramp that ngspice stops with a time step too small is now run
+once more with a gmin of 1e-10 instead of 1e-11, and the command's log names the
+run. The faulted path then read 32 % at slow_cold again; the nominal part's runs did
+not need it.
