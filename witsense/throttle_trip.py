@@ -156,7 +156,7 @@ class PathRuns:
             # A path that chatters at its trip (a hysteresis of the wrong sense) can stop
             # ngspice with a time step too small; the run is made once more with a gmin
             # ten times larger, 0.1 nA at 1 V, and the log says so.
-            if "Timestep too small" not in str(error) or RETRY_GMIN in deck:
+            if "Timestep too small" not in str(error) or DECK_GMIN not in deck:
                 raise
             print(f"{folder.name}: time step too small, run again with {RETRY_GMIN}", file=sys.stderr)
             folder = folder.with_name(folder.name + "_retry")
