@@ -71,17 +71,27 @@ def test_threshold_check_passes_a_good_part():
 
 # ---------------------------------------------------------------- waveform readers
 def test_sweep_code_reads_the_code_at_the_first_rise():
-    step, start = 40e-9, 1.5e-6
+    schedule = throttle_trip.search_schedule(list(range(255, -1, -1)))
+    start, step = schedule[1][0], throttle_trip.CODE_S
     time = np.linspace(0, start + 256 * step, 40001)
     throttle = np.where(time > start + 10.5 * step, 1.2, 0.0)
-    assert throttle_trip.sweep_code(time, throttle, 1.2, start, step) == 245
+    assert throttle_trip.sweep_code(time, throttle, 1.2, schedule) == 245
+
+
+def test_sweep_code_follows_a_coarse_schedule():
+    codes = list(range(255, -1, -16))
+    schedule = throttle_trip.search_schedule(codes)
+    time = np.linspace(0, schedule[-1][0] + throttle_trip.CODE_S, 8001)
+    throttle = np.where(time > schedule[5][0] + 5e-9, 1.2, 0.0)
+    assert throttle_trip.sweep_code(time, throttle, 1.2, schedule) == codes[4]
 
 
 def test_sweep_code_is_none_without_a_rise_and_fails_when_high_at_the_top():
+    schedule = throttle_trip.search_schedule(list(range(255, -1, -1)))
     time = np.linspace(0, 12e-6, 1001)
-    assert throttle_trip.sweep_code(time, np.zeros_like(time), 1.2) is None
+    assert throttle_trip.sweep_code(time, np.zeros_like(time), 1.2, schedule) is None
     with pytest.raises(throttle_trip.ThrottleTripError, match="top of the sweep"):
-        throttle_trip.sweep_code(time, np.full_like(time, 1.2), 1.2)
+        throttle_trip.sweep_code(time, np.full_like(time, 1.2), 1.2, schedule)
 
 
 def test_ramp_levels_read_assert_and_release_in_order():
@@ -118,3 +128,13 @@ def test_figures_take_the_worst_code_in_either_order():
         values = throttle_trip.figures(zero, ramps)
         assert values["assert_error_pct"] == pytest.approx(10)
         assert values["release_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_figures_count_the_hot_ramps_towards_the_worst():
+    zero = throttle_trim.ZeroTrim(128, {0: 120, 8: 74}, 8.0)
+    good = (throttle_trip.Ramp(0, ladder.assert_mv(0), ladder.assert_mv(0) / throttle_trip.RATIO, 0), 0)
+    hot = (throttle_trip.Ramp(0, 0.8 * ladder.assert_mv(0), 0.8 * ladder.assert_mv(0) / throttle_trip.RATIO, 0), 0)
+    values = throttle_trip.figures(zero, [good], [hot])
+    assert values["assert_error_pct"] == pytest.approx(20)
+    assert values["assert_code0_hot_ma_per_ns"] == pytest.approx(0.8 * ladder.assert_mv(0) / 8.0)
+    assert throttle_trip.figures(zero, [hot], [good])["assert_error_pct"] == pytest.approx(20)

@@ -25,17 +25,20 @@ CODES      = (0, 8, 15)
 RATIO      = ladder.STEP_RATIO ** ladder.HYSTERESIS_STEPS
 
 # ---------------------------------------------------------------- stimulus
-SETTLE_S   = 1.5e-6         # ready rises about 0.6 us after the path is enabled
+SETTLE_S   = 0.2e-6         # at the top zero code before a sweep; ready is high in the operating point
 CODE_S     = 40e-9          # each zero code of the sweep, many comparator delays
-QUIET_S    = 3e-6           # quiet rail before the ramp, after SETTLE_S
+COARSE     = 16             # zero codes a step of the coarse sweep
+FINE_HOLD  = 0.5e-6         # the fine sweep's first code settles after the jump from the top
+QUIET_S    = 1e-6           # quiet rail before the ramp, five filter time constants
 RAMP_S     = 24e-6          # a 200 ns filter lags the ramp by about 1 %
 RAMP_TOP   = 1.6            # ramp top over the code's nominal assert level
 SQUARE_S   = 50e-9          # half period of the +-10 mA/ns check
-SQUARE_RUN = 2e-6
+SQUARE_RUN = 1.2e-6        # six filter time constants
 EDGE_S     = 1e-9
 MAX_STEP   = {"sweep": "10n", "ramp": "10n", "square": "1n"}
 DECK_GMIN  = "gmin=1e-11"
 RETRY_GMIN = "gmin=1e-10"
+HOT        = (100.0, 1.32)  # the hot end at the high supply, which no sign-off corner pairs
 
 
 class ThrottleTripError(RuntimeError):
@@ -88,17 +91,28 @@ def zero_pins(code_at):
     return lines
 
 
-def sweep_code(time, throttle, vdd, start=SETTLE_S, step=CODE_S, top=throttle_trim.ZERO_CODES - 1):
-    """The zero code at which throttle first rises in a falling sweep, None if never."""
+def sweep_code(time, throttle, vdd, schedule):
+    """The zero code at which throttle first rises in a falling sweep, None if never.
+
+    schedule is [(start, code)], the settling at the top code first, so throttle
+    must be low until the second entry starts.
+    """
     level = vdd / 2
+    start = schedule[1][0]
     up = rises(time, throttle, level)
     if any(at < start for at in up) or throttle[np.searchsorted(time, start) - 1] > level:
-        raise ThrottleTripError(f"throttle is high at zero code {top}, the top of the sweep, "
+        raise ThrottleTripError(f"throttle is high at zero code {schedule[0][1]}, the top of the sweep, "
                                 f"so the pedestal lies beyond the high end of the zero trim")
     later = [at for at in up if at >= start]
     if not later:
         return None
-    return top - int((later[0] - start) // step)
+    return [code for at, code in schedule if at <= later[0]][-1]
+
+
+def search_schedule(codes, top=throttle_trim.ZERO_CODES - 1, hold=0.0):
+    """[(start, code)]: the top code while the path settles, the first code for hold
+    more, then each code in turn."""
+    return [(0.0, top)] + [(SETTLE_S + (index > 0) * hold + index * CODE_S, code) for index, code in enumerate(codes)]
 
 
 def ramp_levels(time, diff, throttle, vdd, quiet_end):
@@ -126,7 +140,8 @@ class PathRuns:
         text = spice.absolute_includes(Path(header).read_text(), Path(header).parent)
         self.corner_header = text
         self.trim_header = spice.move_header(text, trim.TRIM_TEMP, trim.TRIM_VDD)
-        _, self.vdd = spice.header_conditions(text)
+        self.hot_header = spice.move_header(text, *HOT)
+        self.temp, self.vdd = spice.header_conditions(text)
         self.netlist, self.folder, self.standalone = Path(netlist), Path(folder), standalone
         self.count = 0
 
@@ -137,8 +152,9 @@ class PathRuns:
         folder = self.folder / f"run{self.count:02d}_{name}"
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(self.trim_header if at == "trim" else self.corner_header)
-        vdd = trim.TRIM_VDD if at == "trim" else self.vdd
+        texts = {"trim": self.trim_header, "corner": self.corner_header, "hot": self.hot_header}
+        header.write_text(texts[at])
+        vdd = {"trim": trim.TRIM_VDD, "corner": self.vdd, "hot": HOT[1]}[at]
         deck = spice.build_deck(TEMPLATE, header, self.netlist, {"vdd": f"{vdd:g}", **params})
         control = [".control", "set num_threads=1", "save v(vd) v(throttle) v(ready)"]
         if pauses:
@@ -165,16 +181,32 @@ class PathRuns:
         time, diff, throttle, ready = measure.read_wrdata(folder / "wave.txt", 3)
         return time, diff, throttle, ready, vdd
 
-    def flip_code(self, thr_code):
-        top = throttle_trim.ZERO_CODES - 1
-        schedule = [(0.0, top)] + [(SETTLE_S + index * CODE_S, top - index) for index in range(1, top + 1)]
-        stop = SETTLE_S + (top + 1) * CODE_S
+    def sweep(self, name, thr_code, codes, hold=0.0):
+        """The first code of a falling sequence at which throttle asserts, None if none."""
+        schedule = search_schedule(codes, hold=hold)
+        stop = schedule[-1][0] + CODE_S
         stimulus = ["vdiff vd 0 0", *zero_pins(schedule)]
-        time, _, throttle, ready, vdd = self.run(f"sweep_code{thr_code}", "trim", {"thr_code": thr_code},
+        time, _, throttle, ready, vdd = self.run(f"sweep_{name}{thr_code}", "trim", {"thr_code": thr_code},
                                                  stimulus, stop)
         if ready_time(time, ready, vdd) > SETTLE_S:
             raise ThrottleTripError(f"ready rises after the sweep starts at {SETTLE_S * 1e6:g} us")
-        return sweep_code(time, throttle, vdd)
+        return sweep_code(time, throttle, vdd, schedule)
+
+    def flip_code(self, thr_code):
+        """The highest zero code that asserts with the rail quiet, from a coarse sweep
+        down in steps of COARSE codes and a fine one through the step where it asserted."""
+        top = throttle_trim.ZERO_CODES - 1
+        coarse = list(range(top, -1, -COARSE)) + ([0] if top % COARSE else [])
+        found = self.sweep("coarse", thr_code, coarse)
+        if found is None:
+            return None
+        above = coarse[coarse.index(found) - 1]
+        below = max(found - COARSE, 0)
+        flip = self.sweep("fine", thr_code, list(range(above, below - 1, -1)), hold=FINE_HOLD)
+        if flip is None or flip == above:
+            raise ThrottleTripError(f"the fine sweep from code {above} to {below} at thr_code {thr_code} "
+                                    f"does not assert near code {found}, where the coarse one did")
+        return flip
 
     def asserts(self, thr_code, didt, zero):
         swing = didt * trim.TARGET * 1e-3
@@ -192,7 +224,7 @@ class PathRuns:
             raise ThrottleTripError(f"throttle is high on the quiet rail before the square at thr_code {thr_code}")
         return bool(rises(time, throttle, vdd / 2))
 
-    def ramp(self, thr_code, zero):
+    def ramp(self, thr_code, zero, at="corner"):
         """The run ends at the first release after the first assert past the quiet
         rail: the figures need no more, and a path that toggles there (a hysteresis
         of the wrong sense) is not simulated through every edge of the ramp."""
@@ -200,9 +232,10 @@ class PathRuns:
         quiet_end = SETTLE_S + QUIET_S
         stimulus = [f"vdiff vd 0 pwl(0 0 {quiet_end:.6g} 0 {quiet_end + RAMP_S:.6g} {top:.6g} "
                     f"{quiet_end + 2 * RAMP_S:.6g} 0)", *zero_pins([(0.0, zero)])]
-        level = f"{self.vdd / 2:.6g}"
+        level = f"{(HOT[1] if at == 'hot' else self.vdd) / 2:.6g}"
         pauses = (f"time > {quiet_end:.6g}", f"v(throttle) > {level}", f"v(throttle) < {level}")
-        time, diff, throttle, ready, vdd = self.run(f"ramp_code{thr_code}", "corner", {"thr_code": thr_code},
+        name = f"ramp_code{thr_code}" + ("_hot" if at == "hot" else "")
+        time, diff, throttle, ready, vdd = self.run(name, at, {"thr_code": thr_code},
                                                     stimulus, quiet_end + 2 * RAMP_S, pauses)
         if ready_time(time, ready, vdd) > SETTLE_S:
             raise ThrottleTripError(f"ready rises after {SETTLE_S * 1e6:g} us")
@@ -218,24 +251,26 @@ def error_pct(measured, nominal):
     return 100 * abs(measured / nominal - 1)
 
 
-def figures(zero, ramps):
+def figures(zero, ramps, hot_ramps=()):
     """Thresholds in mA/ns rms at 8.0 mV per mA/ns, and the worst errors.
 
     A ramp that never asserts counts its top as the assert level, and one that
-    never releases counts 0, so both read as misses, never as passes.
+    never releases counts 0, so both read as misses, never as passes. Ramps at
+    the hot end and high supply count towards the same worst errors.
     """
     values = {"zero_code": zero.code, "zero_tap_codes": zero.tap_codes}
     values.update({f"zero_flip_code{code}": flip for code, flip in zero.flips.items()})
     assert_errors, release_errors, quiet = [], [], 0
-    for ramp, top in ramps:
-        nominal = ladder.assert_mv(ramp.code)
-        asserted = ramp.assert_mv if ramp.assert_mv is not None else top
-        released = ramp.release_mv if ramp.release_mv is not None else 0.0
-        values[f"assert_code{ramp.code}_ma_per_ns"] = asserted / trim.TARGET
-        values[f"release_code{ramp.code}_ma_per_ns"] = released / trim.TARGET
-        assert_errors.append(error_pct(asserted, nominal))
-        release_errors.append(error_pct(released, asserted / RATIO))
-        quiet += ramp.quiet_asserts
+    for tag, group in (("", ramps), ("_hot", hot_ramps)):
+        for ramp, top in group:
+            nominal = ladder.assert_mv(ramp.code)
+            asserted = ramp.assert_mv if ramp.assert_mv is not None else top
+            released = ramp.release_mv if ramp.release_mv is not None else 0.0
+            values[f"assert_code{ramp.code}{tag}_ma_per_ns"] = asserted / trim.TARGET
+            values[f"release_code{ramp.code}{tag}_ma_per_ns"] = released / trim.TARGET
+            assert_errors.append(error_pct(asserted, nominal))
+            release_errors.append(error_pct(released, asserted / RATIO))
+            quiet += ramp.quiet_asserts
     values["assert_error_pct"] = max(assert_errors)
     values["release_error_pct"] = max(release_errors)
     values["quiet_asserts"] = quiet
@@ -243,9 +278,13 @@ def figures(zero, ramps):
 
 
 def trip_bench(runs):
+    """At the typical corner the ramps are also run at the hot end and high supply."""
     zero = throttle_trim.zero_trim(runs.flip_code)
     throttle_trim.threshold_check(lambda code, didt: runs.asserts(code, didt, zero.code))
-    return figures(zero, [runs.ramp(code, zero.code) for code in CODES])
+    ramps = [runs.ramp(code, zero.code) for code in CODES]
+    typical = (runs.temp, runs.vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD)
+    hot_ramps = [runs.ramp(code, zero.code, "hot") for code in CODES] if typical else []
+    return figures(zero, ramps, hot_ramps)
 
 
 def main(argv=None):
