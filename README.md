@@ -63,7 +63,7 @@ The macro has the following ports.
 | thr_zero_code[7:0] | digital input | zero trim of the throttle's comparison, offset binary, set by the production procedure |
 | throttle_en | digital input | high enables the throttle path; low holds throttle and ready low and turns its currents off |
 | throttle | digital output | high asks the logic for half activity; avdd-level CMOS, drives 20 fF |
-| ready | digital output | high while the bias runs, the output common mode lies within 50 mV of avdd/2 and the throttle path has settled |
+| ready | digital output | high while the bias runs, the output common mode lies within 125 mV of avdd/2 and the throttle path has settled |
 
 ## 3. Results
 
