@@ -401,3 +401,67 @@ whole sign-off run. A ramp that ngspice stops with a time step too small is now 
 once more with a gmin of 1e-10 instead of 1e-11, and the command's log names the
 run. The faulted path then read 32 % at slow_cold again; the nominal part's runs did
 not need it.
+
+34. The planned throttle amplifier did not close
+------------------------------------------------
+
+A PMOS pair with rppd loads to avss has about 0.3 V on its loads, so its gain is at
+most gm/ID times 0.3 V, near 5 at gm/ID 17, short of the 5.6 that code 0 needs. A
+pair large enough for that gain puts 60 to 80 fF, Miller term included, behind the
+attenuator's 22 kOhm, which holds the input pole under 150 MHz. A switched
+degeneration carries the signal current, and taps on the load string leave the
+drains 0.9 V apart at code 15's peak. The amplifier is now two fixed-gain PMOS
+stages behind the attenuator, whose averaging string is the code ladder, so every
+code's threshold reaches the stages at the same level.
+
+35. A constant-gm reference did not hold the gain
+--------------------------------------------------
+
+A PMOS beta multiplier with an rppd resistor held gm x R of a device at its own
+density only within about 17 % over the four corners, at L 0.13, 0.3 and 0.5 um
+(standalone ngspice runs, schematic). With 2/gm the larger part of each stage's
+gain, that is several times the 3 % row. A servo now sets the tail currents so
+that one unit of the stages, with 20 mV between its gates, gives 2.75 times that
+between its drains. At 20 mV and 40 mV the residual of its error amplifier was up
+to 3 % of the target, because the mirror had to carry a current ratio that moved
+with the corner; the amplifier's tail is now a copy of the tails' own master. The
+replica's drains were first loaded by half the normalised resistance of the stages'
+and the gain still spread 6 % over the corners, mostly at slow_cold, where the
+devices' output resistance is highest; equal normalised loads brought the spread
+to about 1 %.
+
+36. The servo's second operating point
+--------------------------------------
+
+The first operating point at code 0 found the servo at full current, with the
+replica's drains near 0.96 V and the error amplifier's pair cut off, and a gain of
+1.6e-4. A limiter now caps the master's current. At ff, 1.08 V and 100 C, where
+the unit needs the most current, the operating point still settled on the limiter
+at 20 uA, where the replica's drains rise until its gain falls short of the target.
+The cap is now 15 uA and the degeneration three eighths of the first value, so that
+corner needs 12.1 uA. There the gain still read 4.9 % high with 51 mV of margin
+(signoff sim of throttle_gain at ff_1v08_100c), because the replica's devices sat
+nearer saturation than the stages'. Its gates now sit at 0.34 V. A supply ramp
+with the servo running reached the same unit current as the operating point at
+tt, slow_cold and that corner (standalone ngspice runs, schematic).
+
+37. Bandwidth of the code ladder
+--------------------------------
+
+With 40 kOhm a side in the attenuator, the tap node set a pole near 200 MHz at
+code 8, and the whole amplifier reached 125 MHz at tt. Switches of twice the
+width made it 126 MHz against 160 MHz, because their junctions load the tap nodes.
+The attenuator is now 13 kOhm a side with a 26 kOhm half string, which draws 23 uA
+from each output, and code 8 reads 153 MHz at slow_cold (standalone ngspice run of
+throttle_gain, schematic).
+
+38. Headroom of the second stage's tails
+----------------------------------------
+
+At slow the second stage's tails kept -1 to 37 mV past saturation, because the first
+stage's output common mode rose with rppd's sheet to 0.38 V. The tails now have four
+fingers of L 0.3 um a unit, the loads are set from the replica's, and the
+degeneration is smaller, which leaves 70 mV at slow (signoff sim of throttle_gain).
+The law then read 2.07 % at slow_cold, code 0, where the stages carry the least
+current. The second stage now has twice the degeneration of its units, and the law
+reads 1.60 % there.
