@@ -325,11 +325,16 @@ def figures(text):
             (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
+def spice_bench(folder, header="standin_header.spice", quiet="standin_quiet.sp", kcoup=0.80):
+    return trim.SpiceBench(CASES / "standin_run.sp", CASES / header, CASES / "standin_cells.sp", folder, kcoup,
+                           quiet_template=CASES / quiet)
+
+
 def test_spice_bench_values(tmp_path):
-    bench = trim.SpiceBench(CASES / "standin_run.sp", CASES / "standin_header.spice", CASES / "standin_cells.sp",
-                            tmp_path, 0.80)
+    bench = spice_bench(tmp_path)
     assert bench("offset", 15, 16, "trim") == pytest.approx(-3.4, abs=1e-4)
-    assert bench("offset", 15, 47, "corner") == pytest.approx(4.35, abs=1e-4)
+    # the quiet stand-in drifts 0.01 mV per C, and the corner is 100 C
+    assert bench("offset", 15, 47, "corner") == pytest.approx(4.35 + 0.73, abs=1e-4)
     assert bench("gain", 15, 30, "trim") == (pytest.approx(stand_in(15, 0.80, 27, 1.2), rel=1e-4),
                                              pytest.approx(0.1, abs=1e-4))
     assert bench("gain", 9, 30, "corner") == (pytest.approx(stand_in(9, 0.80, 100, 1.08), rel=1e-4),
@@ -339,8 +344,33 @@ def test_spice_bench_values(tmp_path):
         bench("noise", 15, 30, "trim")
 
 
+def test_spice_bench_takes_both_probes_in_one_session(tmp_path):
+    bench = spice_bench(tmp_path)
+    assert bench.offsets(15, (16, 47), "trim") == {16: pytest.approx(-3.4, abs=1e-4), 47: pytest.approx(4.35, abs=1e-4)}
+    assert bench("offset", 15, 47, "trim") == pytest.approx(4.35, abs=1e-4)
+    assert bench.count == 1
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["quiet01"]
+
+
+def test_spice_bench_runs_the_corner_again_only_where_it_differs(tmp_path):
+    # At the trim condition the corner's deck is the trim's own, so its reading is kept.
+    same = spice_bench(tmp_path / "tt", header="standin_header_tt.spice")
+    trimmed = same("gain", 18, 30, "trim")
+    assert same("gain", 18, 30, "corner") == trimmed
+    assert same("gain", 17, 30, "corner") != trimmed
+    assert same.count == 2
+
+    hot = spice_bench(tmp_path / "hot")
+    trimmed = hot("gain", 18, 30, "trim")
+    corner = hot("gain", 18, 30, "corner")
+    assert corner[0] == pytest.approx(stand_in(18, 0.80, 100, 1.08), rel=1e-4)
+    assert corner[0] != pytest.approx(trimmed[0], rel=1e-4)
+    assert hot.count == 2
+
+
 def test_command_bench(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "witsense.trim", "--template", str(CASES / "standin_run.sp")],
+    done = subprocess.run([sys.executable, "-m", "witsense.trim", "--template", str(CASES / "standin_run.sp"),
+                           "--quiet-template", str(CASES / "standin_quiet.sp")],
                           cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | bench_environment(tmp_path))
     assert done.returncode == 0, done.stderr
@@ -351,11 +381,13 @@ def test_command_bench(tmp_path):
     assert found["offset_code"] == 30
     assert found["gain_code"] == 18
     assert found["runs"] == 5
+    assert found["simulations"] == 4
     assert found["offset_residual_mv"] == pytest.approx(0.1, abs=1e-4)
     assert found["sensitivity_trim"] == pytest.approx(s_trim, rel=1e-4)
     assert found["sensitivity_corner"] == pytest.approx(s_corner, rel=1e-4)
     assert found["sensitivity"] == pytest.approx(trim.half_code_worst(s_corner, s_trim), rel=1e-4)
-    assert len(list(tmp_path.glob("run*/wave.txt"))) == 5
+    assert len(list(tmp_path.glob("run*/wave.txt"))) == 3
+    assert len(list(tmp_path.glob("quiet01/sweep*.txt"))) == 1
 
 
 @pytest.mark.parametrize("template, message", [
@@ -368,7 +400,7 @@ def test_command_bench(tmp_path):
 def test_command_bench_failures(tmp_path, monkeypatch, capsys, template, message):
     for name, value in bench_environment(tmp_path).items():
         monkeypatch.setenv(name, value)
-    assert trim.main(["--template", str(CASES / template)]) != 0
+    assert trim.main(["--template", str(CASES / template), "--quiet-template", str(CASES / "standin_quiet.sp")]) != 0
     assert message in capsys.readouterr().err
 
 
@@ -376,7 +408,7 @@ def test_command_bench_header_mismatch(tmp_path, monkeypatch):
     for name, value in bench_environment(tmp_path, temp="-20").items():
         monkeypatch.setenv(name, value)
     assert trim.main(["--template", str(CASES / "standin_run.sp")]) != 0
-    assert not list(tmp_path.glob("run*"))
+    assert not list(tmp_path.iterdir())
 
 
 def test_command_bench_needs_environment(tmp_path, monkeypatch):
@@ -390,12 +422,13 @@ def test_command_bench_offset_out_of_range(tmp_path, monkeypatch, capsys):
     # The stand-in's offset crosses zero at code 80, beyond the DAC's last code.
     for name, value in bench_environment(tmp_path).items():
         monkeypatch.setenv(name, value)
-    assert trim.main(["--template", str(CASES / "standin_offset_range.sp")]) == 1
+    assert trim.main(["--template", str(CASES / "standin_run.sp"),
+                      "--quiet-template", str(CASES / "standin_quiet_range.sp")]) == 1
     error = capsys.readouterr().err
     assert ("trim failed: offset out of the DAC's range at negative polarity: -16.00 mV at offset code 16 and "
             "-8.25 mV at offset code 47 put the zero at code 80.0, beyond code 63; "
             "the part cannot be trimmed, reject it") in error
-    assert len(list(tmp_path.glob("run*"))) == 2
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["quiet01"]
 
 
 # ============================================================================
@@ -430,12 +463,163 @@ def test_command_bench_header_coupling(tmp_path, monkeypatch, capsys):
     # standin_header_kcoup.spice carries .param kcoup=0.67, as a sign-off header does.
     for name, value in bench_environment(tmp_path / "agree", header="standin_header_kcoup.spice").items():
         monkeypatch.setenv(name, value)
-    assert trim.main(["--template", str(CASES / "standin_run.sp")]) == 0
-    assert len(list((tmp_path / "agree").glob("run*"))) == 5
+    assert trim.main(["--template", str(CASES / "standin_run.sp"),
+                      "--quiet-template", str(CASES / "standin_quiet.sp")]) == 0
+    assert len(list((tmp_path / "agree").glob("run*"))) == 3
 
     for name, value in bench_environment(tmp_path / "differ", header="standin_header_kcoup.spice",
                                          kcoup="0.55").items():
         monkeypatch.setenv(name, value)
     assert trim.main(["--template", str(CASES / "standin_run.sp")]) == 1
     assert "header gives kcoup 0.67, SIGNOFF_KCOUP 0.55" in capsys.readouterr().err
-    assert not list((tmp_path / "differ").glob("run*"))
+    assert not (tmp_path / "differ").exists() or not list((tmp_path / "differ").iterdir())
+
+
+# ============================================================================
+# quiet-rail operating points
+# ============================================================================
+
+def test_trim_takes_both_probes_from_offsets():
+    class Batched(FakeSensor):
+        def offsets(self, gain, codes, at):
+            self.calls.append(("offsets", gain, tuple(codes), at))
+            return {code: self.offset(code) for code in codes}
+
+    sensor = Batched()
+    result = trim.production_trim(sensor, 0.67)
+    assert sensor.calls[0] == ("offsets", 15, (16, 47), "trim")
+    assert [call[0] for call in sensor.calls[1:]] == ["gain", "gain", "gain"]
+    assert result.offsets == {16: pytest.approx(-3.4), 47: pytest.approx(4.35)}
+    assert (result.offset_code, result.gain_code) == (30, 18)
+
+
+@pytest.mark.parametrize("reading", [{16: -3.4}, {16: -3.4, 47: math.nan}, {16: -3.4, 48: 4.35}])
+def test_trim_refuses_probes_missing_or_not_finite(reading):
+    class Batched(FakeSensor):
+        def offsets(self, gain, codes, at):
+            return reading
+
+    with pytest.raises(ValueError):
+        trim.production_trim(Batched(), 0.67)
+
+
+def test_sweep_plan_shares_evenly_spaced_temperatures():
+    points = [trim.Point(15, 16, 27.0, 1.2), trim.Point(15, 47, 27.0, 1.2, 3.5),
+              trim.Point(31, 30, -20.0, 1.08), trim.Point(31, 30, 100.0, 1.08),
+              trim.Point(15, 30, 100.0, 1.32), trim.Point(15, 30, -20.0, 1.32)]
+    assert trim.sweep_plan(points) == [
+        ((27.0,), [(15, 16, 1.2, 0.0), (15, 47, 1.2, 3.5)]),
+        ((-20.0, 100.0), [(31, 30, 1.08, 0.0), (15, 30, 1.32, 0.0)])]
+
+
+def test_sweep_plan_splits_uneven_temperatures():
+    points = [trim.Point(15, 30, temp, 1.2) for temp in (-20.0, 27.0, 100.0)]
+    assert trim.sweep_plan(points) == [((-20.0,), [(15, 30, 1.2, 0.0)]), ((27.0,), [(15, 30, 1.2, 0.0)]),
+                                       ((100.0,), [(15, 30, 1.2, 0.0)])]
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [trim.Point(15, 30, 27.0, 1.2), trim.Point(15, 30, 27.0, 1.2)],
+    [trim.Point(15, 30, math.nan, 1.2)],
+    [trim.Point(15, 30, 27.0, 1.2, math.inf)],
+])
+def test_sweep_plan_refuses(points):
+    with pytest.raises(ValueError):
+        trim.sweep_plan(points)
+
+
+def test_sweep_lines():
+    plan = [((27.0,), [(15, 16, 1.2, 0.0), (15, 47, 1.2, 3.5)]), ((-20.0, 100.0), [(31, 30, 1.08, 0.0)])]
+    lines = trim.sweep_lines(plan, "s", "r")
+    assert lines[0] == ".func point_gain(i) {i < 0.5 ? 15 : i < 1.5 ? 15 : 31}"
+    assert lines[3] == ".func point_series(i) {i < 0.5 ? 0 : i < 1.5 ? 0.0035 : 0}"
+    dc = [line for line in lines if line.startswith("dc ")]
+    assert dc == ["dc vpoint 0 1 1 temp 27 27 1", "dc vpoint 2 2 1 temp -20 100 120"]
+    assert "let cmfb = v(s) - v(r)" in lines
+    assert lines[-1] == ".endc"
+
+
+SWEEP_ROWS = [  # offset, common mode, CMFB (V), point, temperature, supply
+    (0.0010, -0.005, 0.002, 2, -20.0, 1.08),
+    (0.0020, -0.006, 0.001, 3, -20.0, 1.32),
+    (-0.0030, -0.007, 0.003, 2, 100.0, 1.08),
+    (0.0040, -0.008, 0.004, 3, 100.0, 1.32),
+]
+SWEEP_SETTINGS = [(31, 30, 1.08, 0.0), (15, 30, 1.32, 0.0)]
+
+
+def write_sweep(path, rows):
+    path.write_text("".join(" ".join(f"{row[3]:g} {value:.10e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def test_read_sweep(tmp_path):
+    found = trim.read_sweep(write_sweep(tmp_path / "sweep.txt", SWEEP_ROWS), (-20.0, 100.0), SWEEP_SETTINGS, 2)
+    assert found[trim.Point(15, 30, 100.0, 1.32)] == pytest.approx((4.0, -8.0, 4.0))
+    assert found[trim.Point(31, 30, 100.0, 1.08)] == pytest.approx((-3.0, -7.0, 3.0))
+    assert len(found) == 4
+
+
+@pytest.mark.parametrize("rows", [
+    [SWEEP_ROWS[1], SWEEP_ROWS[0], *SWEEP_ROWS[2:]],
+    [SWEEP_ROWS[2], SWEEP_ROWS[3], SWEEP_ROWS[0], SWEEP_ROWS[1]],
+    SWEEP_ROWS[:3],
+    [*SWEEP_ROWS[:3], (0.004, -0.008, 0.004, 3, 100.0, 1.2)],
+])
+def test_read_sweep_refuses_rows_of_other_points(tmp_path, rows):
+    with pytest.raises(trim.OperatingPointError):
+        trim.read_sweep(write_sweep(tmp_path / "sweep.txt", rows), (-20.0, 100.0), SWEEP_SETTINGS, 2)
+
+
+def test_read_sweep_refuses_a_garbled_or_missing_file(tmp_path):
+    path = write_sweep(tmp_path / "sweep.txt", SWEEP_ROWS)
+    path.write_text(path.read_text().replace("4.0000000000e-03", "4.0e-O3", 1))
+    with pytest.raises(ValueError):
+        trim.read_sweep(path, (-20.0, 100.0), SWEEP_SETTINGS, 2)
+    with pytest.raises(FileNotFoundError):
+        trim.read_sweep(tmp_path / "absent.txt", (-20.0, 100.0), SWEEP_SETTINGS, 2)
+
+
+@pytest.mark.parametrize("common, cmfb, message", [
+    (-250.0, 1.0, "output common mode -250.0 mV"),
+    (250.0, 1.0, r"output common mode \+250.0 mV"),
+    (5.0, -30.0, "CMFB sense node -30.0 mV"),
+    (5.0, 30.0, r"CMFB sense node \+30.0 mV"),
+    (math.nan, 1.0, "output common mode"),
+])
+def test_checked_refuses_a_point_off_its_working_state(common, cmfb, message):
+    with pytest.raises(trim.OperatingPointError, match=message):
+        trim.checked(trim.Point(15, 30, 27.0, 1.2), 0.3, common, cmfb)
+
+
+def test_checked_passes_the_offset_on():
+    assert trim.checked(trim.Point(15, 30, 27.0, 1.2), -0.3, -200.0, 24.0) == -0.3
+    with pytest.raises(ValueError):
+        trim.checked(trim.Point(15, 30, 27.0, 1.2), math.nan, 0.0, 0.0)
+
+
+def test_cmfb_nodes(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt witsense_core a b\nX7 xcmfb_sense n1 avss rppd\nX9 xcmfb_reference n2 avss rppd\n.ends\n")
+    top = tmp_path / "cells.spice"
+    top.write_text(f".include {extracted}\n")
+    assert trim.cmfb_nodes(top) == ("xdut.xcore.xcmfb_sense", "xdut.xcore.xcmfb_reference")
+    assert trim.cmfb_nodes(CASES / "standin_cells.sp") == ("xdut.xcore.xcmfb.sense", "xdut.xcore.xcmfb.reference")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt nokit_core a b\n.ends\n")
+    with pytest.raises(trim.OperatingPointError, match="neither witsense_cmfb"):
+        trim.cmfb_nodes(other)
+
+
+def test_quiet_bench_refuses_a_transient_operating_point(tmp_path, monkeypatch):
+    bench = trim.QuietBench(CASES / "standin_quiet.sp", CASES / "standin_header.spice", CASES / "standin_cells.sp",
+                            tmp_path)
+    run = trim.spice.run
+
+    def noted(deck, folder, **options):
+        return run(deck, folder, **options) + "Note: Transient op started\n"
+
+    monkeypatch.setattr(trim.spice, "run", noted)
+    with pytest.raises(trim.OperatingPointError, match="transient"):
+        bench([trim.Point(15, 16, 27.0, 1.2)])

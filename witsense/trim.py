@@ -6,6 +6,7 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import sys
 from dataclasses import dataclass, field
@@ -232,8 +233,16 @@ def production_trim(simulate, kcoup, target=TARGET, tolerance=MEASUREMENT_ERROR)
         runs.append(Run(kind, gain, offset, at, value, output_offset))
         return value
 
-    # offset with the rail quiet
-    measured = {code: run("offset", START_GAIN_CODE, code, "trim") for code in OFFSET_PROBES}
+    # offset with the rail quiet, both probes in one session where the bench can
+    if hasattr(simulate, "offsets"):
+        measured = simulate.offsets(START_GAIN_CODE, OFFSET_PROBES, "trim")
+        if sorted(measured) != sorted(OFFSET_PROBES):
+            raise ValueError(f"offset probes gave codes {sorted(measured)}, not {sorted(OFFSET_PROBES)}")
+        for code in OFFSET_PROBES:
+            value = _finite(measured[code], f"offset at trim, codes {START_GAIN_CODE}/{code}")
+            runs.append(Run("offset", START_GAIN_CODE, code, "trim", value))
+    else:
+        measured = {code: run("offset", START_GAIN_CODE, code, "trim") for code in OFFSET_PROBES}
     zero = offset_zero(measured)
     if not 0 <= _round(zero) <= OFFSET_CODES - 1:
         polarity = "positive" if measured[OFFSET_PROBES[0]] > 0 else "negative"
@@ -281,48 +290,290 @@ def production_trim(simulate, kcoup, target=TARGET, tolerance=MEASUREMENT_ERROR)
 
 
 # ============================================================================
-# ngspice bench
+# quiet-rail operating points
 # ============================================================================
 
-class SpiceBench:
-    """simulate() for production_trim, one ngspice run folder per call."""
+# An operating point is refused when the output common mode lies outside ready's
+# window about avdd/2 (125 mV on 0.6 of it), or the CMFB's sense node is more than
+# half its pair's 50 mV steering range from its reference. A dead bias or a CMFB
+# caught at a rail would otherwise read as an offset.
+CM_WINDOW_MV   = 125.0 / 0.6
+CMFB_WINDOW_MV = 25.0
 
-    def __init__(self, template, header, netlist, folder, kcoup, stimulus=Stimulus()):
+# ngspice takes a transient for the operating point when Newton, gmin and source
+# stepping all fail, and its end state need not be a DC solution.
+_TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
+_INCLUDE      = re.compile(r"(?im)^\s*\.include\s+['\"]?([^'\"\s]+)")
+
+
+class OperatingPointError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """A quiet-rail operating point: codes, temperature (C), supply (V), spiral series source (mV)."""
+
+    gain:      int
+    code:      int
+    temp:      float
+    vdd:       float
+    series_mv: float = 0.0
+
+    @property
+    def setting(self):
+        return (self.gain, self.code, self.vdd, self.series_mv)
+
+
+def _even(temps):
+    steps = [later - earlier for earlier, later in zip(temps, temps[1:])]
+    return all(step > 0 and math.isclose(step, steps[0], abs_tol=1e-9) for step in steps)
+
+
+def sweep_plan(points):
+    """DC sweeps that reach every point, as [(temperatures, settings)].
+
+    A sweep steps through its settings (codes, supply, series source) at each of
+    its temperatures in turn. Settings asked for at the same evenly spaced
+    temperatures share a sweep.
+    """
+    points = list(points)
+    if not points:
+        raise ValueError("no operating point asked for")
+    if len(set(points)) != len(points):
+        raise ValueError("an operating point is asked for twice")
+    temps = {}
+    for point in points:
+        _finite(point.temp, "temperature")
+        _finite(point.vdd, "supply")
+        _finite(point.series_mv, "series source")
+        temps.setdefault(point.setting, []).append(point.temp)
+    plan = {}
+    for setting, values in temps.items():
+        values = tuple(sorted(values))
+        for grid in ([values] if _even(values) else [(value,) for value in values]):
+            plan.setdefault(grid, []).append(setting)
+    return list(plan.items())
+
+
+def _table(name, values):
+    """A .func that returns values[i] for the row index i."""
+    body = f"{values[-1]:.12g}"
+    for index in reversed(range(len(values) - 1)):
+        body = f"i < {index + 0.5:g} ? {values[index]:.12g} : {body}"
+    return f".func {name}(i) {{{body}}}"
+
+
+def _spice_files(path, depth=3):
+    path = Path(path)
+    text = path.read_text()
+    texts = [text]
+    if depth > 0:
+        for include in _INCLUDE.findall(text):
+            child = Path(include) if Path(include).is_absolute() else path.parent / include
+            if child.is_file():
+                texts += _spice_files(child, depth - 1)
+    return texts
+
+
+def cmfb_nodes(netlist):
+    """The CMFB's sense and reference nodes, in the schematic or the extracted core."""
+    text = "\n".join(_spice_files(netlist))
+    if re.search(r"(?im)^\s*\.subckt\s+witsense_cmfb\b", text):
+        return "xdut.xcore.xcmfb.sense", "xdut.xcore.xcmfb.reference"
+    if re.search(r"\bxcmfb_sense\b", text) and re.search(r"\bxcmfb_reference\b", text):
+        return "xdut.xcore.xcmfb_sense", "xdut.xcore.xcmfb_reference"
+    raise OperatingPointError(f"{netlist} holds neither witsense_cmfb nor the extracted core's "
+                              f"xcmfb_sense and xcmfb_reference, so no operating point can be checked")
+
+
+def sweep_lines(plan, sense, reference):
+    """Point tables and the .control section for a plan of sweep_plan."""
+    settings = [setting for _, group in plan for setting in group]
+    lines = [_table("point_gain", [setting[0] for setting in settings]),
+             _table("point_offset", [setting[1] for setting in settings]),
+             _table("point_vdd", [setting[2] for setting in settings]),
+             _table("point_series", [setting[3] * 1e-3 for setting in settings]),
+             ".control",
+             "set num_threads=1",
+             f"save v(outp) v(outn) v(avdd) v(point) v(temperature) v({sense}) v({reference})"]
+    first = 0
+    for number, (temps, group) in enumerate(plan, start=1):
+        last = first + len(group) - 1
+        step = temps[1] - temps[0] if len(temps) > 1 else 1
+        lines += [f"dc vpoint {first} {last} 1 temp {temps[0]:g} {temps[-1]:g} {step:g}",
+                  "let vd = v(outp) - v(outn)",
+                  "let cm = (v(outp) + v(outn))/2 - v(avdd)/2",
+                  f"let cmfb = v({sense}) - v({reference})",
+                  f"wrdata sweep{number}.txt vd cm cmfb v(point) v(temperature) v(avdd)"]
+        first = last + 1
+    return lines + [".endc"]
+
+
+def read_sweep(path, temps, settings, first):
+    """{Point: (offset, common mode error, CMFB error) in mV} of one sweep, each row checked against its point."""
+    _, offset, common, cmfb, index, temperature, supply = measure.read_wrdata(path, 6)
+    rows = [(temp, number, setting) for temp in temps for number, setting in enumerate(settings, start=first)]
+    if offset.size != len(rows):
+        raise OperatingPointError(f"{path} holds {offset.size} points, the sweep asked for {len(rows)}")
+    readings = {}
+    for row, (temp, number, setting) in enumerate(rows):
+        if not (abs(index[row] - number) < 1e-6 and abs(temperature[row] - temp) < 1e-3
+                and abs(supply[row] - setting[2]) < 1e-6):
+            raise OperatingPointError(f"{path} row {row} is point {index[row]:g} at {temperature[row]:g} C and "
+                                      f"{supply[row]:g} V, not point {number} at {temp:g} C and {setting[2]:g} V")
+        readings[Point(setting[0], setting[1], temp, setting[2], setting[3])] = (
+            offset[row] * 1e3, common[row] * 1e3, cmfb[row] * 1e3)
+    return readings
+
+
+def checked(point, offset_mv, common_mv, cmfb_mv):
+    """The offset of a point whose common mode and CMFB lie in their windows."""
+    where = (f"gain code {point.gain}, offset code {point.code}, {point.temp:g} C, {point.vdd:g} V, "
+             f"series {point.series_mv:g} mV")
+    if not abs(common_mv) <= CM_WINDOW_MV:
+        raise OperatingPointError(f"output common mode {common_mv:+.1f} mV from avdd/2 at {where}, "
+                                  f"outside +-{CM_WINDOW_MV:.0f} mV: the operating point is not the working one")
+    if not abs(cmfb_mv) <= CMFB_WINDOW_MV:
+        raise OperatingPointError(f"CMFB sense node {cmfb_mv:+.1f} mV from its reference at {where}, "
+                                  f"outside +-{CMFB_WINDOW_MV:g} mV: the operating point is not the working one")
+    return _finite(offset_mv, f"offset at {where}")
+
+
+class QuietBench:
+    """Output offsets (mV) of quiet-rail points, all from one ngspice session per call."""
+
+    def __init__(self, template, header, netlist, folder, kcoup=0.67, name="quiet"):
         self.template = Path(template)
         self.header = spice.absolute_includes(Path(header).read_text(), Path(header).parent)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.kcoup = kcoup
-        self.stimulus = stimulus
+        self.name = name
         self.count = 0
         if not self.template.is_file():
             raise FileNotFoundError(f"no deck template at {self.template}")
         if not self.netlist.is_file():
             raise FileNotFoundError(f"no netlist at {self.netlist}")
+        self.probes = cmfb_nodes(self.netlist)
+
+    def __call__(self, points):
+        points = list(points)
+        plan = sweep_plan(points)
+        self.count += 1
+        folder = self.folder / f"{self.name}{self.count:02d}"
+        if folder.exists():
+            shutil.rmtree(folder)
+        folder.mkdir(parents=True)
+
+        # The sweeps set every temperature and supply; the header's own only start the deck.
+        header = folder / "header.spice"
+        header.write_text(spice.move_header(self.header, points[0].temp, points[0].vdd))
+        params = {"kcoup": f"{self.kcoup:g}", "vdd": f"{points[0].vdd:g}"}
+        deck = spice.build_deck(self.template, header, self.netlist, params)
+        body, end = deck.rstrip().rsplit("\n", 1)
+        deck = "\n".join([body, *sweep_lines(plan, *self.probes), end]) + "\n"
+        outputs = tuple(f"sweep{number}.txt" for number in range(1, len(plan) + 1))
+        log = spice.run(deck, folder, standalone=False, outputs=outputs)
+        if _TRANSIENT_OP.search(log):
+            raise OperatingPointError(f"ngspice took a transient for an operating point, see {folder / 'run.log'}")
+
+        readings = {}
+        first = 0
+        for number, (temps, settings) in enumerate(plan, start=1):
+            readings.update(read_sweep(folder / f"sweep{number}.txt", temps, settings, first))
+            first += len(settings)
+        return [checked(point, *readings[point]) for point in points]
+
+
+# ============================================================================
+# ngspice bench
+# ============================================================================
+
+class SpiceBench:
+    """simulate() for production_trim.
+
+    Gain runs are transients of the square di/dt, one ngspice run folder each.
+    Offset runs are operating points of the quiet deck, and offsets() takes
+    several codes in one session. A run at the corner whose deck would equal
+    one already made at the trim condition (the corner tt) is not run again.
+    """
+
+    def __init__(self, template, header, netlist, folder, kcoup, stimulus=Stimulus(),
+                 quiet_template=ROOT / "bench" / "offset_run.sp"):
+        self.template = Path(template)
+        self.header_path = Path(header)
+        self.header = spice.absolute_includes(self.header_path.read_text(), self.header_path.parent)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.kcoup = kcoup
+        self.stimulus = stimulus
+        self.quiet_template = Path(quiet_template)
+        self.count = 0
+        self.readings = {}
+        if not self.template.is_file():
+            raise FileNotFoundError(f"no deck template at {self.template}")
+        if not self.netlist.is_file():
+            raise FileNotFoundError(f"no netlist at {self.netlist}")
+        self.corner_temp, self.corner_vdd = spice.header_conditions(self.header)
         self.trim_header = spice.move_header(self.header, TRIM_TEMP, TRIM_VDD)
+        self.corner_header = spice.move_header(self.header, self.corner_temp, self.corner_vdd)
+        self.quiet = None
+
+    def conditions(self, at):
+        return (TRIM_TEMP, TRIM_VDD) if at == "trim" else (self.corner_temp, self.corner_vdd)
+
+    def _key(self, kind, gain, offset, at):
+        # The header and the supply make the deck, and at tt both conditions give the same.
+        header = self.trim_header if at == "trim" else self.corner_header
+        return kind, gain, offset, header, self.conditions(at)[1]
+
+    def offsets(self, gain, codes, at):
+        """{code: output offset in mV} with the rail quiet, from one session."""
+        if at not in ("trim", "corner"):
+            raise ValueError(f"unknown condition {at!r}")
+        wanted = [code for code in codes if self._key("offset", gain, code, at) not in self.readings]
+        if wanted:
+            if self.quiet is None:
+                self.quiet = QuietBench(self.quiet_template, self.header_path, self.netlist, self.folder,
+                                        self.kcoup, name="quiet")
+            temp, vdd = self.conditions(at)
+            values = self.quiet([Point(gain, code, temp, vdd) for code in wanted])
+            self.count += 1
+            for code, value in zip(wanted, values):
+                self.readings[self._key("offset", gain, code, at)] = value
+        return {code: self.readings[self._key("offset", gain, code, at)] for code in codes}
 
     def __call__(self, kind, gain, offset, at):
         if kind not in ("offset", "gain") or at not in ("trim", "corner"):
             raise ValueError(f"unknown run {kind!r} at {at!r}")
+        if kind == "offset":
+            return self.offsets(gain, (offset,), at)[offset]
+        key = self._key(kind, gain, offset, at)
+        if key not in self.readings:
+            self.readings[key] = self._square(gain, offset, at)
+        return self.readings[key]
+
+    def _square(self, gain, offset, at):
         self.count += 1
-        folder = self.folder / f"run{self.count:02d}_{kind}_{at}_g{gain}_o{offset}"
+        folder = self.folder / f"run{self.count:02d}_gain_{at}_g{gain}_o{offset}"
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
 
         header = folder / "header.spice"
-        header.write_text(self.trim_header if at == "trim" else self.header)
+        header.write_text(self.trim_header if at == "trim" else self.corner_header)
         # The template holds its own defaults for vdd and vdig, so the run's supplies
         # are written after it, where the last .param wins.
-        supply = TRIM_VDD if at == "trim" else spice.header_conditions(self.header)[1]
+        supply = self.conditions(at)[1]
         params = {"gain_code": gain, "offset_code": offset, "kcoup": f"{self.kcoup:g}",
-                  "didt_on": 1 if kind == "gain" else 0, "vdd": f"{supply:g}", "vdig": f"{supply:g}"}
+                  "didt_on": 1, "vdd": f"{supply:g}", "vdig": f"{supply:g}"}
         deck = spice.build_deck(self.template, header, self.netlist, params)
-        spice.run(deck, folder, standalone=False, outputs=("wave.txt",))
+        log = spice.run(deck, folder, standalone=False, outputs=("wave.txt",))
+        if _TRANSIENT_OP.search(log):
+            raise OperatingPointError(f"ngspice took a transient for the operating point, see {folder / 'run.log'}")
         time, output = measure.read_wrdata(folder / "wave.txt", 1)
         time_ns, output_mv = time * 1e9, output * 1e3
-        if kind == "offset":
-            return self.stimulus.offset(time_ns, output_mv)
         return self.stimulus.sensitivity(time_ns, output_mv), self.stimulus.cycle_offset(time_ns, output_mv)
 
 
@@ -354,7 +605,8 @@ def check_coupling(text, kcoup):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m witsense.trim",
                                      description="Production trim at one corner, for sign-off.")
-    parser.add_argument("--template", default=str(ROOT / "bench" / "function.sp"))
+    parser.add_argument("--template", default=str(ROOT / "bench" / "trim_square.sp"))
+    parser.add_argument("--quiet-template", default=str(ROOT / "bench" / "offset_run.sp"))
     options = parser.parse_args(argv)
 
     try:
@@ -373,7 +625,7 @@ def main(argv=None):
                              f"the corner {temp:g} C and {vdd:g} V")
         check_coupling(text, kcoup)
 
-        bench = SpiceBench(options.template, header, netlist, folder, kcoup)
+        bench = SpiceBench(options.template, header, netlist, folder, kcoup, quiet_template=options.quiet_template)
         result = production_trim(bench, kcoup)
     except (ValueError, OSError, spice.SpiceError, TrimError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
@@ -386,6 +638,7 @@ def main(argv=None):
     print(f"offset_code = {result.offset_code}")
     print(f"offset_residual_mv = {result.offset_residual:.6g}")
     print(f"runs = {len(result.runs)}")
+    print(f"simulations = {bench.count}")
     return 0
 
 
