@@ -594,7 +594,7 @@ def test_checked_refuses_a_point_off_its_working_state(common, cmfb, message):
 
 
 def test_checked_passes_the_offset_on():
-    assert trim.checked(trim.Point(15, 30, 27.0, 1.2), -0.3, -200.0, 24.0) == -0.3
+    assert trim.checked(trim.Point(15, 30, 27.0, 1.2), -0.3, -120.0, 24.0) == -0.3
     with pytest.raises(ValueError):
         trim.checked(trim.Point(15, 30, 27.0, 1.2), math.nan, 0.0, 0.0)
 

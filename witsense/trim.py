@@ -294,10 +294,10 @@ def production_trim(simulate, kcoup, target=TARGET, tolerance=MEASUREMENT_ERROR)
 # ============================================================================
 
 # An operating point is refused when the output common mode lies outside ready's
-# window about avdd/2 (125 mV on 0.6 of it), or the CMFB's sense node is more than
-# half its pair's 50 mV steering range from its reference. A dead bias or a CMFB
-# caught at a rail would otherwise read as an offset.
-CM_WINDOW_MV   = 125.0 / 0.6
+# window of 125 mV about avdd/2, or the CMFB's sense node is more than half its
+# pair's 50 mV steering range from its reference. A dead bias or a CMFB caught at a
+# rail would otherwise read as an offset.
+CM_WINDOW_MV   = 125.0
 CMFB_WINDOW_MV = 25.0
 
 # ngspice takes a transient for the operating point when Newton, gmin and source
