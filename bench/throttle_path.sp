@@ -39,10 +39,10 @@ rzu7 zu7 0 1meg
 
 * ---------------------------------------------------------------- throttle path
 xthr_ref   outp outn sig_p sig_n cm_att tap_p tap_n mid rep_tap_a rep_tap_b t0 t1 t2 t3
-+          zz0 zz1 zz2 zz3 zz4 zz5 zz6 zz7 comp ready vbp thr_en thr_en_b avdd 0 witsense_thr_ref
-xsq_sig    sig_p sig_n cm_att sq_sig cm_sig vbp thr_en thr_en_b avdd 0 witsense_squarer
-xsq_rep    tap_p tap_n mid sq_rep cm_rep vbp thr_en thr_en_b avdd 0 witsense_squarer
-xcomp      sq_sig cm_sig sq_rep cm_rep rep_tap_a rep_tap_b cm_att vbp ten throttle ready comp
++          zz0 zz1 zz2 zz3 zz4 zz5 zz6 zz7 comp ready iref vbt thr_en thr_en_b avdd 0 witsense_thr_ref
+xsq_sig    sig_p sig_n cm_att sq_sig cm_sig vbt avdd 0 witsense_squarer
+xsq_rep    tap_p tap_n mid sq_rep cm_rep vbt avdd 0 witsense_squarer
+xcomp      sq_sig cm_sig sq_rep cm_rep rep_tap_a rep_tap_b cm_att vbt ten throttle ready comp
 +          thr_en thr_en_b avdd 0 witsense_comparator
 cthrottle  throttle  0          20f
 

@@ -32,10 +32,10 @@ xtrim   gain_code_0 gain_code_1 gain_code_2 gain_code_3 gain_code_4
 xthr_ref outp outn sig_p sig_n cm_att tap_p tap_n mid rep_tap_a rep_tap_b
 + thr_code_0 thr_code_1 thr_code_2 thr_code_3
 + thr_zero_code_0 thr_zero_code_1 thr_zero_code_2 thr_zero_code_3 thr_zero_code_4 thr_zero_code_5 thr_zero_code_6 thr_zero_code_7
-+ comp ready vbp thr_en thr_en_b avdd avss witsense_thr_ref
-xsq_sig  sig_p sig_n cm_att sq_sig cm_sig vbp thr_en thr_en_b avdd avss witsense_squarer
-xsq_rep  tap_p tap_n mid sq_rep cm_rep vbp thr_en thr_en_b avdd avss witsense_squarer
-xcomp    sq_sig cm_sig sq_rep cm_rep rep_tap_a rep_tap_b cm_att vbp
++ comp ready iref vbt thr_en thr_en_b avdd avss witsense_thr_ref
+xsq_sig  sig_p sig_n cm_att sq_sig cm_sig vbt avdd avss witsense_squarer
+xsq_rep  tap_p tap_n mid sq_rep cm_rep vbt avdd avss witsense_squarer
+xcomp    sq_sig cm_sig sq_rep cm_rep rep_tap_a rep_tap_b cm_att vbt
 + throttle_en throttle ready comp thr_en thr_en_b avdd avss witsense_comparator
 
 .ends witsense

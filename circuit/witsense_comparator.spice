@@ -2,7 +2,7 @@
 * witsense_comparator.spice  --  throttle filter, comparator, ready and gating
 * ============================================================================
 
-.subckt witsense_comparator sq_sig cm_sig sq_rep cm_rep tap_a tap_b cm vbp
+.subckt witsense_comparator sq_sig cm_sig sq_rep cm_rep tap_a tap_b cm vbt
 + throttle_en throttle ready comp en en_b avdd avss
 
 * ---------------------------------------------------------------- enable
@@ -10,8 +10,6 @@ xn_enb     en_b      throttle_en avss    avss   sg13_lv_nmos  w=0.5u   l=0.13u n
 xp_enb     en_b      throttle_en avdd    avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_en      en        en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_en      en        en_b      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_pass    vbp_en    en_b      vbp       avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; gate node only
-xp_off     vbp_en    en        avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------------------------------------------------------- squarer loads and filter
 * sq 0.25 V with the rail quiet. Every load is the same 48.75 + 1.25 kOhm pair, so the
@@ -27,13 +25,14 @@ xr_rep_at  tap_a     avss      avss   rppd w=0.5u l=2.19u b=0           ; zero t
 xr_rep_b   cm_rep    tap_b     avss   rppd w=0.5u l=95.73u b=0
 xr_rep_bt  tap_b     avss      avss   rppd w=0.5u l=2.19u b=0
 xc_filter  sq_sig    cm_sig    cap_cmim w=36.6u l=36.6u                 ; 2 pF, 2 x 50 kOhm x 2 pF = 200 ns
+xc_rep     sq_rep    cm_rep    cap_cmim w=8.2u l=8.2u                   ; 0.1 pF, 10 ns
 
 * ---------------------------------------------------------------- difference amplifier
 * Two PMOS pairs into one mirror compare (sq_sig - cm_sig) with (sq_rep - cm_rep).
 * A signal above the threshold starves the x side, so y rises. Each pair sits in
 * its own n-well tied to its tail, which keeps it in saturation at 0.25 V inputs.
-xp_tail_s  tail_s    vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; half an iref copy, 5 uA
-xp_tail_r  tail_r    vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp_tail_s  tail_s    vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; half an iref copy, 5 uA
+xp_tail_r  tail_r    vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xp_in_sa   x         sq_sig    tail_s    tail_s sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u   ; 2.5 uA, gm/ID 16, offset trimmed with the pedestal
 xp_in_sb   y         cm_sig    tail_s    tail_s sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
 xp_in_rb   x         cm_rep    tail_r    tail_r sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
@@ -41,11 +40,35 @@ xp_in_ra   y         sq_rep    tail_r    tail_r sg13_lv_pmos  w=4u     l=1u    n
 xn_mir_x   x         x         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; 5 uA, gm/ID 10
 xn_mir_y   y         x         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ---------------------------------------------------------------- gain stage
-xn_gain    z         y         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; the mirror's density, so the stage balances with the inputs
-xp_gain    z         vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 5 uA
-xn_comp    comp      z         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_comp    comp      z         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ---------------------------------------------------------------- second stage
+* A differential stage on y and x with a PMOS mirror load. Its devices match at y = x,
+* so z sits at z_ref exactly where the difference amplifier balances, and neither
+* temperature nor supply moves that point.
+xn_g2_y    z_ref     y         avss      avss   sg13_lv_nmos  w=0.5u   l=0.5u  ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; about 5 uA at y = x, and a small load on y
+xn_g2_x    z         x         avss      avss   sg13_lv_nmos  w=0.5u   l=0.5u  ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_g2_d    z_ref     z_ref     avdd      avdd   sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 2.5 uA/um, gm/ID 10
+xp_g2_o    z         z_ref     avdd      avdd   sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---------------------------------------------------------------- replica of x
+* One tail through a pair of input devices at the replica's common mode into the
+* mirror's device, so xb sits where x sits at balance. The third stage's sink takes
+* xb: on x its drain fed back through its gate capacitance into the second stage,
+* and the comparator rang at about 10 MHz near its trip.
+xp_xb_tail xb_tail   vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; as xp_tail_r
+xp_xb_a    xb        cm_rep    xb_tail   xb_tail sg13_lv_pmos w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u     ; as xp_in_rb
+xp_xb_b    xb        cm_rep    xb_tail   xb_tail sg13_lv_pmos w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
+xn_xb      xb        xb        avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; as xn_mir_x
+xn_xb_off  xb        en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ---------------------------------------------------------------- third stage
+* The replica of the second stage's load against a sink copied from xb, so this
+* stage balances at z = z_ref. What is left of the inverter's own threshold comes
+* to the input divided by the gain of all three stages.
+xp_g3      w         z         avdd      avdd   sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as xp_g2_d, 1 um2 on z
+xn_g3      w         xb        avss      avss   sg13_lv_nmos  w=0.5u   l=0.5u  ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as xn_g2_x
+
+xn_comp    comp      w         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_comp    comp      w         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- output stage
 * throttle is comp AND ready AND throttle_en. With ready low the NAND's NMOS chain is
@@ -61,9 +84,9 @@ xn_thr     throttle  thr_b     avss      avss   sg13_lv_nmos  w=1u     l=0.13u n
 xp_thr     throttle  thr_b     avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------- bias detector
-* A copy of the enabled bias against a long NMOS that is always on: with iref missing
-* or the path off, the copy is gone and bias_ok falls to avss.
-xp_bias_ok bias_ok   vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
+* A copy of vbt against a long NMOS that is always on: with iref missing or the path
+* off, the copy is gone and bias_ok falls to avss.
+xp_bias_ok bias_ok   vbt       avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
 xn_bias_ok bias_ok   avdd      avss      avss   sg13_lv_nmos  w=0.15u  l=20u   ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; well under 1 uA at every corner
 
 * ---------------------------------------------------------------- common-mode window
@@ -75,14 +98,14 @@ xr_win_a   avdd      win_hi    avss   rppd w=0.5u l=301.03u b=0         ; 153 kO
 xr_win_w   win_hi    win_lo    avss   rppd w=0.5u l=58.81u b=0          ; 30 kOhm
 xr_win_b   win_lo    win_sw    avss   rppd w=0.5u l=111.98u b=0         ; 57 kOhm
 xn_win_sw  win_sw    en        avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_wt_hi   wt_hi     vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
+xp_wt_hi   wt_hi     vbt       avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
 xp_wh_cm   wh_d      cm        wt_hi     wt_hi  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_wh_ref  wh_o      win_hi    wt_hi     wt_hi  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn_wh_d    wh_d      wh_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_wh_o    wh_o      wh_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_hi_ok   hi_ok     wh_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; high while cm is below win_hi
 xp_hi_ok   hi_ok     wh_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_wt_lo   wt_lo     vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xp_wt_lo   wt_lo     vbt       avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xp_wl_ref  wl_d      win_lo    wt_lo     wt_lo  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_wl_cm   wl_o      cm        wt_lo     wt_lo  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn_wl_d    wl_d      wl_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -91,15 +114,17 @@ xn_lo_ok   lo_ok     wl_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u n
 xp_lo_ok   lo_ok     wl_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- settling timer
-* About 0.6 us from throttle_en: a trickle from the enabled bias charges 0.2 pF,
-* which en_b holds empty while the path is off.
-xp_timer   timer     vbp_en    avdd      avdd   sg13_lv_pmos  w=0.15u  l=6u    ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about 0.2 uA
-xn_timer   timer     en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* One finger of vbt's master into 16 NMOS units, one of which empties 0.2 pF from
+* avdd, about 0.4 us once vbt has settled. While the path is off the timer is held at
+* avdd and the units' gates at avss.
+xp_tm_feed tm_feed   vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; one finger of vbt's master, 5 uA
+xn_tm_dio  tm_feed   tm_feed   avss      avss   sg13_lv_nmos  w=16u    l=1u    ng=16  as=3.06p ad=2.72p ps=24.12u pd=21.44u   ; 16 units of 1/1 um
+xn_tm_off  tm_feed   en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_timer   timer     tm_feed   avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; one unit, 0.31 uA
+xp_timer   timer     en        avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc_timer   timer     avss      cap_cmim w=11.6u l=11.6u                 ; 0.2 pF
-xn_tm_b    timer_b   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_tm_b    timer_b   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_settled settled   timer_b   avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_settled settled   timer_b   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_settled settled   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_settled settled   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- ready
 xp_rd_b    ready_b   bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -117,6 +142,8 @@ xp_ready   ready     ready_b   avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u n
 cw_x       x         avss   2f
 cw_y       y         avss   2f
 cw_z       z         avss   2f
+cw_w       w         avss   2f
+cw_xb      xb        avss   2f
 cw_sq_sig  sq_sig    avss   5f
 cw_cm_sig  cm_sig    avss   5f
 cw_sq_rep  sq_rep    avss   5f

@@ -2,19 +2,14 @@
 * witsense_squarer.spice  --  square-law squarer with its own common mode
 * ============================================================================
 
-.subckt witsense_squarer in_p in_n in_cm sq cmo vbp en en_b avdd avss
-
-* ---------------------------------------------------------------- bias enable
-* The tail gate follows vbp while en is high and is pulled to avdd while it is low,
-* which turns the squarer's whole current off.
-xp_pass  tail_g    en_b      vbp       avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; gate node only, no DC current
-xp_off   tail_g    en        avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.subckt witsense_squarer in_p in_n in_cm sq cmo vbt avdd avss
 
 * ---------------------------------------------------------------- tail
+* vbt is at avdd while the path is off, which turns the tail off.
 * A fixed tail makes the four currents sum to 4 I0, so the difference of the two
 * drain pairs is k (Vd/2)^2 whatever the common mode, and Vov stays near 0.14 V
 * however far the common mode sits from its nominal level.
-xp_tail  src       tail_g    avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; one iref copy, 10 uA
+xp_tail  src       vbt       avdd      avdd   sg13_lv_pmos  w=6u     l=0.5u  ng=2   as=2.04p ad=1.14p ps=13.36u pd=6.76u   ; one iref copy, 10 uA
 
 * ---------------------------------------------------------------- square-law quad
 * The quad sits in its own n-well tied to the common source, so the body effect is

@@ -401,3 +401,45 @@ whole sign-off run. A ramp that ngspice stops with a time step too small is now 
 once more with a gmin of 1e-10 instead of 1e-11, and the command's log names the
 run. The faulted path then read 32 % at slow_cold again; the nominal part's runs did
 not need it.
+
+34. Ringing of the three-stage comparator near its trip
+--------------------------------------------------------
+
+With the second and third stages both taking their sinks from x, the comparator rang
+at about 10 MHz with a growing swing as the code 0 ramp of throttle_trip approached
+its release at tt, and ngspice stopped the run with a time step too small. The third
+stage's drain fed back through the gate capacitance of its sink into x, which is also
+the second stage's input, and that loop is positive. The third stage's sink now takes
+xb, a diode of the mirror's device fed by one tail through a replica pair of input
+devices, so xb sits where x sits at balance and the loop is gone. A DC sweep of the
+path up and down at code 0 then tripped within 20 uV of the replica level in both
+directions (ngspice, tt, schematics).
+
+35. Replica glitch at a hysteresis switch
+-----------------------------------------
+
+With the second and third stages made small for a fast response at small overdrive,
+throttle fell again within 9 ns of its first assert on the code 0 ramp (tt). When comp
+switches, the hysteresis units' node swings by about 0.65 V, mid steps by 16 mV before
+the taps follow, and the replica squarer, which squares the small difference of the
+taps about mid, gave a 2 mV glitch of the wrong sense for about 5 ns. A 0.1 pF cmim
+across the replica loads (10 ns) now filters it, short against the 40 ns of each
+zero code in the trim's sweep. The sweep's flip at code 0 then came at the code where
+the comparator's inputs cross.
+
+36. Release at code 0 after the two-stage comparator
+----------------------------------------------------
+
+With the comparator of notes 34 and 35 the nominal part released at code 0 about
+11 % (tt and fast) and 16 % (slow) below its assert level over 1.43, against 10 %,
+while the asserts held within 10 % (``signoff sim`` of throttle_trip, schematics).
+The first comparator's trip moved with its state: it released about 50 uV early,
+which at code 0 is 15 % of the release level in mean square and had offset the
+filter's lag and the half code by which the trim's sweep places each flip low. The
+new comparator's trip does not move, so these now show. Near the release comp also
+hangs at mid-rail for up to 0.7 us at slow: neither hysteresis switch conducts there,
+the cascoded hysteresis units starve, mid falls and the replica level follows the
+signal down. Removing that cascode (no release at slow) or putting three inverters
+on the comparator's output (chatter at the assert) made it worse, and both were
+undone. At slow_cold the zero sweep stops with a time step too small at its flip.
+Not yet mended.

@@ -39,6 +39,14 @@ RELEASE_UNITS    = 7
 ASSERT_UNITS     = 10              # 10/7 is three tap steps, 1.429 against 1.431
 MID_TARGET_V     = 0.25            # ladder midpoint at the assert current
 
+# ---------------------------------------------------------------- local master
+MASTER_NA        = 10e3            # one iref copy
+FEED_NA          = 5.2e3           # one 3 um finger of vbt, 4 % up at the feed's drain voltage
+MASTER_FINGERS   = 20              # narrow fingers of the ladder's own master
+NMOS_CASCODE_OHM = 36e3            # 0.18 V at the feed, the NMOS copies' drain
+PMOS_CASCODE_OHM = 26e3            # 0.15 V at the narrow master, its units' drain
+SWITCH_BIAS_OHM  = 100e3           # from en into the drain switch's gate stack
+
 # ---------------------------------------------------------------- zero trim
 ZERO_BITS        = 8
 ZERO_UNIT_W_UM   = 0.3
@@ -93,30 +101,48 @@ def resistor(name, plus, minus, ohm, note=""):
     return f"{line:<82}; {note}" if note else line
 
 
-def nmos(name, drain, gate, source, width=SWITCH_W_UM, length=SWITCH_L_UM, note=""):
-    area = width * DIFFUSION_UM
-    perimeter = 2 * (width + DIFFUSION_UM)
-    line = (f"{name:<10} {drain:<10} {gate:<10} {source:<10} avss   sg13_lv_nmos  w={width:g}u l={length:g}u ng=1 "
-            f"as={area:.3f}p ad={area:.3f}p ps={perimeter:.2f}u pd={perimeter:.2f}u")
-    return f"{line}   ; {note}" if note else line
-
-
-def pmos(name, drain, gate, source, width, length, fingers=1, note=""):
+def mos(kind, bulk, name, drain, gate, source, width, length, fingers, note):
     finger = width / fingers
     source_area = (fingers // 2 + 1) * finger * DIFFUSION_UM
     drain_area = ((fingers + 1) // 2) * finger * DIFFUSION_UM
     source_perimeter = (fingers // 2 + 1) * 2 * (finger + DIFFUSION_UM)
     drain_perimeter = ((fingers + 1) // 2) * 2 * (finger + DIFFUSION_UM)
-    line = (f"{name:<10} {drain:<10} {gate:<10} {source:<10} avdd   sg13_lv_pmos  w={width:g}u l={length:g}u ng={fingers} "
-            f"as={source_area:.3f}p ad={drain_area:.3f}p ps={source_perimeter:.2f}u pd={drain_perimeter:.2f}u")
+    line = (f"{name:<10} {drain:<10} {gate:<10} {source:<10} {bulk}   sg13_lv_{kind}  w={width:g}u l={length:g}u "
+            f"ng={fingers} as={source_area:.3f}p ad={drain_area:.3f}p ps={source_perimeter:.2f}u pd={drain_perimeter:.2f}u")
     return f"{line}   ; {note}" if note else line
+
+
+def nmos(name, drain, gate, source, width=SWITCH_W_UM, length=SWITCH_L_UM, note="", fingers=1):
+    return mos("nmos", "avss", name, drain, gate, source, width, length, fingers, note)
+
+
+def pmos(name, drain, gate, source, width, length, fingers=1, note=""):
+    return mos("pmos", "avdd", name, drain, gate, source, width, length, fingers, note)
 
 
 def rule(title):
     return f"* {'-' * 64} {title}"
 
 
+def master_lines():
+    return [rule("local master"),
+            "* The path's only tie to the sensor's bias is one iref copy, the unit of the bias's",
+            "* own copies. throttle_en opens its drain and pulls every master gate to its rail,",
+            "* so no line that the sensor shares moves, and the path draws nothing while off.",
+            nmos("xn_tcopy", "tcopy", "iref", "avss", 4.0, 1.0, f"{MASTER_NA / 1e3:g} uA, xn_pgen's unit", fingers=2),
+            nmos("xn_tsw", "vbt", "tsw_g", "tcopy", 4.0, 0.5, "drain switch, also the copy's cascode", fingers=2),
+            pmos("xp_tmas", "vbt", "vbt", "avdd", 6.0, 0.5, 2, "vbp's own unit, so every source keeps its current"),
+            pmos("xp_toff", "vbt", "en", "avdd", 0.5, 0.13),
+            "* The switch's gate sits two diodes above avss while en is high, which holds the",
+            "* copy's drain near the bias master's own Vgs whatever avdd.",
+            resistor("xr_tsw", "en", "tsw_g", SWITCH_BIAS_OHM),
+            nmos("xn_tsw_a", "tsw_g", "tsw_g", "tsw_m", 1.6, 0.5, "the switch's density at the stack's current"),
+            nmos("xn_tsw_b", "tsw_m", "tsw_m", "avss", 1.6, 1.0, "the copy's density")]
+
+
 def ladder_lines():
+    units = ASSERT_UNITS - RELEASE_UNITS
+    copy_w = 4.0 * MASTER_FINGERS * UNIT_NA / FEED_NA
     lines = [rule("threshold ladder"),
              "* One series string from a PMOS source to avss, so every section carries the same",
              "* current and the taps sit symmetric about mid, which is the replica's own common",
@@ -125,16 +151,31 @@ def ladder_lines():
              "* other 3 units then pass straight into the bottom resistor, which holds mid",
              "* within about 20 mV of its place, so the replica's own pedestal barely moves.",
              "* The ladder's units are narrow fingers, whose threshold moves with the corner",
-             "* unlike the 3 um fingers of vbp's master. A local master of the same fingers,",
-             "* fed by one copy of vbp's finger, keeps the unit at 1/20 of it at every corner.",
-             pmos("xp_lfeed", "lad_feed", "vbp_en", "avdd", 3.0, 0.5, 1, "one finger of vbp's master, 5 uA"),
-             nmos("xn_ldio", "lad_feed", "lad_feed", "avss", 2.0, 1.0, "2.5 uA/um as the bias's NMOS master"),
-             nmos("xn_lcopy", "vbl", "lad_feed", "avss", 2.0, 1.0),
-             pmos("xp_lmas", "vbl", "vbl", "avdd", 0.15 * 20, 0.5, 20, f"20 fingers of 0.15/0.5 um, {UNIT_NA:g} nA each"),
-             pmos("xp_lad", "lad_top", "vbl", "avdd", 0.15 * RELEASE_UNITS, 0.5, RELEASE_UNITS,
+             "* unlike the 3 um fingers of vbt's master. A master of the same fingers, fed by",
+             f"* one finger of vbt, sets the unit at 1/{MASTER_FINGERS} of its current at every corner.",
+             "* Both mirrors are self-biased cascodes, so the units and their master see one",
+             "* drain voltage, which avdd does not move.",
+             pmos("xp_lfeed", "lad_feed", "vbt", "avdd", 3.0, 0.5, 1, f"one finger of vbt's master, {FEED_NA / 1e3:g} uA"),
+             resistor("xr_lfeed", "lad_feed", "lad_g", NMOS_CASCODE_OHM),
+             nmos("xn_ldcas", "lad_g", "lad_feed", "lad_s", 4.0, 1.0),
+             nmos("xn_ldio", "lad_s", "lad_g", "avss", 4.0, 1.0, "1.25 uA/um, gm/ID 16"),
+             nmos("xn_lcopy", "lcopy_s", "lad_g", "avss", round(copy_w, 3), 1.0,
+                  f"{MASTER_FINGERS} units of {UNIT_NA:g} nA"),
+             nmos("xn_lccas", "vbc", "lad_feed", "lcopy_s", round(copy_w, 3), 1.0),
+             resistor("xr_lmas", "vbl", "vbc", PMOS_CASCODE_OHM),
+             pmos("xp_lmcas", "vbl", "vbc", "lmas_s", 0.15 * MASTER_FINGERS, 0.5, MASTER_FINGERS),
+             pmos("xp_lmas", "lmas_s", "vbl", "avdd", 0.15 * MASTER_FINGERS, 0.5, MASTER_FINGERS,
+                  f"{MASTER_FINGERS} fingers of 0.15/0.5 um"),
+             nmos("xn_loff_f", "lad_feed", "en_b", "avss", 0.5, 0.13),
+             nmos("xn_loff_g", "lad_g", "en_b", "avss", 0.5, 0.13),
+             pmos("xp_loff_l", "vbl", "en", "avdd", 0.5, 0.13),
+             pmos("xp_loff_c", "vbc", "en", "avdd", 0.5, 0.13),
+             pmos("xp_lad", "lad_src", "vbl", "avdd", 0.15 * RELEASE_UNITS, 0.5, RELEASE_UNITS,
                   f"{RELEASE_UNITS} units of {UNIT_NA:g} nA"),
-             pmos("xp_hys", "hys_on", "vbl", "avdd", 0.15 * (ASSERT_UNITS - RELEASE_UNITS), 0.5,
-                  ASSERT_UNITS - RELEASE_UNITS, f"{ASSERT_UNITS - RELEASE_UNITS} more units while the comparator is low"),
+             pmos("xp_lcas", "lad_top", "vbc", "lad_src", 0.15 * RELEASE_UNITS, 0.5, RELEASE_UNITS),
+             pmos("xp_hys", "hys_src", "vbl", "avdd", 0.15 * units, 0.5, units,
+                  f"{units} more units while the comparator is low"),
+             pmos("xp_hcas", "hys_on", "vbc", "hys_src", 0.15 * units, 0.5, units),
              "* The hysteresis units flow only while ready is high. An operating point with ready",
              "* low then holds no latch, which gmin and source stepping could not cross.",
              nmos("xn_rdy_b", "ready_b", "ready", "avss", 0.5, 0.13),
@@ -186,7 +227,7 @@ def decoder_lines():
 
 
 def zero_lines():
-    unit_na = 10e3 * (ZERO_UNIT_W_UM / ZERO_UNIT_L_UM) / 12   # against vbp's 10 uA at W/L 12
+    unit_na = 10e3 * (ZERO_UNIT_W_UM / ZERO_UNIT_L_UM) / 12   # against vbt's 10 uA at W/L 12
     step_uv = unit_na * 1e-9 * LOAD_TAP_OHM * 1e6
     lines = [rule("zero trim"),
              f"* Binary-weighted sources of about {unit_na:.0f} nA a unit into the tap of one replica",
@@ -196,11 +237,11 @@ def zero_lines():
              "* comparator's offset."]
     for bit in range(ZERO_BITS):
         units = 2 ** bit
-        lines.append(pmos(f"xp_z{bit}", f"zsrc_{bit}", "vbp_en", "avdd", ZERO_UNIT_W_UM * units, ZERO_UNIT_L_UM,
+        lines.append(pmos(f"xp_z{bit}", f"zsrc_{bit}", "vbt", "avdd", ZERO_UNIT_W_UM * units, ZERO_UNIT_L_UM,
                           units, f"{units} unit{'s' if units > 1 else ''}"))
         lines.append(nmos(f"xn_z{bit}", "tap_a", f"zero_{bit}", f"zsrc_{bit}", 0.5, 0.13))
     half = 2 ** (ZERO_BITS - 1)
-    lines.append(pmos("xp_zmid", "tap_b", "vbp_en", "avdd", ZERO_UNIT_W_UM * half, ZERO_UNIT_L_UM, half,
+    lines.append(pmos("xp_zmid", "tap_b", "vbt", "avdd", ZERO_UNIT_W_UM * half, ZERO_UNIT_L_UM, half,
                       f"{half} units, the middle of the range"))
     return lines
 
@@ -214,11 +255,9 @@ def netlist():
              "* Generated by python3 -m witsense.thr_ref_netlist; do not edit.",
              "",
              ".subckt witsense_thr_ref outp outn sig_p sig_n cm tap_p tap_n mid tap_a tap_b",
-             f"+ thr_0 thr_1 thr_2 thr_3 {zero_ports} comp ready vbp en en_b avdd avss",
+             f"+ thr_0 thr_1 thr_2 thr_3 {zero_ports} comp ready iref vbt en en_b avdd avss",
              "",
-             rule("bias enable"),
-             pmos("xp_pass", "vbp_en", "en_b", "vbp", 0.5, 0.13, 1, "gate node only"),
-             pmos("xp_off", "vbp_en", "en", "avdd", 0.5, 0.13, 1),
+             *master_lines(),
              "",
              rule("attenuator"),
              f"* Differential {ATTENUATION:.3f}, common mode {COMMON_MODE_RATIO:.2f}. The switch opens the only DC",
