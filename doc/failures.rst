@@ -443,3 +443,14 @@ signal down. Removing that cascode (no release at slow) or putting three inverte
 on the comparator's output (chatter at the assert) made it worse, and both were
 undone. At slow_cold the zero sweep stops with a time step too small at its flip.
 Not yet mended.
+
+37. ready ahead of the filter at power-up
+-----------------------------------------
+
+With the timer on a copy of the local master's finger, ready rose 0.92 us into the
+1 us supply ramp of throttle_startup, with di/dt at twice the code 8 level from the
+start, and throttle asserted 303 ns after ready against 120 ns (``signoff sim`` of
+throttle_startup, tt, schematics). The first timer's 4 us had hidden the filter's
+charge from zero after power-up. The timer must start only once avdd and the filter
+have settled, or the row must be stated from throttle_en after power-up. Not yet
+mended.
