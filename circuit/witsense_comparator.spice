@@ -2,7 +2,7 @@
 * witsense_comparator.spice  --  throttle filter, comparator, ready and gating
 * ============================================================================
 
-.subckt witsense_comparator sq_sig cm_sig sq_rep cm_rep tap_a tap_b cm vbp
+.subckt witsense_comparator sq_sig cm_sig sq_rep cm_rep tap_a tap_b cm vbt
 + throttle_en throttle ready comp en en_b avdd avss
 
 * ---------------------------------------------------------------- enable
@@ -10,8 +10,6 @@ xn_enb     en_b      throttle_en avss    avss   sg13_lv_nmos  w=0.5u   l=0.13u n
 xp_enb     en_b      throttle_en avdd    avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_en      en        en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_en      en        en_b      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_pass    vbp_en    en_b      vbp       avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; gate node only
-xp_off     vbp_en    en        avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---------------------------------------------------------------- squarer loads and filter
 * sq 0.25 V with the rail quiet. Every load is the same 48.75 + 1.25 kOhm pair, so the
@@ -32,8 +30,8 @@ xc_filter  sq_sig    cm_sig    cap_cmim w=36.6u l=36.6u                 ; 2 pF, 
 * Two PMOS pairs into one mirror compare (sq_sig - cm_sig) with (sq_rep - cm_rep).
 * A signal above the threshold starves the x side, so y rises. Each pair sits in
 * its own n-well tied to its tail, which keeps it in saturation at 0.25 V inputs.
-xp_tail_s  tail_s    vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; half an iref copy, 5 uA
-xp_tail_r  tail_r    vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xp_tail_s  tail_s    vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u   ; half an iref copy, 5 uA
+xp_tail_r  tail_r    vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xp_in_sa   x         sq_sig    tail_s    tail_s sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u   ; 2.5 uA, gm/ID 16, offset trimmed with the pedestal
 xp_in_sb   y         cm_sig    tail_s    tail_s sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
 xp_in_rb   x         cm_rep    tail_r    tail_r sg13_lv_pmos  w=4u     l=1u    ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u
@@ -43,7 +41,7 @@ xn_mir_y   y         x         avss      avss   sg13_lv_nmos  w=1u     l=1u    n
 
 * ---------------------------------------------------------------- gain stage
 xn_gain    z         y         avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; the mirror's density, so the stage balances with the inputs
-xp_gain    z         vbp_en    avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 5 uA
+xp_gain    z         vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 5 uA
 xn_comp    comp      z         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_comp    comp      z         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -61,9 +59,9 @@ xn_thr     throttle  thr_b     avss      avss   sg13_lv_nmos  w=1u     l=0.13u n
 xp_thr     throttle  thr_b     avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ---------------------------------------------------------------- bias detector
-* A copy of the enabled bias against a long NMOS that is always on: with iref missing
-* or the path off, the copy is gone and bias_ok falls to avss.
-xp_bias_ok bias_ok   vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
+* A copy of vbt against a long NMOS that is always on: with iref missing or the path
+* off, the copy is gone and bias_ok falls to avss.
+xp_bias_ok bias_ok   vbt       avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
 xn_bias_ok bias_ok   avdd      avss      avss   sg13_lv_nmos  w=0.15u  l=20u   ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; well under 1 uA at every corner
 
 * ---------------------------------------------------------------- common-mode window
@@ -75,14 +73,14 @@ xr_win_a   avdd      win_hi    avss   rppd w=0.5u l=301.03u b=0         ; 153 kO
 xr_win_w   win_hi    win_lo    avss   rppd w=0.5u l=58.81u b=0          ; 30 kOhm
 xr_win_b   win_lo    win_sw    avss   rppd w=0.5u l=111.98u b=0         ; 57 kOhm
 xn_win_sw  win_sw    en        avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_wt_hi   wt_hi     vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
+xp_wt_hi   wt_hi     vbt       avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 2.5 uA
 xp_wh_cm   wh_d      cm        wt_hi     wt_hi  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_wh_ref  wh_o      win_hi    wt_hi     wt_hi  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn_wh_d    wh_d      wh_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_wh_o    wh_o      wh_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_hi_ok   hi_ok     wh_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; high while cm is below win_hi
 xp_hi_ok   hi_ok     wh_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_wt_lo   wt_lo     vbp_en    avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xp_wt_lo   wt_lo     vbt       avdd      avdd   sg13_lv_pmos  w=1.5u   l=0.5u  ng=1   as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xp_wl_ref  wl_d      win_lo    wt_lo     wt_lo  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_wl_cm   wl_o      cm        wt_lo     wt_lo  sg13_lv_pmos  w=2u     l=0.5u  ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn_wl_d    wl_d      wl_d      avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -91,15 +89,27 @@ xn_lo_ok   lo_ok     wl_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u n
 xp_lo_ok   lo_ok     wl_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- settling timer
-* About 0.6 us from throttle_en: a trickle from the enabled bias charges 0.2 pF,
-* which en_b holds empty while the path is off.
-xp_timer   timer     vbp_en    avdd      avdd   sg13_lv_pmos  w=0.15u  l=6u    ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; about 0.2 uA
-xn_timer   timer     en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* One finger of vbt's master into 16 NMOS units, one of which empties 0.2 pF from
+* avdd, about 0.4 us. The timer is held full until the bias is present and the
+* output common mode lies in its window, so after power-up it counts from the
+* moment the sensor has settled, and the filter has charged by the time ready rises.
+xp_tm_feed tm_feed   vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; one finger of vbt's master, 5 uA
+xn_tm_dio  tm_feed   tm_feed   avss      avss   sg13_lv_nmos  w=16u    l=1u    ng=16  as=3.06p ad=2.72p ps=24.12u pd=21.44u   ; 16 units of 1/1 um
+xn_tm_off  tm_feed   en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_timer   timer     tm_feed   avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; one unit, 0.31 uA
+xp_timer   timer     biased    avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc_timer   timer     avss      cap_cmim w=11.6u l=11.6u                 ; 0.2 pF
-xn_tm_b    timer_b   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_tm_b    timer_b   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_settled settled   timer_b   avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_settled settled   timer_b   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_settled settled   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_settled settled   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* biased is bias_ok AND hi_ok AND lo_ok
+xp_bs_b    biased_b  bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_bs_h    biased_b  hi_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_bs_l    biased_b  lo_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_bs_b    biased_b  bias_ok   bs_1      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_bs_h    bs_1      hi_ok     bs_2      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_bs_l    bs_2      lo_ok     avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_biased  biased    biased_b  avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_biased  biased    biased_b  avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- ready
 xp_rd_b    ready_b   bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u

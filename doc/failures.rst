@@ -465,3 +465,57 @@ degeneration is smaller, which leaves 70 mV at slow (signoff sim of throttle_gai
 The law then read 2.07 % at slow_cold, code 0, where the stages carry the least
 current. The second stage now has twice the degeneration of its units, and the law
 reads 1.60 % there.
+
+39. Ringing of a three-stage comparator near its trip
+----------------------------------------------------
+
+A comparator with second and third gain stages after the difference amplifier, both
+taking their sinks from x, rang at about 10 MHz with a growing swing as the code 0
+ramp of throttle_trip approached its release at tt, and ngspice stopped the run with
+a time step too small. The third stage's drain fed back through the gate capacitance
+of its sink into x, which is also the second stage's input, and that loop is
+positive. A sink taken from xb, a diode of the mirror's device fed by one tail
+through a replica pair of input devices, removed the loop, and a DC sweep of the
+path at code 0 then tripped within 20 uV of the replica level in both directions
+(ngspice, tt, schematics).
+
+40. Replica glitch at a hysteresis switch
+-----------------------------------------
+
+With the second and third stages of note 39 made small for a fast response at small
+overdrive, throttle fell again within 9 ns of its first assert on the code 0 ramp
+(tt). When comp switches, the hysteresis units' node swings by about 0.65 V, mid
+steps by 16 mV before the taps follow, and the replica squarer gave a 2 mV glitch of
+the wrong sense for about 5 ns. A 0.1 pF cmim across the replica loads (10 ns)
+filtered it.
+
+41. Release at code 0 with the three-stage comparator
+-----------------------------------------------------
+
+With the comparator of notes 39 and 40 the nominal part released at code 0 about
+11 % (tt and fast) and 16 % (slow) below its assert level over 1.43, against 10 %,
+while the asserts held within 10 % and the nominal part at 1.32 V and 100 C held
+within 6 % (``signoff sim`` of throttle_trip, schematics). The first comparator's
+trip moves with its state: it releases about 50 uV early, which at code 0 is 15 %
+of the release level in mean square and offsets the filter's lag and the half code
+by which the trim's sweep places each flip low. The new comparator's trip does not
+move, so these errors show. Near the release comp also hung at mid-rail for up to
+0.7 us at slow, where neither hysteresis switch conducts, the cascoded hysteresis
+units starve, mid falls and the replica level follows the signal down. Removing
+that cascode (no release at slow) or putting three inverters on the comparator's
+output (chatter at the assert) made it worse. At slow_cold the zero sweep stopped
+with a time step too small at its flip. The release at code 0 is set by a zero-trim
+step of about 11 % of code 0's level in mean square, which the level-normalised
+path removes, so the comparator and the ladder keep their first form until that path
+is built, and the three-stage comparator is not in the netlist.
+
+42. ready ahead of the filter at power-up
+-----------------------------------------
+
+With the timer on a copy of the local master's finger, ready rose 0.92 us into the
+1 us supply ramp of throttle_startup, with di/dt at twice the code 8 level from the
+start, and throttle asserted 303 ns after ready against 120 ns (``signoff sim`` of
+throttle_startup, tt, schematics). The first timer's 4 us had hidden the filter's
+charge from zero after power-up. The timer is now held empty until the bias is
+present and the output common mode lies within its window, so it counts the
+path's settling from the moment the sensor's outputs have settled.
