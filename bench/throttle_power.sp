@@ -41,12 +41,14 @@ cthrottle  throttle  0          20f
 
 .control
 set num_threads=1
-save i(vpath) i(vout_p) i(vout_n)
+save i(vpath) i(vout_p) i(vout_n) v(avdd_thr) v(srcp)
 tran 5n 2u
 meas tran path_amps avg i(vpath) from=1u to=2u
 meas tran out_p_amps avg i(vout_p) from=1u to=2u
 meas tran out_n_amps avg i(vout_n) from=1u to=2u
-let enabled_mw = 1e3 * abs(path_amps * 1.2 + (out_p_amps + out_n_amps) * 0.6)
+meas tran path_volts avg v(avdd_thr) from=1u to=2u
+meas tran out_volts avg v(srcp) from=1u to=2u
+let enabled_mw = 1e3 * abs(path_amps * path_volts + (out_p_amps + out_n_amps) * out_volts)
 print enabled_mw
 alterparam enable=0
 reset

@@ -30,7 +30,8 @@ GENERATOR = "make crossings (python3 -m witsense.crossings)"
 
 CROSSINGS = ("ff_1v08_100c", "ff_1v32_100c", "ss_1v32_m20c", "tt_1v32_100c", "tt_1v08_m20c",
              "ss_1v08_100c_bcs", "ff_1v32_m20c_wcs")
-BENCHES = ("function", "ac", "loop_dm", "loop_cm", "linearity", "power", "noise", "startup", "fbnet", "opmargin")
+BENCHES = ("function", "ac", "loop_dm", "loop_cm", "linearity", "power", "noise", "startup", "fbnet", "opmargin",
+           "throttle_power", "throttle_gain")
 
 # The trim runs at K 0.55 alone, which saves about 5 CPU minutes. That K needs the
 # highest gain code of the three (near 27), where the loop gain is lowest.
