@@ -89,16 +89,17 @@ xn_lo_ok   lo_ok     wl_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u n
 xp_lo_ok   lo_ok     wl_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- settling timer
-* One finger of vbt's master into 16 NMOS units, one of which empties 0.2 pF from
-* avdd, about 0.4 us. The timer is held full until the bias is present and the
+* One finger of vbt's master into 16 NMOS units, one of which empties 0.3 pF from
+* avdd, about 0.55 us. The timer is held full until the bias is present and the
 * output common mode lies in its window, so after power-up it counts from the
-* moment the sensor has settled, and the filter has charged by the time ready rises.
+* moment the sensor has settled. The ladder's master and the zero trim on vbt
+* settle some 0.4 us after that at fast, and the filter must have charged by then.
 xp_tm_feed tm_feed   vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; one finger of vbt's master, 5 uA
 xn_tm_dio  tm_feed   tm_feed   avss      avss   sg13_lv_nmos  w=16u    l=1u    ng=16  as=3.06p ad=2.72p ps=24.12u pd=21.44u   ; 16 units of 1/1 um
 xn_tm_off  tm_feed   en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xn_timer   timer     tm_feed   avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; one unit, 0.31 uA
 xp_timer   timer     biased    avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc_timer   timer     avss      cap_cmim w=11.6u l=11.6u                 ; 0.2 pF
+xc_timer   timer     avss      cap_cmim w=14.2u l=14.2u                 ; 0.3 pF
 xn_settled settled   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_settled settled   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * biased is bias_ok AND hi_ok AND lo_ok

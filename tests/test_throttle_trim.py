@@ -130,11 +130,15 @@ def test_figures_take_the_worst_code_in_either_order():
         assert values["release_error_pct"] == pytest.approx(0, abs=1e-9)
 
 
-def test_figures_count_the_hot_ramps_towards_the_worst():
+def test_figures_give_the_hot_ramps_apart():
     zero = throttle_trim.ZeroTrim(128, {0: 120, 8: 74}, 8.0)
     good = (throttle_trip.Ramp(0, ladder.assert_mv(0), ladder.assert_mv(0) / throttle_trip.RATIO, 0), 0)
-    hot = (throttle_trip.Ramp(0, 0.8 * ladder.assert_mv(0), 0.8 * ladder.assert_mv(0) / throttle_trip.RATIO, 0), 0)
+    hot = (throttle_trip.Ramp(0, 0.8 * ladder.assert_mv(0), 0.8 * ladder.assert_mv(0) / throttle_trip.RATIO, 1), 0)
     values = throttle_trip.figures(zero, [good], [hot])
-    assert values["assert_error_pct"] == pytest.approx(20)
+    assert values["assert_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert values["assert_hot_error_pct"] == pytest.approx(20)
+    assert values["quiet_asserts"] == 0 and values["quiet_hot_asserts"] == 1
     assert values["assert_code0_hot_ma_per_ns"] == pytest.approx(0.8 * ladder.assert_mv(0) / 8.0)
-    assert throttle_trip.figures(zero, [hot], [good])["assert_error_pct"] == pytest.approx(20)
+    swapped = throttle_trip.figures(zero, [hot], [good])
+    assert swapped["assert_error_pct"] == pytest.approx(20) and swapped["assert_hot_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert "assert_hot_error_pct" not in throttle_trip.figures(zero, [good])

@@ -27,8 +27,6 @@ RATIO      = ladder.STEP_RATIO ** ladder.HYSTERESIS_STEPS
 # ---------------------------------------------------------------- stimulus
 SETTLE_S   = 0.2e-6         # at the top zero code before a sweep; ready is high in the operating point
 CODE_S     = 40e-9          # each zero code of the sweep, many comparator delays
-COARSE     = 16             # zero codes a step of the coarse sweep
-FINE_HOLD  = 0.5e-6         # the fine sweep's first code settles after the jump from the top
 QUIET_S    = 1e-6           # quiet rail before the ramp, five filter time constants
 RAMP_S     = 24e-6          # a 200 ns filter lags the ramp by about 1 %
 RAMP_TOP   = 1.6            # ramp top over the code's nominal assert level
@@ -109,10 +107,9 @@ def sweep_code(time, throttle, vdd, schedule):
     return [code for at, code in schedule if at <= later[0]][-1]
 
 
-def search_schedule(codes, top=throttle_trim.ZERO_CODES - 1, hold=0.0):
-    """[(start, code)]: the top code while the path settles, the first code for hold
-    more, then each code in turn."""
-    return [(0.0, top)] + [(SETTLE_S + (index > 0) * hold + index * CODE_S, code) for index, code in enumerate(codes)]
+def search_schedule(codes, top=throttle_trim.ZERO_CODES - 1):
+    """[(start, code)]: the top code while the path settles, then each code in turn."""
+    return [(0.0, top)] + [(SETTLE_S + index * CODE_S, code) for index, code in enumerate(codes)]
 
 
 def ramp_levels(time, diff, throttle, vdd, quiet_end):
@@ -181,9 +178,9 @@ class PathRuns:
         time, diff, throttle, ready = measure.read_wrdata(folder / "wave.txt", 3)
         return time, diff, throttle, ready, vdd
 
-    def sweep(self, name, thr_code, codes, hold=0.0):
+    def sweep(self, name, thr_code, codes):
         """The first code of a falling sequence at which throttle asserts, None if none."""
-        schedule = search_schedule(codes, hold=hold)
+        schedule = search_schedule(codes)
         stop = schedule[-1][0] + CODE_S
         stimulus = ["vdiff vd 0 0", *zero_pins(schedule)]
         time, _, throttle, ready, vdd = self.run(f"sweep_{name}{thr_code}", "trim", {"thr_code": thr_code},
@@ -193,20 +190,12 @@ class PathRuns:
         return sweep_code(time, throttle, vdd, schedule)
 
     def flip_code(self, thr_code):
-        """The highest zero code that asserts with the rail quiet, from a coarse sweep
-        down in steps of COARSE codes and a fine one through the step where it asserted."""
+        """The highest zero code that asserts with the rail quiet, from a sweep down one
+        code at a time. A coarser sweep jumped several codes at once, and the charge of
+        the switched trim sources asserted the comparator early, which its hysteresis
+        then held up to some 25 codes above the flip at thr_code 8."""
         top = throttle_trim.ZERO_CODES - 1
-        coarse = list(range(top, -1, -COARSE)) + ([0] if top % COARSE else [])
-        found = self.sweep("coarse", thr_code, coarse)
-        if found is None:
-            return None
-        above = coarse[coarse.index(found) - 1]
-        below = max(found - COARSE, 0)
-        flip = self.sweep("fine", thr_code, list(range(above, below - 1, -1)), hold=FINE_HOLD)
-        if flip is None or flip == above:
-            raise ThrottleTripError(f"the fine sweep from code {above} to {below} at thr_code {thr_code} "
-                                    f"does not assert near code {found}, where the coarse one did")
-        return flip
+        return self.sweep("code", thr_code, list(range(top, -1, -1)))
 
     def asserts(self, thr_code, didt, zero):
         swing = didt * trim.TARGET * 1e-3
@@ -251,29 +240,36 @@ def error_pct(measured, nominal):
     return 100 * abs(measured / nominal - 1)
 
 
-def figures(zero, ramps, hot_ramps=()):
-    """Thresholds in mA/ns rms at 8.0 mV per mA/ns, and the worst errors.
+def ramp_errors(ramps, values, tag=""):
+    """(worst assert %, worst release %, quiet asserts) of a set of ramps, each code's
+    thresholds added to values.
 
     A ramp that never asserts counts its top as the assert level, and one that
-    never releases counts 0, so both read as misses, never as passes. Ramps at
-    the hot end and high supply count towards the same worst errors.
+    never releases counts 0, so both read as misses, never as passes.
     """
+    assert_errors, release_errors, quiet = [], [], 0
+    for ramp, top in ramps:
+        nominal = ladder.assert_mv(ramp.code)
+        asserted = ramp.assert_mv if ramp.assert_mv is not None else top
+        released = ramp.release_mv if ramp.release_mv is not None else 0.0
+        values[f"assert_code{ramp.code}{tag}_ma_per_ns"] = asserted / trim.TARGET
+        values[f"release_code{ramp.code}{tag}_ma_per_ns"] = released / trim.TARGET
+        assert_errors.append(error_pct(asserted, nominal))
+        release_errors.append(error_pct(released, asserted / RATIO))
+        quiet += ramp.quiet_asserts
+    return max(assert_errors), max(release_errors), quiet
+
+
+def figures(zero, ramps, hot_ramps=()):
+    """Thresholds in mA/ns rms at 8.0 mV per mA/ns, and the worst errors; the ramps
+    at the hot end and high supply give figures of their own."""
     values = {"zero_code": zero.code, "zero_tap_codes": zero.tap_codes}
     values.update({f"zero_flip_code{code}": flip for code, flip in zero.flips.items()})
-    assert_errors, release_errors, quiet = [], [], 0
-    for tag, group in (("", ramps), ("_hot", hot_ramps)):
-        for ramp, top in group:
-            nominal = ladder.assert_mv(ramp.code)
-            asserted = ramp.assert_mv if ramp.assert_mv is not None else top
-            released = ramp.release_mv if ramp.release_mv is not None else 0.0
-            values[f"assert_code{ramp.code}{tag}_ma_per_ns"] = asserted / trim.TARGET
-            values[f"release_code{ramp.code}{tag}_ma_per_ns"] = released / trim.TARGET
-            assert_errors.append(error_pct(asserted, nominal))
-            release_errors.append(error_pct(released, asserted / RATIO))
-            quiet += ramp.quiet_asserts
-    values["assert_error_pct"] = max(assert_errors)
-    values["release_error_pct"] = max(release_errors)
-    values["quiet_asserts"] = quiet
+    worst = ramp_errors(ramps, values)
+    values.update(zip(("assert_error_pct", "release_error_pct", "quiet_asserts"), worst))
+    if hot_ramps:
+        worst = ramp_errors(hot_ramps, values, "_hot")
+        values.update(zip(("assert_hot_error_pct", "release_hot_error_pct", "quiet_hot_asserts"), worst))
     return values
 
 
