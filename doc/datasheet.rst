@@ -304,33 +304,42 @@ thr_code 5 and must not at thr_code 11, and fails with a message naming the code
 when either check or the zero lies outside 0 to 255. The trim is made at 27 C and
 1.20 V and held at the corner.
 
-The nominal part gave the thresholds below after its zero trim (throttle_trip in a
-whole sign-off run of ``.ci/run`` on a clean clone, throttle path alone on its
-schematics; the release is judged against the measured assert level over 1.43).
+The nominal part gave the thresholds below after its zero trim (``signoff sim`` of
+throttle_trip at each corner, throttle path alone on its schematics; the release is
+judged against the measured assert level over 1.43). At tt the same bench also takes
+the thresholds at 1.32 V and 100 C with the 27 C trim, where code 0 asserts at
+3.08 mA/ns and releases at 0.72 mA/ns. That case is among the open items.
 
 ==========  ====  =================  ==================  ==================
 Corner      Zero  Worst assert (%)   Worst release (%)   Quiet-rail asserts
 ==========  ====  =================  ==================  ==================
-tt          133   2.09               2.82                0
-slow        130   1.87               4.24                0
-slow_cold   130   5.88               6.04                0
-fast        135   3.62               2.20                0
+tt          133   3.03               2.68                0
+slow        130   1.77               4.88                0
+slow_cold   130   5.62               6.00                0
+fast        134   7.82               4.12                0
 ==========  ====  =================  ==================  ==================
 
-From quiet to twice the code 8 level (a +-20.9 mA/ns square), throttle asserted
-83.6 ns after the step at tt (``signoff sim`` of throttle_response, whole circuit,
-extracted core). With throttle_en high from power-up and di/dt at that level from
-the start, throttle followed ready within 0.23 ns at tt, and ready rose at 4.9 us,
-when the output common mode entered its window. With iref missing, throttle and
-ready stayed at avss. The path took 0.097 mW enabled and 4.9 nA disabled at tt
-(``signoff sim`` of throttle_power, schematics). With the logic halving its
-activity while throttle is high, the loop's period and duty at code 8 are given by
-the throttle model and checked against one whole-circuit cycle by the throttle_loop
-bench; ``make throttle-sweep`` records them over the codes in the throttle sweep
-record.
+The path's only connection to the sensor's bias is one copy of the iref master into
+a local master of its own. throttle_en opens that copy's drain and pulls the local
+master's gates to their rails, so enabling or disabling the path moves no line that
+the sensor shares. With a 10 MHz di/dt of 10 mA/ns peak running, raising and
+lowering throttle_en moved the sensor's differential output by at most 0.036 mV
+(0.005 mA/ns) and its output common mode by at most 7.3 mV against the same run with
+throttle_en held low (``signoff sim`` of throttle_enable at the four corners, whole
+circuit, schematics). ready rose 473 to 573 ns after throttle_en, and with di/dt at
+twice the code 8 level (a +-20.8 mA/ns square) throttle followed ready within 0.45 ns
+in the same runs. With iref missing, throttle and ready stay at avss. The path takes
+0.12 mW enabled at tt, and with throttle_en low 0.0062 uA at tt and 0.29 uA at ff,
+1.32 V, 100 C (``signoff sim`` of throttle_power, schematics). With the logic halving
+its activity while throttle is high, the loop's period and duty at code 8 are given
+by the throttle model and checked against one whole-circuit cycle by the
+throttle_loop bench; ``make throttle-sweep`` records them over the codes in the
+throttle sweep record.
 
 ready is high while the bias runs, the output common mode lies within 125 mV of
-avdd/2, and 0.6 us have passed since throttle_en rose. Mismatch alone moves the
+avdd/2, and a timer of about 0.55 us has run since both became true with throttle_en
+high. After power-up the timer therefore counts from the moment the sensor's outputs
+have settled, so the filter has charged by the time ready rises. Mismatch alone moves the
 output common mode by 34 mV rms (20 samples at tt, operating points of the whole
 circuit, 68 mV at most), so the window is 3.6 sigma wide. throttle is held low while
 ready or throttle_en is low. The throttle path loads each output by 13.7 to 15.9 fF at 100 MHz with the outputs

@@ -236,3 +236,80 @@ RV-15 minor     KLayout not named, Icarus and flow warnings   README and make de
                 unexplained, slack rows placed at tt.         module; warnings removed or explained;       clone with an empty HOME.        explained where it arises.
                                                               slack rows at slow and fast.
 ===== ========= ============================================= ============================================ ================================ ==========================================
+
+7. Review of the built throttle
+-------------------------------
+
+The throttle as it first landed was reviewed by reading its netlists, benches and
+open items, with operating points of the path alone over temperature at 1.20 and
+1.32 V and transients that raise throttle_en after power-up. Unless a row says
+otherwise, the figures come from ``signoff sim`` of single benches at tt, slow,
+slow_cold and fast on the schematics of the throttle's blocks, with the whole
+circuit where the bench runs it, before the last whole sign-off run.
+
+===== ========= ============================================= ============================================ ================================ ==========================================
+No.   Severity  Failing case                                  Fix                                          Test or run                      Status
+===== ========= ============================================= ============================================ ================================ ==========================================
+RV-16 blocking  The comparator's trip follows its one gain    Two gain stages ahead of the inverter, and   throttle_trip at tt also runs    Open. A three-stage comparator held the
+                stage's DC level, so the nominal part at      the ladder's source cascoded.                its ramps at 1.32 V and 100 C    hot case within 6 % but released code 0
+                1.32 V and 100 C asserts code 0 38 % low                                                   with the 27 C trim (figures      11 to 16 % low at the corners (design
+                and never releases.                                                                        assert_hot_error_pct and         failures, 39 to 41), so the first
+                                                                                                           release_hot_error_pct).          comparator stays: hot code 0 asserts at
+                                                                                                                                            3.08 mA/ns (23 % low) and releases at
+                                                                                                                                            0.72 mA/ns. Listed in signoff/pending.
+RV-17 blocking  The squarer sees 17.8 mV rms at code 0, so    Level-normalised path: thr_code sets the     throttle_gain for the amplifier  Open. witsense_thr_pga is built and its
+                the zero trim must cancel a pedestal of       gain ahead of the signal squarer, one        alone; throttle_trip on the      rows are met alone (gain within 1.85 %,
+                about 95 codes (sigma) to within 7.7 codes,   replica level, larger squarers, a zero-trim  samples once the path is         152.9 MHz at slow_cold, 70 mV of margin
+                and the 27 C trim does not hold over          unit that follows the squarers' gm.          connected.                       at slow and at ff 1.08 V 100 C, law
+                temperature.                                                                                                                1.60 %). It is not yet connected, and
+                                                                                                                                            the mismatch rows stay open.
+RV-18 serious   Raising throttle_en connects 575 um² of       One iref copy into a local master of the     throttle_enable: a 10 MHz di/dt  Closed. The differential output moves by
+                zero-trim gates to vbp, and the sensor's      throttle's own; throttle_en opens the        of 10 mA/ns peak while           at most 0.036 mV (slow_cold) and the
+                differential output leaves its waveform by    copy's drain and pulls the master's gates    throttle_en rises and falls,     common mode by at most 7.3 mV (slow),
+                62 mV.                                        to their rails.                              against a run with it held low   against 0.8 and 10 mV. With the fault
+                                                                                                           (rows throttle_enable_dm and     thr_ref_zero_on_vbp the same bench read
+                                                                                                           throttle_enable_cm), and the     63 mV and 533 mV at tt.
+                                                                                                           planted fault of the zero trim
+                                                                                                           returned to vbp.
+RV-19 serious   ready rises 4.2 us after throttle_en, as the  The timer from one finger of the local       throttle_enable (row             Closed. ready rises 473 to 573 ns after
+                timer's 0.15 um finger passes 30 nA.          master into 16 NMOS units, held full until   throttle_ready_delay, at most    throttle_en, and throttle follows it
+                                                              the bias is present and the output common    1 us) and throttle_startup.      within 0.45 ns at twice the code 8
+                                                              mode lies in its window (design failures,                                     level (row throttle_response).
+                                                              42).
+===== ========= ============================================= ============================================ ================================ ==========================================
+
+8. Review of the revised throttle plan
+--------------------------------------
+
+The plan revised for RV-16 to RV-19 was reviewed by one reading before any circuit
+work. The table gives each case and where the work stands.
+
+===== ========= ============================================= ============================================ ================================ ==========================================
+No.   Severity  Failing case                                  Fix                                          Test or run                      Status
+===== ========= ============================================= ============================================ ================================ ==========================================
+DR-16 blocking  With a fixed replica level a quiet-rail       Flips at the assert and the release level,   throttle_trip on the nominal     Open, with the fixed replica level. The
+                search balances the pedestal plus that        2.04 apart in mean square, extrapolated to   part and the samples.            present ladder still sets a level for
+                level, not the zero.                          the zero.                                                                     each code, and the trim extrapolates
+                                                                                                                                            from the flips at codes 0 and 8.
+DR-17 blocking  At ss, 1.08 V, -20 C a PMOS pair on 0.33 V    An attenuator ahead of a PMOS pair, crest 2  throttle_gain: saturation        Closed for the amplifier alone. 0.33 V
+                gates or an NMOS pair on the outputs has no   up to code 10.                               margin at code 15's peak.        still left the tails 0.06 to 0.12 V at
+                room for its tail.                                                                                                          that corner, so the attenuator sets 0.5
+                                                                                                                                            of the outputs' common mode; the margin
+                                                                                                                                            is 70 mV at slow and at ff 1.08 V 100 C
+                                                                                                                                            (design failures, 34 and 38).
+DR-18 serious   The amplifier's offset adds G(k)² Vos² to     A zero per code, a + b G(k)²/G(0)².          throttle_trip on the samples at  Open. With the code taps ahead of
+                the pedestal, 36 times more at code 0 than                                                 codes 0, 8 and 15.               fixed-gain stages, the amplifier's
+                at code 15.                                                                                                                 offset is the same share of the level
+                                                                                                                                            at every code, so one zero serves them
+                                                                                                                                            all once the path is connected.
+DR-19 serious   CI cannot fit in 30 minutes with the          Trim and offset cheaper, the trip bench      Bench run times of a whole run.  Open. The trim's gain runs take 0.2 ns
+                measured bench times.                         cheaper, throttle_response folded into                                        steps and its probes one session; the
+                                                              throttle_enable.                                                              offset bench takes DC operating points
+                                                                                                                                            in one session; throttle_response is
+                                                                                                                                            part of throttle_enable. The CI time is
+                                                                                                                                            in signoff/pending.
+DR-20 serious   Gating the throttle at its drains keeps the   throttle_en opens the iref copy's own        throttle_power with throttle_en  Closed. 0.29 uA at ff, 1.32 V, 100 C
+                iref copy's 10 uA flowing.                    drain and pulls the local master's gates     low at every corner (row         (``signoff sim`` of throttle_power at
+                                                              to their rails.                              throttle_off_current) and at     that crossing), 0.0062 uA at tt.
+                                                                                                           the crossings.
+===== ========= ============================================= ============================================ ================================ ==========================================
