@@ -516,6 +516,25 @@ With the timer on a copy of the local master's finger, ready rose 0.92 us into t
 1 us supply ramp of throttle_startup, with di/dt at twice the code 8 level from the
 start, and throttle asserted 303 ns after ready against 120 ns (``signoff sim`` of
 throttle_startup, tt, schematics). The first timer's 4 us had hidden the filter's
-charge from zero after power-up. The timer is now held empty until the bias is
+charge from zero after power-up. The timer is now held full until the bias is
 present and the output common mode lies within its window, so it counts the
-path's settling from the moment the sensor's outputs have settled.
+path's settling from the moment the sensor's outputs have settled. With 0.2 pF
+throttle still followed ready by 136 ns at fast, where the window opens near the
+end of the supply ramp and the ladder's master and the zero-trim sources on vbt
+settle after the bias detector has tripped. The timer's capacitor is now 0.3 pF,
+about 0.55 us, and throttle follows ready by 85.6 ns at fast and under 0.5 ns at
+the other corners, while ready rises 473 to 573 ns after throttle_en (``signoff
+sim`` of throttle_startup and throttle_enable at the four corners, schematics).
+
+43. A coarse zero search latched on the trim's own charge
+---------------------------------------------------------
+
+To save CPU time the zero trim's search was split into a coarse sweep of 16 codes a
+step and a fine sweep through the step where throttle first rose. On the first
+throttle it found the same codes as the sweep of one code a step at tt. Once the
+zero-trim sources took their gates from the local master, each jump of 16 codes
+coupled enough of the switched sources' charge into vbt to assert the comparator
+early, and the hysteresis held that assert up to some 25 codes above the flip at
+thr_code 8, so the fine sweep found no flip at slow, slow_cold and fast and on 62 of
+80 samples (``signoff sim`` of throttle_trip). The search is again one code a step,
+40 ns each.
