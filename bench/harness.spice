@@ -8,7 +8,8 @@
 * ---------------------------------------------------------------- mutual inductor
 * Package and strap from vdig to the digital load, spiral floating between inp and inn.
 * R2 is 20 Ohm at 27 C with the copper tempco, which gives Q 4.5 at 1 GHz. vseries
-* is a source in the spiral, 0 V unless a deck sets series (in V).
+* is a source in the spiral, 0 V unless a deck sets series (in V). The linearity
+* bench sweeps it and the offset bench sets it.
 .subckt witsense_coupler vdig load inp inn avss kcoup=0.67 series=0
 lpkg       vdig      pkg        1n
 rpkg       pkg       strap_top  0.1

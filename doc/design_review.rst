@@ -303,11 +303,12 @@ DR-18 serious   The amplifier's offset adds G(k)² Vos² to     A zero per code,
                                                                                                                                             at every code, so one zero serves them
                                                                                                                                             all once the path is connected.
 DR-19 serious   CI cannot fit in 30 minutes with the          Trim and offset cheaper, the trip bench      Bench run times of a whole run.  Open. The trim's gain runs take 0.2 ns
-                measured bench times.                         cheaper, throttle_response folded into                                        steps and its probes one session; the
-                                                              throttle_enable.                                                              offset bench takes DC operating points
-                                                                                                                                            in one session; throttle_response is
-                                                                                                                                            part of throttle_enable. The CI time is
-                                                                                                                                            in signoff/pending.
+                measured bench times.                         cheaper, throttle_response folded into                                        steps and its probes one DC session, and
+                                                              throttle_enable.                                                              throttle_response is part of
+                                                                                                                                            throttle_enable. A DC form of the offset
+                                                                                                                                            bench failed on 4 of 20 samples (design
+                                                                                                                                            failures, 44). The CI time is in
+                                                                                                                                            signoff/pending.
 DR-20 serious   Gating the throttle at its drains keeps the   throttle_en opens the iref copy's own        throttle_power with throttle_en  Closed. 0.29 uA at ff, 1.32 V, 100 C
                 iref copy's 10 uA flowing.                    drain and pulls the local master's gates     low at every corner (row         (``signoff sim`` of throttle_power at
                                                               to their rails.                              throttle_off_current) and at     that crossing), 0.0062 uA at tt.

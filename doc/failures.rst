@@ -538,3 +538,17 @@ early, and the hysteresis held that assert up to some 25 codes above the flip at
 thr_code 8, so the fine sweep found no flip at slow, slow_cold and fast and on 62 of
 80 samples (``signoff sim`` of throttle_trip). The search is again one code a step,
 40 ns each.
+
+44. The offset bench's DC session on mismatch samples
+-----------------------------------------------------
+
+The offset trims and checks were taken from DC operating points of the whole macro
+in one ngspice session, each refused when the output common mode left ready's
+window or the CMFB's sense node lay more than 25 mV from its reference. On samples 1
+and 2 at tt and sample 1 at slow it read every figure of the transient bench in
+half its time. In a whole run of ``.ci/run`` on a clean clone, with the throttle's
+local master, 3 of the 20 samples at tt read the sense node 27 to 30 mV from its
+reference, beyond that check, and sample 2 stopped with a time step too small at
+-20 C, so the binding offset row had no value on 4 samples. The offset bench is
+its quiet transient again. The trim's two offset probes at the nominal part keep
+the DC session, which met every corner in the same run.

@@ -10,14 +10,15 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice, trim
+from . import measure, spice, trim
 from .spice import ROOT
 
 SUPPLIES = (1.08, 1.32)
 TEMPERATURES = (-20.0, 100.0)
 GAIN_CODES = (15, 31)
+WINDOW_NS = ((20.0, 40.0),)
 
-# The series trim checks gain code 31 alone to save CPU time. The series offset
+# The series run checks gain code 31 alone to save CPU time. The series offset
 # reaches the output through the signal gain and the DAC through the noise gain,
 # so a trim at code 15 leaves its largest residual at the top code. The positive
 # sign moves the offset code up, toward 63.
@@ -33,22 +34,33 @@ class OffsetRun:
     worst:    float
 
 
-@dataclass(frozen=True)
-class Trim:
-    """One offset trim: the spiral's series source (mV) and the gain codes checked after it."""
-
-    series_mv: float
-    gains:     tuple
-
-
-TRIMS = (Trim(0.0, GAIN_CODES), Trim(SERIES_MV, SERIES_GAIN_CODES))
-
-
-class OffsetBench(trim.QuietBench):
-    """Quiet-rail output offsets in mV, one ngspice session for each list of points."""
+class OffsetBench:
+    """Quiet-rail output offset in mV, one ngspice run folder per call."""
 
     def __init__(self, template, header, netlist, folder):
-        super().__init__(template, header, netlist, folder, name="session")
+        self.template = Path(template)
+        self.header = spice.absolute_includes(Path(header).read_text(), Path(header).parent)
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.count = 0
+
+    @staticmethod
+    def parameters(gain, offset, vdd, series_mv):
+        return {"gain_code": gain, "offset_code": offset, "vdd": f"{vdd:g}", "vdig": f"{vdd:g}",
+                "series": f"{series_mv / 1e3:g}"}
+
+    def __call__(self, gain, offset, temp, vdd, series_mv=0.0):
+        self.count += 1
+        tag = f"_series{series_mv:g}mV" if series_mv else ""
+        folder = self.folder / f"run{self.count:02d}_g{gain}_o{offset}_{temp:g}C_{vdd:g}V{tag}"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(spice.move_header(self.header, temp, vdd))
+        params = self.parameters(gain, offset, vdd, series_mv)
+        deck = spice.build_deck(self.template, header, self.netlist, params)
+        spice.run(deck, folder, standalone=False, outputs=("wave.txt",))
+        time, output = measure.read_wrdata(folder / "wave.txt", 1)
+        return measure.window_mean(time * 1e9, output * 1e3, WINDOW_NS)
 
 
 def worst_magnitude(values):
@@ -60,42 +72,17 @@ def worst_magnitude(values):
     return max(abs(value) for value in values)
 
 
-def _readings(simulate, points):
-    values = list(simulate(points))
-    if len(values) != len(points):
-        raise ValueError(f"{len(values)} offsets for {len(points)} operating points")
-    for point, value in zip(points, values):
-        if not math.isfinite(float(value)):
-            raise ValueError(f"offset at {point} is not finite ({value})")
-    return dict(zip(points, map(float, values)))
+def offset_check(simulate, gains=GAIN_CODES, series_mv=0.0):
+    """Trim the offset code at 27 C and 1.20 V, then the worst offset over supply and temperature."""
+    def run(gain, code, temp, vdd):
+        return simulate(gain, code, temp, vdd, series_mv)
 
-
-def offset_checks(simulate, trims=TRIMS):
-    """Each trim's offset code at 27 C and 1.20 V, then its worst offset over supply and temperature.
-
-    simulate(points) returns the output offset in mV at each trim.Point. The
-    probes of every trim go in one call and the checks of every trim in a second.
-    """
-    # probes
-    probes = [trim.Point(trim.START_GAIN_CODE, code, trim.TRIM_TEMP, trim.TRIM_VDD, plan.series_mv)
-              for plan in trims for code in trim.OFFSET_PROBES]
-    measured = _readings(simulate, probes)
-    codes = [trim.offset_code({probe.code: measured[probe] for probe in probes if probe.series_mv == plan.series_mv})
-             for plan in trims]
-
-    # residual and checks
-    residuals = [trim.Point(trim.START_GAIN_CODE, code, trim.TRIM_TEMP, trim.TRIM_VDD, plan.series_mv)
-                 for plan, code in zip(trims, codes)]
-    checks = [[trim.Point(gain, code, temp, vdd, plan.series_mv)
-               for gain in plan.gains for temp in TEMPERATURES for vdd in SUPPLIES]
-              for plan, code in zip(trims, codes)]
-    values = _readings(simulate, residuals + [check for group in checks for check in group])
-
-    runs = []
-    for code, residual, group in zip(codes, residuals, checks):
-        found = {(check.gain, check.temp, check.vdd): values[check] for check in group}
-        runs.append(OffsetRun(code, values[residual], found, worst_magnitude([values[residual], *found.values()])))
-    return runs
+    probes = {code: run(trim.START_GAIN_CODE, code, trim.TRIM_TEMP, trim.TRIM_VDD) for code in trim.OFFSET_PROBES}
+    code = trim.offset_code(probes)
+    residual = run(trim.START_GAIN_CODE, code, trim.TRIM_TEMP, trim.TRIM_VDD)
+    checks = {(gain, temp, vdd): run(gain, code, temp, vdd)
+              for gain in gains for temp in TEMPERATURES for vdd in SUPPLIES}
+    return OffsetRun(code, residual, checks, worst_magnitude([residual, *checks.values()]))
 
 
 # ---------------------------------------------------------------- figures
@@ -122,7 +109,8 @@ def main(argv=None):
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         bench = OffsetBench(options.template, header, netlist, folder)
-        plain, series = offset_checks(bench)
+        plain = offset_check(bench)
+        series = offset_check(bench, SERIES_GAIN_CODES, SERIES_MV)
         results = figures(plain, series)
     except (KeyError, ValueError, OSError, spice.SpiceError) as error:
         print(f"offset failed: {error}", file=sys.stderr)

@@ -500,7 +500,7 @@ class SpiceBench:
     """
 
     def __init__(self, template, header, netlist, folder, kcoup, stimulus=Stimulus(),
-                 quiet_template=ROOT / "bench" / "offset_run.sp"):
+                 quiet_template=ROOT / "bench" / "quiet_dc.sp"):
         self.template = Path(template)
         self.header_path = Path(header)
         self.header = spice.absolute_includes(self.header_path.read_text(), self.header_path.parent)
@@ -606,7 +606,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m witsense.trim",
                                      description="Production trim at one corner, for sign-off.")
     parser.add_argument("--template", default=str(ROOT / "bench" / "trim_square.sp"))
-    parser.add_argument("--quiet-template", default=str(ROOT / "bench" / "offset_run.sp"))
+    parser.add_argument("--quiet-template", default=str(ROOT / "bench" / "quiet_dc.sp"))
     options = parser.parse_args(argv)
 
     try:
