@@ -268,7 +268,7 @@ RV-18 serious   Raising throttle_en connects 575 um² of       One iref copy int
                 differential output leaves its waveform by    copy's drain and pulls the master's gates    throttle_en rises and falls,     common mode by at most 7.3 mV (slow),
                 62 mV.                                        to their rails.                              against a run with it held low   against 0.8 and 10 mV. With the fault
                                                                                                            (rows throttle_enable_dm and     thr_ref_zero_on_vbp the same bench read
-                                                                                                           throttle_enable_cm), and the     63 mV and 533 mV at tt.
+                                                                                                           throttle_enable_cm), and the     50 to 81 mV in the whole run.
                                                                                                            planted fault of the zero trim
                                                                                                            returned to vbp.
 RV-19 serious   ready rises 4.2 us after throttle_en, as the  The timer from one finger of the local       throttle_enable (row             Closed. ready rises 473 to 573 ns after

@@ -208,9 +208,10 @@ CI machines. `make signoff` (or `signoff run signoff/witsense.toml`) runs every
 testbench at every corner and holds each figure to the locked limits in
 signoff/witsense.limits.toml. Only a run whose last line is SIGNOFF PASS is signed
 off. CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on each
-configuration in signoff/, and prints signoff/pending. On a clean clone with an empty HOME it took 29
-minutes on 8 cores (1731 s, both configurations SIGNOFF PASS); doc/cpu_time.rst
-gives each bench's share.
+configuration in signoff/, and prints signoff/pending. On a clean clone with an empty HOME it took 66
+minutes on 8 cores (witsense SIGNOFF OPEN on the throttle's two mismatch rows in
+signoff/pending, witsense_core SIGNOFF PASS, 5 of 5 planted faults caught);
+doc/cpu_time.rst gives each bench's share.
 
 ## 6. Documents
 
