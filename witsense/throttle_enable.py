@@ -40,7 +40,6 @@ class EnableTimes:
     square_edge:  float = 0.3e-9
     assert_code:  int = 8
     assert_stop:  float = 1400e-9
-    assert_after: float = 40e-9   # run on past the assert, so the record shows it held
 
 
 class ThrottleEnableError(RuntimeError):

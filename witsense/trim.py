@@ -325,6 +325,14 @@ class Point:
         return (self.gain, self.code, self.vdd, self.series_mv)
 
 
+def fresh_folder(folder):
+    """folder, emptied of an earlier run's files, so a stale output cannot pass for this one."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def _even(temps):
     steps = [later - earlier for earlier, later in zip(temps, temps[1:])]
     return all(step > 0 and math.isclose(step, steps[0], abs_tol=1e-9) for step in steps)
@@ -461,10 +469,7 @@ class QuietBench:
         points = list(points)
         plan = sweep_plan(points)
         self.count += 1
-        folder = self.folder / f"{self.name}{self.count:02d}"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        folder = fresh_folder(self.folder / f"{self.name}{self.count:02d}")
 
         # The sweeps set every temperature and supply; the header's own only start the deck.
         header = folder / "header.spice"
@@ -556,10 +561,7 @@ class SpiceBench:
 
     def _square(self, gain, offset, at):
         self.count += 1
-        folder = self.folder / f"run{self.count:02d}_gain_{at}_g{gain}_o{offset}"
-        if folder.exists():
-            shutil.rmtree(folder)
-        folder.mkdir(parents=True)
+        folder = fresh_folder(self.folder / f"run{self.count:02d}_gain_{at}_g{gain}_o{offset}")
 
         header = folder / "header.spice"
         header.write_text(self.trim_header if at == "trim" else self.corner_header)
