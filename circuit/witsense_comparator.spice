@@ -45,6 +45,31 @@ xp_gain    z         vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  n
 xn_comp    comp      z         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_comp    comp      z         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* ---------------------------------------------------------------- filter preset
+* While the timer runs, an NMOS pair on y and x steers a tail from the timer's master
+* into the filter's two loads, which closes the comparator around the filter. The
+* filter then settles to the comparator's balance, whatever the squarers' pedestal
+* and the comparator's offset, and the path's turn-on charge is taken out with it.
+* The replica is lowered meanwhile by 4 uA into its cm_rep tap, about 5 mV, so the
+* preset lies below the release trip on every sample in spite of the gain stage's
+* own offset, and a start below the trip is harmless.
+xn_ps_s    sq_sig    ps_y      ps_src    avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; weak inversion, 2 um2 for its offset over the stage's gain
+xn_ps_c    cm_sig    ps_x      ps_src    avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn_ps_tail ps_src    tm_feed   ps_sw     avss   sg13_lv_nmos  w=3u     l=1u    ng=3   as=0.85p ad=0.85p ps=6.56u pd=6.56u     ; 3 timer units, 0.94 uA
+xn_ps_sw   ps_sw     preset    avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The tail switch stops both currents together at the release, whatever the gates
+* do as they fall, so the release adds little charge to the filter. With the gates
+* left on y and x the open tail's leakage would be steered into the filter, some nA,
+* so the gates are switched too.
+xn_pp_y    ps_y      preset    y         avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; the narrowest pass, little charge on y
+xn_pp_x    ps_x      preset    x         avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn_pd_y    ps_y      settled   avss      avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xn_pd_x    ps_x      settled   avss      avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xp_ps_low  ps_low    vbt       avdd      avdd   sg13_lv_pmos  w=2.4u   l=0.5u  ng=1   as=0.82p ad=0.82p ps=4.88u pd=4.88u     ; 0.8 of vbt's finger, 4 uA
+xp_ps_lsw  tap_b     settled   ps_low    avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_pre     preset    settled   avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_pre     preset    settled   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * ---------------------------------------------------------------- output stage
 * throttle is comp AND ready AND throttle_en. With ready low the NAND's NMOS chain is
 * open and its ready PMOS holds the output high, so throttle sits at avss even while
@@ -90,10 +115,10 @@ xp_lo_ok   lo_ok     wl_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u n
 
 * ---------------------------------------------------------------- settling timer
 * One finger of vbt's master into 16 NMOS units, one of which empties 0.3 pF from
-* avdd, about 0.55 us. The timer is held full until the bias is present and the
-* output common mode lies in its window, so after power-up it counts from the
-* moment the sensor has settled. The ladder's master and the zero trim on vbt
-* settle some 0.4 us after that at fast, and the filter must have charged by then.
+* avdd in about 0.4 us, while the filter preset runs. The timer is held full until
+* the bias is present and the output common mode lies in its window, so after
+* power-up it counts from the moment the sensor has settled. A second unit then
+* empties 80 fF in about 0.1 us, in which the filter leaves the preset before ready.
 xp_tm_feed tm_feed   vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; one finger of vbt's master, 5 uA
 xn_tm_dio  tm_feed   tm_feed   avss      avss   sg13_lv_nmos  w=16u    l=1u    ng=16  as=3.06p ad=2.72p ps=24.12u pd=21.44u   ; 16 units of 1/1 um
 xn_tm_off  tm_feed   en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -102,6 +127,11 @@ xp_timer   timer     biased    avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u n
 xc_timer   timer     avss      cap_cmim w=14.2u l=14.2u                 ; 0.3 pF
 xn_settled settled   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_settled settled   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_timer2  timer2    tm_feed   avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; one unit
+xp_timer2  timer2    settled   avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc_timer2  timer2    avss      cap_cmim w=7.33u l=7.33u                 ; 80 fF
+xn_timed   timed     timer2    avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_timed   timed     timer2    avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * biased is bias_ok AND hi_ok AND lo_ok
 xp_bs_b    biased_b  bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_bs_h    biased_b  hi_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -116,11 +146,11 @@ xp_biased  biased    biased_b  avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u n
 xp_rd_b    ready_b   bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_rd_h    ready_b   hi_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_rd_l    ready_b   lo_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_rd_s    ready_b   settled   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_rd_s    ready_b   timed     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_rd_b    ready_b   bias_ok   rd_1      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_rd_h    rd_1      hi_ok     rd_2      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_rd_l    rd_2      lo_ok     rd_3      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_rd_s    rd_3      settled   avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_rd_s    rd_3      timed     avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_ready   ready     ready_b   avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_ready   ready     ready_b   avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -326,24 +326,32 @@ the sensor shares. With a 10 MHz di/dt of 10 mA/ns peak running, raising and
 lowering throttle_en moved the sensor's differential output by at most 0.036 mV
 (0.005 mA/ns) and its output common mode by at most 7.3 mV against the same run with
 throttle_en held low (``signoff sim`` of throttle_enable at the four corners, whole
-circuit, schematics). ready rose 473 to 573 ns after throttle_en, and with di/dt at
-twice the code 8 level (a +-20.8 mA/ns square) throttle followed ready within 0.45 ns
-in the same runs. With iref missing, throttle and ready stay at avss. The path takes
-0.12 mW enabled at tt, and with throttle_en low 0.0062 uA at tt and 0.29 uA at ff,
-1.32 V, 100 C (``signoff sim`` of throttle_power, schematics). With the logic halving
-its activity while throttle is high, the loop's period and duty at code 8 are given
-by the throttle model and checked against one whole-circuit cycle by the
-throttle_loop bench; ``make throttle-sweep`` records them over the codes in the
-throttle sweep record.
+circuit, schematics). ready rose 573 to 692 ns after throttle_en, and with di/dt at
+twice the code 8 level (a +-20.8 mA/ns square) throttle followed ready within
+0.35 ns in the same runs. With the strap current constant at thr_code 0, throttle
+stayed low after throttle_en rose in the same bench, and so it did on the throttle
+path alone at thr_code 0 and 8 at the four corners and on each of the 15 of 20
+mismatch samples at tt that trim (``signoff sim`` of throttle_trip, schematics).
+With iref missing, throttle and ready stay at avss. The path takes 0.12 mW enabled
+at tt, and with throttle_en low 0.0066 uA at tt and 0.32 uA at ff, 1.32 V, 100 C
+(``signoff sim`` of throttle_power, schematics). With the logic halving its activity
+while throttle is high, the loop's period and duty at code 8 are given by the
+throttle model and checked against one whole-circuit cycle by the throttle_loop
+bench; ``make throttle-sweep`` records them over the codes in the throttle sweep
+record.
 
 ready is high while the bias runs, the output common mode lies within 125 mV of
-avdd/2, and a timer of about 0.55 us has run since both became true with throttle_en
+avdd/2, and a timer of about 0.5 us has run since both became true with throttle_en
 high. After power-up the timer therefore counts from the moment the sensor's outputs
-have settled, so the filter has charged by the time ready rises. Mismatch alone moves the
-output common mode by 34 mV rms (20 samples at tt, operating points of the whole
-circuit, 68 mV at most), so the window is 3.6 sigma wide. throttle is held low while
-ready or throttle_en is low. The throttle path loads each output by 13.7 to 15.9 fF at 100 MHz with the outputs
-driven apart, and 14.1 to 15.9 fF driven together, against its budget of 20 fF
-(``signoff sim`` of throttle_load at the four corners, schematics). With the
-throttle connected the differential margin at fast read 58.58 degrees against 58.72
-without it (``signoff sim`` of loop_dm, extracted core).
+have settled. For the first 0.4 us of it the comparator drives the filter to its own
+balance with the replica lowered by about 5 mV, so the filter starts below the trip
+whatever the squarers' pedestals, the comparator's offset and the charge of the
+path's turn-on. The filter then has about 0.1 us to leave that level before ready
+rises. Mismatch alone moves the output common mode by 34 mV rms (20 samples at tt,
+operating points of the whole circuit, 68 mV at most), so the window is 3.6 sigma
+wide. throttle is held low while ready or throttle_en is low. The throttle path
+loads each output by 13.7 to 15.9 fF at 100 MHz with the outputs driven apart, and
+14.1 to 15.9 fF driven together, against its budget of 20 fF (``signoff sim`` of
+throttle_load at the four corners, schematics). With the throttle connected the
+differential margin at fast read 58.58 degrees against 58.72 without it
+(``signoff sim`` of loop_dm, extracted core).

@@ -467,7 +467,7 @@ current. The second stage now has twice the degeneration of its units, and the l
 reads 1.60 % there.
 
 39. Ringing of a three-stage comparator near its trip
-----------------------------------------------------
+-----------------------------------------------------
 
 A comparator with second and third gain stages after the difference amplifier, both
 taking their sinks from x, rang at about 10 MHz with a growing swing as the code 0
@@ -552,3 +552,39 @@ reference, beyond that check, and sample 2 stopped with a time step too small at
 -20 C, so the binding offset row had no value on 4 samples. The offset bench is
 its quiet transient again. The trim's two offset probes at the nominal part keep
 the DC session, which met every corner in the same run.
+
+45. throttle after each enable on a quiet rail
+----------------------------------------------
+
+Raising throttle_en with the strap current constant at thr_code 0 left throttle
+high for 260 to 485 ns after ready rose (whole circuit and throttle path alone, the
+four corners, schematics). When the path turns on, the squarers' common-mode input
+follows the attenuator some 50 ns behind the signal inputs while the tails ramp up
+on vbt, and the filter took about 8 mV of difference, which its 200 ns time constant
+had not removed when the 0.55 us timer ended. A longer timer cannot cure it within
+the 1 us ready budget, because on mismatch samples the filter's own quiet level lies
+up to 7 mV from zero (operating points of six samples at tt) and a filter that
+starts from zero must first fall that far.
+
+While the timer runs, an NMOS pair on the comparator's first stage now steers a tail
+into the filter's two loads, so the comparator itself sets the filter's start. The
+first cuts failed on the nominal part or the samples (``python3`` runs of the path
+alone at the four corners and on samples 1 to 8 at tt, each with its own zero trim):
+
+- Two single sinks on y and x, released about 50 ns before ready by a skewed
+  inverter on the timer, settled too slowly, and throttle rose for 7 ns at tt.
+- A pair on y and x with a switched tail settled at the first stage's balance, which
+  lay above the comparator's true trip at tt and fast, and throttle rose for 6 and
+  7 ns. A pair narrower on the cm_sig side and a second timer of about 110 ns held
+  the nominal part, but throttle rose for 5 to 9 ns on samples 2, 5 and 8, and the
+  pair, left on y and x with its tail open, leaked some nA into the filter and
+  raised every threshold by 2 %.
+- With the pair's gates switched and the replica lowered by 2.5 mV during the
+  preset, sample 5 still rose for 6 ns. Its gain stage puts the true trip about
+  2.5 mV of filter difference below the first stage's balance, and the gates' fall
+  steered 5 fC into the filter. The replica is now lowered by 5 mV, and a tail
+  switch stops both currents before the gates fall.
+
+The second timer of 80 fF holds ready low for 98 to 118 ns after the preset, in
+which the filter leaves it. throttle stays low on a quiet rail at every corner and
+on every sample that trims, and ready rises 573 to 692 ns after throttle_en.

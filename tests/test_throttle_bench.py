@@ -111,6 +111,16 @@ def test_time_constant():
         tb.time_constant(time, value, (0.0, 1e-8))
 
 
+def test_high_time_counts_a_pulse_cut_by_the_start_and_one_left_high():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(((time > 200e-9) & (time < 300e-9)) | (time > 900e-9), 1.2, 0.0)
+    assert tb.high_time(time, value, 0.6, 100e-9) == pytest.approx(200e-9, abs=1e-9)
+    assert tb.high_time(time, value, 0.6, 250e-9) == pytest.approx(150e-9, abs=1e-9)
+    assert tb.high_time(time, np.zeros_like(time), 0.6, 0.0) == 0
+    with pytest.raises(tb.ThrottleError, match="does not span"):
+        tb.high_time(time, value, 0.6, 2e-6)
+
+
 # ---------------------------------------------------------------- comparator trips
 # Static level 5 mV, delay 30 ns. A fast ramp of 10 mV/us crosses it at 0.3 us and
 # a slow one of 1 mV/us at 2.0 us, so the trips come at 0.33 and 2.03 us, at

@@ -114,3 +114,22 @@ def test_square_starts_quiet_and_alternates():
 
 def test_assert_swing_is_twice_the_code_level():
     assert throttle_enable.assert_swing(8) == pytest.approx(2 * 32.0 * 1.127 ** 8 / 8.0, rel=0.01)
+
+
+# ---------------------------------------------------------------- quiet rail
+def test_quiet_high_sums_every_pulse_after_the_enable():
+    time = np.linspace(0, TIMES.quiet_stop, 16001)
+    ready = step(time, TIMES.rise + 600e-9)
+    throttle = (step(time, TIMES.rise + 600e-9) - step(time, TIMES.rise + 610e-9)
+                + step(time, TIMES.rise + 1000e-9) - step(time, TIMES.rise + 1020e-9))
+    ready_s, high = throttle_enable.quiet_high(record(time, ready=ready, throttle=throttle), VDD, TIMES)
+    assert ready_s == pytest.approx(600e-9, abs=0.2e-9)
+    assert high == pytest.approx(30e-9, abs=0.2e-9)
+
+
+def test_quiet_high_is_zero_on_a_quiet_path_and_fails_on_an_early_throttle():
+    time = np.linspace(0, TIMES.quiet_stop, 1601)
+    ready = step(time, TIMES.rise + 600e-9)
+    assert throttle_enable.quiet_high(record(time, ready=ready), VDD, TIMES)[1] == 0
+    with pytest.raises(ThrottleEnableError, match="still low"):
+        throttle_enable.quiet_high(record(time, ready=ready, throttle=step(time, 50e-9)), VDD, TIMES)

@@ -129,6 +129,23 @@ def crossings(time, value, level):
     return found
 
 
+def high_time(time, value, level, start):
+    """Total time from start to the record's end during which value lies above level."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    edges = [(at, sense) for at, sense in crossings(time, value, level) if at > start]
+    if not time[0] <= start < time[-1]:
+        raise ThrottleError(f"the record does not span {start * 1e9:.1f} ns")
+    high, since = 0.0, start if np.interp(start, time, value) > level else None
+    for at, sense in edges:
+        if sense > 0:
+            since = at
+        elif since is not None:
+            high, since = high + at - since, None
+    if since is not None:
+        high += time[-1] - since
+    return high
+
+
 def time_constant(time, value, window, low=10e-9, high=10e-6):
     """tau of value = A + B exp(-(t - start)/tau) over window, by least squares."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)

@@ -3,11 +3,12 @@
 # ============================================================================
 """Sign-off command bench: python3 -m witsense.throttle_enable [--corner tt].
 
-The whole circuit runs three times at the corner. A 10 MHz di/dt runs while
+The whole circuit runs four times at the corner. A 10 MHz di/dt runs while
 throttle_en rises and later falls, and again with throttle_en held low, so the
 sensor's outputs of the two runs give the disturbance. A third run raises
 throttle_en while di/dt sits at twice the code 8 assert level and gives the
-delays of ready and throttle.
+delays of ready and throttle. A fourth raises it at code 0 with the rail quiet,
+where throttle must stay low.
 """
 
 import argparse
@@ -40,6 +41,9 @@ class EnableTimes:
     square_edge:  float = 0.3e-9
     assert_code:  int = 8
     assert_stop:  float = 1400e-9
+    quiet_code:   int = 0
+    quiet_stop:   float = 1600e-9   # ready and some four filter time constants after it
+    quiet_step:   float = 1e-9
 
 
 class ThrottleEnableError(RuntimeError):
@@ -165,6 +169,14 @@ def assert_delay(record, vdd, times):
     return ready, rise - ready_at
 
 
+def quiet_high(record, vdd, times):
+    """(ready delay, time throttle is high after throttle_en) in s, rail quiet."""
+    ready = ready_delay(record, vdd, times)
+    if np.any(record.throttle[record.time < times.rise] > vdd / 2):
+        raise ThrottleEnableError("throttle is high while throttle_en is still low")
+    return ready, throttle_bench.high_time(record.time, record.throttle, vdd / 2, times.rise)
+
+
 # ============================================================================
 # runs
 # ============================================================================
@@ -210,13 +222,20 @@ def enable_bench(runs, zero, times=EnableTimes()):
                     times.assert_stop, times.max_step)
     ready_square, after = assert_delay(loud, vdd, times)
 
+    quiet = runs.run("quiet", {**common, "thr_code": times.quiet_code},
+                     ["vdidt didt 0 0"] + enable_source(vdd, times, falls=False),
+                     times.quiet_stop, times.quiet_step)
+    ready_quiet, high = quiet_high(quiet, vdd, times)
+
     return {"zero_code": zero,
             "dm_mv": dm * 1e3,
             "dm_ma_per_ns": dm * 1e3 / trim.TARGET,
             "cm_mv": cm * 1e3,
-            "ready_ns": max(ready_sine, ready_square) * 1e9,
+            "ready_ns": max(ready_sine, ready_square, ready_quiet) * 1e9,
             "ready_sine_ns": ready_sine * 1e9,
             "ready_square_ns": ready_square * 1e9,
+            "ready_quiet_ns": ready_quiet * 1e9,
+            "quiet_high_ns": high * 1e9,
             "assert_ns": after * 1e9,
             "assert_swing_ma_per_ns": swing}
 

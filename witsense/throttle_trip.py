@@ -6,6 +6,8 @@
 The throttle path runs alone (bench/throttle_path.sp). The zero trim is set at
 27 C and 1.20 V with the rail quiet and checked with the +-10 mA/ns square, then
 slow ramps up and down at codes 0, 8 and 15 find the thresholds at the corner.
+throttle_en is then raised with the rail quiet at codes 0 and 8, where throttle
+must stay low.
 """
 
 import argparse
@@ -22,6 +24,7 @@ from .spice import ROOT
 TEMPLATE   = ROOT / "bench" / "throttle_path.sp"
 CELLS      = throttle_bench.PATH_CELLS
 CODES      = (0, 8, 15)
+ENABLE_CODES = (0, 8)
 RATIO      = ladder.STEP_RATIO ** ladder.HYSTERESIS_STEPS
 
 # ---------------------------------------------------------------- stimulus
@@ -32,8 +35,10 @@ RAMP_S     = 24e-6          # a 200 ns filter lags the ramp by about 1 %
 RAMP_TOP   = 1.6            # ramp top over the code's nominal assert level
 SQUARE_S   = 50e-9          # half period of the +-10 mA/ns check
 SQUARE_RUN = 1.2e-6        # six filter time constants
+ENABLE_AT  = 100e-9         # throttle_en's rise, from an operating point with it low
+ENABLE_RUN = 1.5e-6         # ready and some four filter time constants after it
 EDGE_S     = 1e-9
-MAX_STEP   = {"sweep": "10n", "ramp": "10n", "square": "1n"}
+MAX_STEP   = {"sweep": "10n", "ramp": "10n", "square": "1n", "enable": "1n"}
 DECK_GMIN  = "gmin=1e-11"
 RETRY_GMIN = "gmin=1e-10"
 HOT        = (100.0, 1.32)  # the hot end at the high supply, which no sign-off corner pairs
@@ -232,6 +237,21 @@ class PathRuns:
         return Ramp(thr_code, assert_mv, release_mv, quiet), top * 1e3
 
 
+    def enable(self, thr_code, zero):
+        """(ready's delay, time throttle is high) in s after throttle_en rises with the
+        rail quiet. The source on ten overrides the code block's own, held low."""
+        stimulus = ["vdiff vd 0 0", f"vten ten 0 pwl(0 0 {ENABLE_AT:.6g} 0 {ENABLE_AT + EDGE_S:.6g} {{vdd}})",
+                    *zero_pins([(0.0, zero)])]
+        time, _, throttle, ready, vdd = self.run(f"enable_code{thr_code}", "corner",
+                                                 {"thr_code": thr_code, "enable": 0},
+                                                 stimulus, ENABLE_AT + ENABLE_RUN)
+        before = time < ENABLE_AT
+        if np.any(ready[before] > vdd / 2) or np.any(throttle[before] > vdd / 2):
+            raise ThrottleTripError("ready or throttle is high before throttle_en rises")
+        ready_at = ready_time(time, ready, vdd)
+        return ready_at - ENABLE_AT, throttle_bench.high_time(time, throttle, vdd / 2, ENABLE_AT)
+
+
 # ============================================================================
 # figures
 # ============================================================================
@@ -280,7 +300,13 @@ def trip_bench(runs):
     ramps = [runs.ramp(code, zero.code) for code in CODES]
     typical = (runs.temp, runs.vdd) == (trim.TRIM_TEMP, trim.TRIM_VDD)
     hot_ramps = [runs.ramp(code, zero.code, "hot") for code in CODES] if typical else []
-    return figures(zero, ramps, hot_ramps)
+    values = figures(zero, ramps, hot_ramps)
+    enables = {code: runs.enable(code, zero.code) for code in ENABLE_CODES}
+    for code, (ready, high) in enables.items():
+        values[f"enable_ready_code{code}_ns"] = ready * 1e9
+        values[f"enable_high_code{code}_ns"] = high * 1e9
+    values["enable_high_ns"] = sum(high for _, high in enables.values()) * 1e9
+    return values
 
 
 def main(argv=None):
