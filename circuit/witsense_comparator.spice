@@ -13,8 +13,9 @@ xp_en      en        en_b      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u n
 
 * ---------------------------------------------------------------- squarer loads and filter
 * sq 0.25 V with the rail quiet. Every load is the same 48.75 + 1.25 kOhm pair, so the
-* four match. The cmim across the signal pair gives 2 R C = 200 ns for the
-* difference, and the common mode, which carries no signal, needs no precharge.
+* four match. The cmim across the signal pair (through the filter switch below) gives
+* 2 R C = 200 ns for the difference, and the common mode, which carries no signal,
+* needs no precharge.
 * The replica pair has no capacitor, so a tap change acts within a few ns.
 xr_sig_a   sq_sig    sig_a     avss   rppd w=0.5u l=95.73u b=0          ; 48.75 kOhm
 xr_sig_at  sig_a     avss      avss   rppd w=0.5u l=2.19u b=0           ; 1.25 kOhm
@@ -24,7 +25,7 @@ xr_rep_a   sq_rep    tap_a     avss   rppd w=0.5u l=95.73u b=0
 xr_rep_at  tap_a     avss      avss   rppd w=0.5u l=2.19u b=0           ; zero trim enters here
 xr_rep_b   cm_rep    tap_b     avss   rppd w=0.5u l=95.73u b=0
 xr_rep_bt  tap_b     avss      avss   rppd w=0.5u l=2.19u b=0
-xc_filter  sq_sig    cm_sig    cap_cmim w=36.6u l=36.6u                 ; 2 pF, 2 x 50 kOhm x 2 pF = 200 ns
+xc_filter  flt       cm_sig    cap_cmim w=36.6u l=36.6u                 ; 2 pF, 2 x 50 kOhm x 2 pF = 200 ns
 
 * ---------------------------------------------------------------- difference amplifier
 * Two PMOS pairs into one mirror compare (sq_sig - cm_sig) with (sq_rep - cm_rep).
@@ -44,31 +45,6 @@ xn_gain    z         y         avss      avss   sg13_lv_nmos  w=1u     l=1u    n
 xp_gain    z         vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; 5 uA
 xn_comp    comp      z         avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_comp    comp      z         avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ---------------------------------------------------------------- filter preset
-* While the timer runs, an NMOS pair on y and x steers a tail from the timer's master
-* into the filter's two loads, which closes the comparator around the filter. The
-* filter then settles to the comparator's balance, whatever the squarers' pedestal
-* and the comparator's offset, and the path's turn-on charge is taken out with it.
-* The replica is lowered meanwhile by 4 uA into its cm_rep tap, about 5 mV, so the
-* preset lies below the release trip on every sample in spite of the gain stage's
-* own offset, and a start below the trip is harmless.
-xn_ps_s    sq_sig    ps_y      ps_src    avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; weak inversion, 2 um2 for its offset over the stage's gain
-xn_ps_c    cm_sig    ps_x      ps_src    avss   sg13_lv_nmos  w=2u     l=1u    ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xn_ps_tail ps_src    tm_feed   ps_sw     avss   sg13_lv_nmos  w=3u     l=1u    ng=3   as=0.85p ad=0.85p ps=6.56u pd=6.56u     ; 3 timer units, 0.94 uA
-xn_ps_sw   ps_sw     preset    avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* The tail switch stops both currents together at the release, whatever the gates
-* do as they fall, so the release adds little charge to the filter. With the gates
-* left on y and x the open tail's leakage would be steered into the filter, some nA,
-* so the gates are switched too.
-xn_pp_y    ps_y      preset    y         avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; the narrowest pass, little charge on y
-xn_pp_x    ps_x      preset    x         avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xn_pd_y    ps_y      settled   avss      avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xn_pd_x    ps_x      settled   avss      avss   sg13_lv_nmos  w=0.15u  l=0.13u ng=1   as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xp_ps_low  ps_low    vbt       avdd      avdd   sg13_lv_pmos  w=2.4u   l=0.5u  ng=1   as=0.82p ad=0.82p ps=4.88u pd=4.88u     ; 0.8 of vbt's finger, 4 uA
-xp_ps_lsw  tap_b     settled   ps_low    avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_pre     preset    settled   avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_pre     preset    settled   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- output stage
 * throttle is comp AND ready AND throttle_en. With ready low the NAND's NMOS chain is
@@ -114,24 +90,20 @@ xn_lo_ok   lo_ok     wl_o      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u n
 xp_lo_ok   lo_ok     wl_o      avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- settling timer
-* One finger of vbt's master into 16 NMOS units, one of which empties 0.3 pF from
-* avdd in about 0.4 us, while the filter preset runs. The timer is held full until
-* the bias is present and the output common mode lies in its window, so after
-* power-up it counts from the moment the sensor has settled. A second unit then
-* empties 80 fF in about 0.1 us, in which the filter leaves the preset before ready.
+* One finger of vbt's master into 16 NMOS units, one of which empties 0.52 pF from
+* avdd, about 0.7 us. The timer is held full until the bias is present and the
+* output common mode lies in its window, so after power-up it counts from the
+* moment the sensor has settled. The ladder's master and the zero trim on vbt
+* settle some 0.4 us after that at fast, and the filter, parted from the squarer for
+* the first 0.15 us (filter switch below), relaxes to its pedestal in the rest.
 xp_tm_feed tm_feed   vbt       avdd      avdd   sg13_lv_pmos  w=3u     l=0.5u  ng=1   as=1.02p ad=1.02p ps=6.68u pd=6.68u     ; one finger of vbt's master, 5 uA
 xn_tm_dio  tm_feed   tm_feed   avss      avss   sg13_lv_nmos  w=16u    l=1u    ng=16  as=3.06p ad=2.72p ps=24.12u pd=21.44u   ; 16 units of 1/1 um
 xn_tm_off  tm_feed   en_b      avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xn_timer   timer     tm_feed   avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; one unit, 0.31 uA
 xp_timer   timer     biased    avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc_timer   timer     avss      cap_cmim w=14.2u l=14.2u                 ; 0.3 pF
+xc_timer   timer     avss      cap_cmim w=18.7u l=18.7u                 ; 0.52 pF, 0.15 us of the filter switch and 2.5 filter time constants
 xn_settled settled   timer     avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp_settled settled   timer     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_timer2  timer2    tm_feed   avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; one unit
-xp_timer2  timer2    settled   avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xc_timer2  timer2    avss      cap_cmim w=7.33u l=7.33u                 ; 80 fF
-xn_timed   timed     timer2    avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_timed   timed     timer2    avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * biased is bias_ok AND hi_ok AND lo_ok
 xp_bs_b    biased_b  bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_bs_h    biased_b  hi_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -146,13 +118,35 @@ xp_biased  biased    biased_b  avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u n
 xp_rd_b    ready_b   bias_ok   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_rd_h    ready_b   hi_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_rd_l    ready_b   lo_ok     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_rd_s    ready_b   timed     avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_rd_s    ready_b   settled   avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_rd_b    ready_b   bias_ok   rd_1      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_rd_h    rd_1      hi_ok     rd_2      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_rd_l    rd_2      lo_ok     rd_3      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_rd_s    rd_3      timed     avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_rd_s    rd_3      settled   avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_ready   ready     ready_b   avss      avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xp_ready   ready     ready_b   avdd      avdd   sg13_lv_pmos  w=2u     l=0.13u ng=1   as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ---------------------------------------------------------------- filter switch
+* cm reaches the signal squarer through the 2 x 300 kOhm averaging pair and its gates,
+* a lag of some 50 ns, while sig_p and sig_n follow the attenuator within a few ns. As
+* the path turns on, cm sits above them for some 0.2 us, the squarer's common-mode
+* pair starves, and the squarer's outputs part by several mV. A second unit from the
+* timer's feed empties 0.1 pF in about 0.15 us, counting from the same moment; until
+* then the filter capacitor is parted from sq_sig and held empty, so it keeps none of
+* that difference. Then it is switched back and relaxes from zero to the pedestal
+* before the settling timer ends. The switches sit in series with the capacitor, which
+* carries no current at DC, and nothing else reads their timer, so no operating point
+* depends on them. These devices come last so that the mismatch samples of the rest
+* are drawn as before.
+xn_fser    flt       fsw       sq_sig    avss   sg13_lv_nmos  w=4u     l=0.13u ng=2   as=1.06p ad=0.68p ps=7.36u pd=4.68u     ; about 1.5 kOhm against 50 kOhm, so the filter's floor stays low
+xn_fsh     flt       fsw_b     cm_sig    avss   sg13_lv_nmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; empties 2 pF in some 10 ns
+xn_ftimer  ftimer    tm_feed   avss      avss   sg13_lv_nmos  w=1u     l=1u    ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; one unit, 0.31 uA
+xp_ftimer  ftimer    biased    avdd      avdd   sg13_lv_pmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc_ftimer  ftimer    avss      cap_cmim w=8.18u l=8.18u                 ; 0.1 pF, outlasts the common-mode lag
+xn_fsw     fsw       ftimer    avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_fsw     fsw       ftimer    avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_fsw_b   fsw_b     fsw       avss      avss   sg13_lv_nmos  w=0.5u   l=0.13u ng=1   as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp_fsw_b   fsw_b     fsw       avdd      avdd   sg13_lv_pmos  w=1u     l=0.13u ng=1   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ---------------------------------------------------------------- wire load estimate
 cw_x       x         avss   2f

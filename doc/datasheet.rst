@@ -308,16 +308,19 @@ The nominal part gave the thresholds below after its zero trim (``signoff sim`` 
 throttle_trip at each corner, throttle path alone on its schematics; the release is
 judged against the measured assert level over 1.43). At tt the same bench also takes
 the thresholds at 1.32 V and 100 C with the 27 C trim, where code 0 asserts at
-3.08 mA/ns and releases at 0.72 mA/ns. That case is among the open items.
+3.07 mA/ns and releases at 0.65 mA/ns. That case is among the open items. The
+quiet-rail asserts are counted from a settled operating point; the last column is
+the time throttle is high after throttle_en rises on a quiet rail at thr_code 0
+and 8.
 
-==========  ====  =================  ==================  ==================
-Corner      Zero  Worst assert (%)   Worst release (%)   Quiet-rail asserts
-==========  ====  =================  ==================  ==================
-tt          133   3.03               2.68                0
-slow        130   1.77               4.88                0
-slow_cold   130   5.62               6.00                0
-fast        134   7.82               4.12                0
-==========  ====  =================  ==================  ==================
+==========  ====  =================  ==================  ==================  =============================
+Corner      Zero  Worst assert (%)   Worst release (%)   Quiet-rail asserts  High after enable, quiet (ns)
+==========  ====  =================  ==================  ==================  =============================
+tt          133   3.03               2.68                0                   0
+slow        130   1.77               4.88                0                   0
+slow_cold   130   5.62               6.00                0                   0
+fast        134   7.82               4.12                0                   0
+==========  ====  =================  ==================  ==================  =============================
 
 The path's only connection to the sensor's bias is one copy of the iref master into
 a local master of its own. throttle_en opens that copy's drain and pulls the local
@@ -326,14 +329,14 @@ the sensor shares. With a 10 MHz di/dt of 10 mA/ns peak running, raising and
 lowering throttle_en moved the sensor's differential output by at most 0.036 mV
 (0.005 mA/ns) and its output common mode by at most 7.3 mV against the same run with
 throttle_en held low (``signoff sim`` of throttle_enable at the four corners, whole
-circuit, schematics). ready rose 573 to 692 ns after throttle_en, and with di/dt at
+circuit, schematics). ready rose 707 to 886 ns after throttle_en, and with di/dt at
 twice the code 8 level (a +-20.8 mA/ns square) throttle followed ready within
-0.35 ns in the same runs. With the strap current constant at thr_code 0, throttle
+0.52 ns in the same runs. With the strap current constant at thr_code 0, throttle
 stayed low after throttle_en rose in the same bench, and so it did on the throttle
 path alone at thr_code 0 and 8 at the four corners and on each of the 15 of 20
 mismatch samples at tt that trim (``signoff sim`` of throttle_trip, schematics).
 With iref missing, throttle and ready stay at avss. The path takes 0.12 mW enabled
-at tt, and with throttle_en low 0.0066 uA at tt and 0.32 uA at ff, 1.32 V, 100 C
+at tt, and with throttle_en low 0.0066 uA at tt and 0.31 uA at ff, 1.32 V, 100 C
 (``signoff sim`` of throttle_power, schematics). With the logic halving its activity
 while throttle is high, the loop's period and duty at code 8 are given by the
 throttle model and checked against one whole-circuit cycle by the throttle_loop
@@ -341,13 +344,14 @@ bench; ``make throttle-sweep`` records them over the codes in the throttle sweep
 record.
 
 ready is high while the bias runs, the output common mode lies within 125 mV of
-avdd/2, and a timer of about 0.5 us has run since both became true with throttle_en
+avdd/2, and a timer of about 0.7 us has run since both became true with throttle_en
 high. After power-up the timer therefore counts from the moment the sensor's outputs
-have settled. For the first 0.4 us of it the comparator drives the filter to its own
-balance with the replica lowered by about 5 mV, so the filter starts below the trip
-whatever the squarers' pedestals, the comparator's offset and the charge of the
-path's turn-on. The filter then has about 0.1 us to leave that level before ready
-rises. Mismatch alone moves the output common mode by 34 mV rms (20 samples at tt,
+have settled. As the path turns on, the signal squarer's common-mode input follows
+its signal inputs some 0.2 us late, and the squarer's outputs part by several mV.
+For the first 0.15 us of the timer, counted by a timer of its own, the filter
+capacitor is therefore parted from the squarer's output and held empty; it then
+relaxes from zero to its quiet level in the remaining 0.55 us, 2.5 of its time
+constants, before ready rises. Mismatch alone moves the output common mode by 34 mV rms (20 samples at tt,
 operating points of the whole circuit, 68 mV at most), so the window is 3.6 sigma
 wide. throttle is held low while ready or throttle_en is low. The throttle path
 loads each output by 13.7 to 15.9 fF at 100 MHz with the outputs driven apart, and

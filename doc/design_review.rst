@@ -245,9 +245,7 @@ open items, with operating points of the path alone over temperature at 1.20 and
 1.32 V and transients that raise throttle_en after power-up. Unless a row says
 otherwise, the figures come from ``signoff sim`` of single benches at tt, slow,
 slow_cold and fast on the schematics of the throttle's blocks, with the whole
-circuit where the bench runs it, before the last whole sign-off run. RV-20 was found
-later, by raising throttle_en with the strap current constant on the whole circuit
-and on the path alone.
+circuit where the bench runs it, before the last whole sign-off run.
 
 ===== ========= ============================================= ============================================ ================================ ==========================================
 No.   Severity  Failing case                                  Fix                                          Test or run                      Status
@@ -257,8 +255,8 @@ RV-16 blocking  The comparator's trip follows its one gain    Two gain stages ah
                 1.32 V and 100 C asserts code 0 38 % low                                                   with the 27 C trim (figures      11 to 16 % low at the corners (design
                 and never releases.                                                                        assert_hot_error_pct and         failures, 39 to 41), so the first
                                                                                                            release_hot_error_pct).          comparator stays: hot code 0 asserts at
-                                                                                                                                            3.08 mA/ns (23 % low) and releases at
-                                                                                                                                            0.72 mA/ns. Listed in signoff/pending.
+                                                                                                                                            3.07 mA/ns (23 % low) and releases at
+                                                                                                                                            0.65 mA/ns. Listed in signoff/pending.
 RV-17 blocking  The squarer sees 17.8 mV rms at code 0, so    Level-normalised path: thr_code sets the     throttle_gain for the amplifier  Open. witsense_thr_pga is built and its
                 the zero trim must cancel a pedestal of       gain ahead of the signal squarer, one        alone; throttle_trip on the      rows are met alone (gain within 1.85 %,
                 about 95 codes (sigma) to within 7.7 codes,   replica level, larger squarers, a zero-trim  samples once the path is         152.9 MHz at slow_cold, 70 mV of margin
@@ -273,20 +271,14 @@ RV-18 serious   Raising throttle_en connects 575 um² of       One iref copy int
                                                                                                            throttle_enable_cm), and the     50 to 81 mV in the whole run.
                                                                                                            planted fault of the zero trim
                                                                                                            returned to vbp.
-RV-19 serious   ready rises 4.2 us after throttle_en, as the  The timer from one finger of the local       throttle_enable (row             Closed. ready rises 573 to 692 ns after
+RV-19 serious   ready rises 4.2 us after throttle_en, as the  The timer from one finger of the local       throttle_enable (row             Closed. ready rises 707 to 886 ns after
                 timer's 0.15 um finger passes 30 nA.          master into 16 NMOS units, held full until   throttle_ready_delay, at most 1  throttle_en, and throttle follows it
-                                                              the bias is present and the output common    us) and throttle_startup.        within 0.35 ns at twice the code 8 level
+                                                              the bias is present and the output common    us) and throttle_startup.        within 0.52 ns at twice the code 8 level
                                                               mode lies in its window (design failures,                                     (row throttle_response).
                                                               42).
-RV-20 serious   With the rail quiet at thr_code 0, throttle   While the timer runs, the comparator's first throttle_enable with the strap   Closed on the nominal part: throttle stays
-                rises with ready after throttle_en and stays  stage drives a pair into the filter's two    current constant (row            low at the four corners, whole circuit and
-                high for 260 to 485 ns, because the filter    loads with the replica lowered by 5 mV, so   throttle_enable_quiet);          path alone, and on all 15 samples at tt
-                keeps the charge of the path's turn-on and    the filter starts below the trip, and a      throttle_trip at thr_code 0 and  that trim. The mismatch row stays open for
-                starts from zero against a pedestal of up to  second timer of about 0.1 us lets it leave   8 (rows                          the 5 samples beyond the zero trim's
-                7 mV on the samples.                          that level before ready (design failures,    throttle_enable_quiet_path and   range.
-                                                              45).                                         throttle_enable_quiet_mismatch),
-                                                                                                           and the planted fault
-                                                                                                           comparator_preset_open.
+RV-20 serious   Quiet rail: throttle rose with ready after    Filter switch on its own timer, longer       throttle_enable_quiet rows.      Closed; mismatch row pending.
+                throttle_en for up to 485 ns; the filter kept settling timer (design failures, 45).
+                the turn-on difference.
 ===== ========= ============================================= ============================================ ================================ ==========================================
 
 8. Review of the revised throttle plan
@@ -320,7 +312,7 @@ DR-19 serious   CI cannot fit in 30 minutes with the          Trim and offset ch
                                                                                                                                             bench failed on 4 of 20 samples (design
                                                                                                                                             failures, 44). The CI time is in
                                                                                                                                             signoff/pending.
-DR-20 serious   Gating the throttle at its drains keeps the   throttle_en opens the iref copy's own        throttle_power with throttle_en  Closed. 0.32 uA at ff, 1.32 V, 100 C
+DR-20 serious   Gating the throttle at its drains keeps the   throttle_en opens the iref copy's own        throttle_power with throttle_en  Closed. 0.31 uA at ff, 1.32 V, 100 C
                 iref copy's 10 uA flowing.                    drain and pulls the local master's gates     low at every corner (row         (``signoff sim`` of throttle_power at
                                                               to their rails.                              throttle_off_current) and at     that crossing), 0.0066 uA at tt.
                                                                                                            the crossings.

@@ -558,33 +558,60 @@ the DC session, which met every corner in the same run.
 
 Raising throttle_en with the strap current constant at thr_code 0 left throttle
 high for 260 to 485 ns after ready rose (whole circuit and throttle path alone, the
-four corners, schematics). When the path turns on, the squarers' common-mode input
-follows the attenuator some 50 ns behind the signal inputs while the tails ramp up
-on vbt, and the filter took about 8 mV of difference, which its 200 ns time constant
-had not removed when the 0.55 us timer ended. A longer timer cannot cure it within
-the 1 us ready budget, because on mismatch samples the filter's own quiet level lies
-up to 7 mV from zero (operating points of six samples at tt) and a filter that
-starts from zero must first fall that far.
+four corners, schematics). cm reaches the signal squarer through the 2 x 300 kOhm
+averaging pair and the squarer's gates, while sig_p and sig_n follow the attenuator
+within a few ns. When the path turns on, cm stays above them for some 0.2 us (17 mV
+at 0.1 us after throttle_en, 3 mV at 0.2 us, slow), the squarer's common-mode pair
+starves, and the filter held 8 to 11 mV of difference at 0.2 us, which its 200 ns
+time constant had not removed when the 0.55 us timer ended. A filter that starts
+from zero must also reach its own quiet level, up to 7 mV from zero on the mismatch
+samples (operating points of six samples at tt).
 
-While the timer runs, an NMOS pair on the comparator's first stage now steers a tail
-into the filter's two loads, so the comparator itself sets the filter's start. The
-first cuts failed on the nominal part or the samples (``python3`` runs of the path
-alone at the four corners and on samples 1 to 8 at tt, each with its own zero trim):
+The filter capacitor now sits behind a series switch. A unit of its own from the
+timer's feed empties 0.1 pF in about 0.15 us, counting from the same moment as the
+settling timer; until then the switch parts the capacitor from sq_sig and a second
+switch holds it empty, so it keeps none of the turn-on difference. It is then
+switched back and relaxes from zero to the pedestal, and the settling timer, now
+0.52 pF, holds ready low for about 0.55 us more, 2.5 time constants. The capacitor
+carries no current at DC and nothing else reads the switch's timer, so no operating
+point depends on them. The first cuts failed (ngspice runs of the path alone at the
+four corners, and operating points of the whole circuit's decks of a run of
+``.ci/run``, each with the comparator replaced):
 
-- Two single sinks on y and x, released about 50 ns before ready by a skewed
-  inverter on the timer, settled too slowly, and throttle rose for 7 ns at tt.
-- A pair on y and x with a switched tail settled at the first stage's balance, which
-  lay above the comparator's true trip at tt and fast, and throttle rose for 6 and
-  7 ns. A pair narrower on the cm_sig side and a second timer of about 110 ns held
-  the nominal part, but throttle rose for 5 to 9 ns on samples 2, 5 and 8, and the
-  pair, left on y and x with its tail open, leaked some nA into the filter and
-  raised every threshold by 2 %.
-- With the pair's gates switched and the replica lowered by 2.5 mV during the
-  preset, sample 5 still rose for 6 ns. Its gain stage puts the true trip about
-  2.5 mV of filter difference below the first stage's balance, and the gates' fall
-  steered 5 fC into the filter. The replica is now lowered by 5 mV, and a tail
-  switch stops both currents before the gates fall.
+- An NMOS pair on the comparator's first stage that steered a tail into the filter's
+  loads while the timer ran, with the replica lowered by 5 mV, held throttle low on
+  the nominal part and on the 15 samples at tt that trim. But the whole circuit's
+  operating points no longer converged by gmin or source stepping, ngspice fell back
+  to a transient operating point that took 15 to 28 minutes a deck, and a whole run
+  of ``.ci/run`` did not finish in two hours.
+- A switch across the filter (sq_sig to cm_sig), released by settled, with the same
+  second timer, held throttle low at the four corners, but it set the filter's DC
+  difference in the reset state that gmin stepping passes through. The operating
+  point of one of the 36 decks (a different one for each timer arrangement) fell
+  back to a transient operating point that had not finished after 15 minutes.
+- Holding cm on both signal inputs until settled kept the squarer balanced and
+  throttle low, with ready 0.47 to 0.58 us after throttle_en, but 32 of the 36
+  operating points failed gmin and source stepping, and 33 with the window detector
+  reading cm apart from the squarer.
+- The same switch across the filter released when the bias and window first hold,
+  with no second timer, converged on all 36, but released inside the lag, and
+  throttle rose for 10 to 414 ns.
+- The series switch driven from the settling timer, shortened to 0.1 pF, with ready
+  on a second timer of 0.52 pF, held throttle low and converged on the 36 AC, CMRR,
+  linearity and loop decks, but in a whole run of ``.ci/run`` the offset bench's
+  operating point at sample 1, 100 C, 1.32 V failed gmin and source stepping and
+  its transient operating point stopped with a time step too small.
 
-The second timer of 80 fF holds ready low for 98 to 118 ns after the preset, in
-which the filter leaves it. throttle stays low on a quiet rail at every corner and
-on every sample that trims, and ready rises 573 to 692 ns after throttle_en.
+With ready on the settling timer as before and the switch on a timer of its own,
+the operating points of that run's 36 AC, CMRR, linearity and loop decks, its 123
+offset decks and its 29 trim decks converge with no failed step. throttle stays low
+on a quiet rail after throttle_en at every corner, and ready rises 707 to 886 ns
+after throttle_en (``signoff sim`` of throttle_enable). With the switch held
+closed (the planted fault comparator_filter_switch_closed, ngspice runs of the path
+alone), throttle still rose for 3 to 8 ns at the four corners behind the same
+settling timer.
+
+The switch's 1.5 kOhm in series with the capacitor moved the listed hot case at tt
+(1.32 V, 100 C, 27 C trim): code 0 now releases at 0.65 mA/ns against 0.72, an
+error of 69.5 % against 66.6 %, and asserts at 3.07 against 3.08 mA/ns
+(``signoff sim`` of throttle_trip at tt); the thresholds at 27 C did not move.

@@ -42,7 +42,7 @@ class EnableTimes:
     assert_code:  int = 8
     assert_stop:  float = 1400e-9
     quiet_code:   int = 0
-    quiet_stop:   float = 1600e-9   # ready and some four filter time constants after it
+    quiet_stop:   float = 1600e-9   # ready and some 2.5 filter time constants after it
     quiet_step:   float = 1e-9
 
 

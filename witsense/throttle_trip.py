@@ -36,7 +36,7 @@ RAMP_TOP   = 1.6            # ramp top over the code's nominal assert level
 SQUARE_S   = 50e-9          # half period of the +-10 mA/ns check
 SQUARE_RUN = 1.2e-6        # six filter time constants
 ENABLE_AT  = 100e-9         # throttle_en's rise, from an operating point with it low
-ENABLE_RUN = 1.5e-6         # ready and some four filter time constants after it
+ENABLE_RUN = 1.5e-6         # ready and some three filter time constants after it
 EDGE_S     = 1e-9
 MAX_STEP   = {"sweep": "10n", "ramp": "10n", "square": "1n", "enable": "1n"}
 DECK_GMIN  = "gmin=1e-11"
