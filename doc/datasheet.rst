@@ -56,9 +56,9 @@ The macro has the pins below. The code pins are avdd-level CMOS inputs and must 
 static in use. They drive the tap decoder and the DAC bit drivers, which hold no
 state.
 
-================  =========  =======  ==========================  ==================================
+================  =========  =======  ==========================  ====================================================
 Pin               Direction  Domain   Level                       Description
-================  =========  =======  ==========================  ==================================
+================  =========  =======  ==========================  ====================================================
 avdd              supply     analog   1.08 to 1.32 V              analog supply
 avss              supply     analog   0 V                         analog ground
 iref              input      analog   10 uA, sunk by the macro    bias reference
@@ -70,8 +70,8 @@ thr_code[3:0]     input      avdd     CMOS, static                throttle asser
 thr_zero_code     input      avdd     CMOS, static, 8 bits        throttle zero trim, offset binary
 throttle_en       input      avdd     CMOS                        enables the throttle path
 throttle          output     avdd     CMOS, 20 fF                 high asks for half activity
-ready             output     avdd     CMOS, 5 fF                  sensor and throttle path valid
-================  =========  =======  ==========================  ==================================
+ready             output     avdd     CMOS, 5 fF                  sensor and throttle path valid, once avdd is in range
+================  =========  =======  ==========================  ====================================================
 
 3. Operating conditions
 -----------------------
@@ -92,6 +92,10 @@ Load on each output    300 fF
 
 4. Electrical characteristics
 -----------------------------
+
+The common-mode loop is opened at the core's outputs, which opens the CMFB and the
+feedback network's common-mode path together; the common-mode phase margin here and
+in section 7 is taken there.
 
 .. include:: datasheet_tables.rst
 
@@ -118,12 +122,12 @@ rounded to the nearest code. If that zero lies beyond codes 0 to 63, the trim st
 with an error that names the polarity, the two offsets and the zero, and the part
 must be rejected. The offset that the code leaves is read from step 2 as the mean
 output over one whole period of the square (40 to 80 ns), and a part left more than
-one DAC step (the slope between the two codes of step 1, 0.8 to 0.95 mV) from zero
-is rejected the same way. The di/dt pattern holds
-+10 mA/ns from 10 to 30 ns and from 50 to 70 ns, and -10 mA/ns from 30 to 50 ns and
-from 70 to 90 ns. The sensitivity is the mean output over the last 10 ns of each
-positive half less that over the last 10 ns of each negative half, divided by
-20 mA/ns.
+one DAC step (the slope between the two codes of step 1, measured on each part; 0.8
+to 0.95 mV on the nominal part, and mismatch moves it outside that range) from zero
+is rejected the same way. The di/dt pattern holds +10 mA/ns from 10 to 30 ns and
+from 50 to 70 ns, and -10 mA/ns from 30 to 50 ns and from 70 to 90 ns. The
+sensitivity is the mean output over the last 10 ns of each positive half less that
+over the last 10 ns of each negative half, divided by 20 mA/ns.
 
 The gain code is predicted from step 2 as
 
@@ -343,19 +347,21 @@ throttle model and checked against one whole-circuit cycle by the throttle_loop
 bench; ``make throttle-sweep`` records them over the codes in the throttle sweep
 record.
 
-ready is high while the bias runs, the output common mode lies within 125 mV of
-avdd/2, and a timer of about 0.7 us has run since both became true with throttle_en
-high. After power-up the timer therefore counts from the moment the sensor's outputs
-have settled. As the path turns on, the signal squarer's common-mode input follows
-its signal inputs some 0.2 us late, and the squarer's outputs part by several mV.
-For the first 0.15 us of the timer, counted by a timer of its own, the filter
-capacitor is therefore parted from the squarer's output and held empty; it then
-relaxes from zero to its quiet level in the remaining 0.55 us, 2.5 of its time
-constants, before ready rises. Mismatch alone moves the output common mode by 34 mV rms (20 samples at tt,
-operating points of the whole circuit, 68 mV at most), so the window is 3.6 sigma
-wide. throttle is held low while ready or throttle_en is low. The throttle path
-loads each output by 13.7 to 15.9 fF at 100 MHz with the outputs driven apart, and
-14.1 to 15.9 fF driven together, against its budget of 20 fF (``signoff sim`` of
-throttle_load at the four corners, schematics). With the throttle connected the
-differential margin at fast read 58.58 degrees against 58.72 without it
-(``signoff sim`` of loop_dm, extracted core).
+ready and throttle are valid only once avdd is within its operating range; while
+avdd ramps up either can pulse high, and ready can rise before avdd reaches 1.08 V.
+With avdd in range, ready is high while the bias runs, the output common mode lies
+within 125 mV of avdd/2, and a timer of about 0.7 us has run since both became true
+with throttle_en high. The timer therefore counts from the moment the sensor's
+outputs have settled. As the path turns on, the signal squarer's common-mode input
+follows its signal inputs some 0.2 us late, and the squarer's outputs part by
+several mV. For the first 0.15 us of the timer, counted by a timer of its own, the
+filter capacitor is therefore parted from the squarer's output and held empty; it
+then relaxes from zero to its quiet level in the remaining 0.55 us, 2.5 of its time
+constants, before ready rises. Mismatch alone moves the output common mode by 34 mV
+rms (20 samples at tt, operating points of the whole circuit, 68 mV at most), so the
+window is 3.6 sigma wide. throttle is held low while ready or throttle_en is low.
+The throttle path loads each output by 13.7 to 15.9 fF at 100 MHz with the outputs
+driven apart, and 14.1 to 15.9 fF driven together, against its budget of 20 fF
+(``signoff sim`` of throttle_load at the four corners, schematics). With the
+throttle connected the differential margin at fast read 58.58 degrees against 58.72
+without it (``signoff sim`` of loop_dm, extracted core).
