@@ -173,10 +173,10 @@ di/dt has no step but its slope has one at each end.
 ==========================================  ===========  ==========  ==========
 Strap current                               Peak di/dt   Peak (mA)   Error
 ==========================================  ===========  ==========  ==========
-Square di/dt, 0.3 ns edges                  10 mA/ns     200         1.53 %
-Burst over 20 ns                            10 mA/ns     63.7        0.49 %
-Burst over 10 ns                            15 mA/ns     47.7        1.91 %
-Burst over 6 ns                             20 mA/ns     38.2        4.93 %
+Square di/dt, 0.3 ns edges                  10 mA/ns     200         1.52 %
+Burst over 20 ns                            10 mA/ns     63.7        0.56 %
+Burst over 10 ns                            15 mA/ns     47.7        1.85 %
+Burst over 6 ns                             20 mA/ns     38.2        4.85 %
 ==========================================  ===========  ==========  ==========
 
 Parts trimmed at the ends of the K range were rebuilt the same way (``python3 -m
@@ -197,13 +197,13 @@ limit whatever K is, because the model's first lag term is 9 % short at that cod
 this is listed among the open items.
 
 The error is not a fixed share of the peak. Away from the edges of di/dt (more than
-2.5 ns after each) the rebuilt current of the square di/dt stays within 0.49 mA of
+2.5 ns after each) the rebuilt current of the square di/dt stays within 0.52 mA of
 the strap current. Each abrupt change of di/dt, and each step of its slope at either
 end of a burst, leaves a spike that dies out within about 2 ns. Its height follows
 the size of that change and not the current's peak. Each error of the table above is
 therefore the largest spike divided by the waveform's own peak, except for the 20 ns
-burst, whose largest error (0.31 mA) lies between its edges. A square di/dt held
-longer reaches a higher peak with the same 3.06 mA spike at each reversal, so its
+burst, whose largest error (0.35 mA) lies between its edges. A square di/dt held
+longer reaches a higher peak with the same 3.03 mA spike at each reversal, so its
 error as a share of the peak falls, and a shorter or weaker waveform shows a larger
 share.
 
@@ -214,11 +214,11 @@ burst.
 =============================  ================================  ==========
 Edge                           Change at the edge                Spike (mA)
 =============================  ================================  ==========
-Square di/dt, start from rest  di/dt 0 to 10 mA/ns in 0.3 ns     1.70
-Square di/dt, each reversal    di/dt 10 to -10 mA/ns in 0.3 ns   3.06
-Burst over 20 ns, either end   slope step of 3.1 mA/ns^2         0.27
-Burst over 10 ns, either end   slope step of 9.4 mA/ns^2         0.91
-Burst over 6 ns, either end    slope step of 20.9 mA/ns^2        1.88
+Square di/dt, start from rest  di/dt 0 to 10 mA/ns in 0.3 ns     1.71
+Square di/dt, each reversal    di/dt 10 to -10 mA/ns in 0.3 ns   3.03
+Burst over 20 ns, either end   slope step of 3.1 mA/ns^2         0.26
+Burst over 10 ns, either end   slope step of 9.4 mA/ns^2         0.88
+Burst over 6 ns, either end    slope step of 20.9 mA/ns^2        1.85
 =============================  ================================  ==========
 
 The rebuilt current holds within 2 % of its peak for bursts of 10 ns and longer.

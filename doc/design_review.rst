@@ -111,9 +111,9 @@ RV-3  serious   With K below the trim range the procedure     The trim fails wit
                                                               8.0 (half the largest allowed step and the   of 0.01 at every corner (rows    none and lands within 1.13 % of 8.0
                                                               plateau's settling).                         model_trim_range and             (Production trim on the model).
                                                                                                            model_trim_sweep).
-RV-4  moderate  A plain integral of the output rebuilt the    The rebuild adds a1 vout + a2 dvout/dt +     make demo at tt on the           Met for the 20 and 10 ns bursts (0.49
-                strap current 8.4 % off its swing at tt,      a3 d2vout/dt2, with a1 to a3 from the        schematic: raised-cosine         and 1.91 % of peak). The 6 ns burst
-                because the output lags the di/dt by about    model's closed-loop poles (design failure    current bursts of 20, 10 and     reads 4.93 % and is listed in the
+RV-4  moderate  A plain integral of the output rebuilt the    The rebuild adds a1 vout + a2 dvout/dt +     make demo at tt on the           Met for the 20 and 10 ns bursts (0.56
+                strap current 8.4 % off its swing at tt,      a3 d2vout/dt2, with a1 to a3 from the        schematic: raised-cosine         and 1.85 % of peak). The 6 ns burst
+                because the output lags the di/dt by about    model's closed-loop poles (design failure    current bursts of 20, 10 and     reads 4.85 % and is listed in the
                 1.5 ns.                                       24).                                         6 ns.                            open items.
 RV-5  moderate  On a fresh machine with an empty HOME,        A deps step in the Makefile installs the     make demo and make test in a     Closed: both commands ran in a fresh
                 ``make test`` stopped at "No module named     Python packages that do not import; make     fresh clone with an empty HOME;  clone with an empty HOME, and CI ran

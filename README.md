@@ -153,8 +153,8 @@ The plot above is the whole circuit at tt on the schematic (made by `make demo`)
 with a square di/dt on the left and raised-cosine current bursts of 20, 10 and 6 ns
 on the right. The lower traces rebuild the strap current from the output, with the
 closed loop's lag taken off through the model's poles. The rebuilt current holds
-within 0.49 % and 1.91 % of the peak for the 20 and 10 ns bursts and 1.53 % for the
-square di/dt. The 6 ns burst reads 4.93 % and stands among the open items.
+within 0.56 % and 1.85 % of the peak for the 20 and 10 ns bursts and 1.52 % for the
+square di/dt. The 6 ns burst reads 4.85 % and stands among the open items.
 
 ## 4. Use
 
